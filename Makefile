@@ -1,0 +1,48 @@
+# numpix build and verification
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/numpix.toml
+
+.PHONY: all function deps pytest brackets signoff test loop-hold tolerance clean
+
+all: function
+
+# Run the function bench at the typical corner
+function:
+	$(SIGNOFF) sim $(CONFIG) function --corner tt
+
+# Install what the tests import
+deps:
+	$(PYTHON) -m pip install --no-cache-dir --quiet --root-user-action=ignore -r requirements.txt
+
+pytest: deps
+	$(PYTHON) -m pytest -q tests
+
+# Check that a mismatch sample keeps its threshold whatever the bisection bracket
+brackets:
+	$(SIGNOFF) sim $(CONFIG) threshold --corner tt --samples 4 --at bracket_low=0 --out build/brackets_0 >/dev/null
+	$(SIGNOFF) sim $(CONFIG) threshold --corner tt --samples 4 --at bracket_low=37 --out build/brackets_37 >/dev/null
+	$(PYTHON) extract/brackets.py build/brackets_0/spec/threshold build/brackets_37/spec/threshold
+
+# Sign off every configuration and print what is still open
+signoff:
+	@status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "make: signoff run $$config"; \
+	  $(SIGNOFF) run $$config || status=$$?; \
+	done; \
+	echo "make: open items (signoff/pending)"; cat signoff/pending; \
+	exit $$status
+
+test: pytest brackets signoff
+
+# Recorded runs, outside CI
+loop-hold:
+	$(SIGNOFF) sim $(CONFIG) function --corner tt --at iref_bias_na=25,30 --out build/loop_hold
+
+tolerance:
+	$(SIGNOFF) sim runs/tolerance.toml function threshold --corner tt --samples 0 --out build/tolerance
+
+clean:
+	rm -rf build

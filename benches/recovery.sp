@@ -1,0 +1,41 @@
+numpix recovery
+.include benches/sensor.spice
+.include cells/numpix_core.spice
+.include benches/frame.spice
+.param qhit=2000 thit=5u ireset_pa=10
+.save v(hit) v(vdd) v(xcore.outa)
+
+.control
+op
+let ireset_meas_pa = 1e12 * @n.xcore.xrst.xm6.nsg13_lv_pmos[ids]
+echo "ireset_meas_pa = $&ireset_meas_pa"
+
+tran 5n 200u
+meas tran base avg v(xcore.outa) from=1u to=4.9u
+meas tran peak max v(xcore.outa) from=5u to=200u
+let band = 0.05 * (peak - base)
+let upper = base + band
+let lower = base - band
+
+* last exit from the band, above and below
+meas tran t_upper when v(xcore.outa)=upper fall=last
+let settle_us = (t_upper - 5u) * 1e6
+meas tran low_point min v(xcore.outa) from=$&t_upper to=200u
+if low_point lt lower
+  meas tran t_lower when v(xcore.outa)=lower rise=last
+  let settle_us = (t_lower - 5u) * 1e6
+end
+meas tran end_level avg v(xcore.outa) from=195u to=200u
+if abs(end_level - base) gt band
+  let settle_us = 1e6
+end
+echo "settle_us = $&settle_us"
+
+meas tran supply avg v(vdd) from=1u to=4.9u
+let half = 0.5 * supply
+meas tran t_on when v(hit)=$&half rise=1
+meas tran t_off when v(hit)=$&half fall=1
+let tot_us = (t_off - t_on) * 1e6
+echo "tot_us = $&tot_us"
+.endc
+.end

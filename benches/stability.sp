@@ -1,0 +1,58 @@
+numpix reset loop stability
+.include benches/sensor.spice
+.param ireset_pa=10 cdet_ff=2 iref_bias_na=25 iref_db_na=30 probe_current=0
+
+* supply through 10 ohm with 1 pF of grid decoupling, and references
+vsupply vdd_source 0 {vdd}
+rsupply vdd_source vdd 10
+csupply vdd 0 1p
+irefb vdd iref_bias {iref_bias_na*1n}
+rrefb vdd iref_bias 1e12
+irefd vdd iref_db {iref_db_na*1n}
+rrefd vdd iref_db 1e12
+irefr vdd iref_rst {ireset_pa*100p}
+rrefr vdd iref_rst 1e12
+
+* blocks one by one, the loop opened at outa between the amplifier and the reset
+xsensor in 0 numpix_sensor cdet={cdet_ff*1f} ileak=0 q=0
+xbias iref_bias iref_db iref_rst vdd 0 vbp vfb vrst numpix_bias
+xamp in outa_amp vdd 0 vbp iref_bias numpix_amp
+xrst in outa vdd 0 vfb vrst numpix_rst
+xinj 0 in numpix_inj
+xgain2 outa outb vdd 0 numpix_gain2
+xdisc outb outd vdd 0 iref_db numpix_disc
+xinv1 hitb outd vdd 0 sg13g2_inv_1
+cwire_in in 0 0.3f
+cwire_outa outa 0 0.3f
+
+* Tian probe: voltage then current injection on the amplifier side
+vprobe outa_amp outa dc 0 ac {1-probe_current}
+iprobe 0 outa_amp dc 0 ac {probe_current}
+
+.control
+let pm_worst = 360
+foreach size 2 0.5
+  alterparam cdet_ff = $size
+  alterparam probe_current = 0
+  reset
+  ac dec 40 1 1g
+  let vx = v(outa_amp)
+  let ix = i(vprobe)
+  set voltage_run = $curplot
+  alterparam probe_current = 1
+  reset
+  ac dec 40 1 1g
+  let loop = -1/(1-1/(2*({$voltage_run}.ix*v(outa_amp) - {$voltage_run}.vx*i(vprobe)) + {$voltage_run}.vx + i(vprobe)))
+  let loop_mag = abs(loop)
+  let loop_phase = 180/pi*cph(loop)
+  meas ac f_cross when loop_mag=1
+  meas ac phase_cross find loop_phase at=f_cross
+  let pm = 180 + phase_cross
+  echo "pm_cdet_$size = $&pm"
+  if pm lt pm_worst
+    let pm_worst = pm
+  end
+end
+echo "pm_deg = $&pm_worst"
+.endc
+.end

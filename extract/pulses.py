@@ -1,0 +1,107 @@
+# Hit pulse checks
+
+import argparse
+import os
+import re
+import sys
+
+import waveform
+from waveform import ExtractError
+
+SCRIPT = "pulses"
+PREFIXES = {"": 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def seconds(word):
+    """A time in seconds, plain or with a SPICE prefix: 2e-6, 2u, 2us."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)([fpnum]?)s?", word.strip(), re.I)
+    if not match:
+        raise argparse.ArgumentTypeError(f"'{word}' is not a time")
+    return float(match[1]) * PREFIXES[match[2].lower()]
+
+
+def span(word):
+    parts = word.split(":")
+    if len(parts) != 2:
+        raise argparse.ArgumentTypeError(f"'{word}' is not a window T0:T1")
+    start, end = map(seconds, parts)
+    if not start < end:
+        raise argparse.ArgumentTypeError(f"window '{word}' does not end after it starts")
+    return start, end
+
+
+def supply(given):
+    if given is None:
+        try:
+            given = float(os.environ["SIGNOFF_VDD"])
+        except (KeyError, ValueError):
+            raise ExtractError("no supply: give --vdd or set SIGNOFF_VDD to a number") from None
+    if not given > 0:
+        raise ExtractError(f"supply {given:g} V is not positive")
+    return given
+
+
+def first_width(t, v, vdd):
+    """Width of the first complete pulse above vdd/2, in s."""
+    rises = waveform.crossings(t, v, vdd / 2, rising=True)
+    falls = waveform.crossings(t, v, vdd / 2, rising=False)
+    for rise in rises:
+        later = falls[falls > rise]
+        if later.size:
+            return float(later[0] - rise)
+    raise ExtractError(f"no complete pulse above {vdd / 2:g} V ({len(rises)} rising edges)")
+
+
+def judge(t, v, vdd, quiet=(), expect=(), rest=None):
+    """hit_ok, pulses and tot_us for one hit record."""
+    half, checks = vdd / 2, []
+
+    # Check silent windows
+    for start, end in quiet:
+        edges, peak = waveform.rising_edges(t, v, vdd, start, end), waveform.window(t, v, start, end).max()
+        checks.append((f"quiet {start:g} to {end:g} s: {edges} edges, peak {peak:.3g} V", edges == 0 and peak < half))
+
+    # Check one pulse per expected window
+    for start, end in expect:
+        edges, peak = waveform.rising_edges(t, v, vdd, start, end), waveform.window(t, v, start, end).max()
+        checks.append((f"expect {start:g} to {end:g} s: {edges} edges, peak {peak:.3g} V", edges == 1 and peak >= half))
+
+    # Check the output is back low
+    if rest is not None:
+        level = waveform.level_at(t, v, rest)
+        checks.append((f"rest at {rest:g} s: {level:.3g} V", level < half))
+
+    for label, passed in checks:
+        waveform.progress(SCRIPT, f"{label}, {'pass' if passed else 'FAIL'}")
+    good = all(passed for _, passed in checks)
+    return {"hit_ok": int(good), "pulses": waveform.rising_edges(t, v, vdd), "tot_us": first_width(t, v, vdd) * 1e6}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="hit pulse checks on hit.txt; times in s, SPICE prefixes allowed")
+    parser.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR)")
+    parser.add_argument("--vdd", type=float, help="supply in V (default: $SIGNOFF_VDD)")
+    parser.add_argument("--quiet", type=span, action="append", default=[], help="T0:T1 with no pulse")
+    parser.add_argument("--expect", type=span, action="append", default=[], help="T0:T1 with exactly one pulse")
+    parser.add_argument("--rest", type=seconds, help="time at which hit must be low")
+    parser.add_argument("--file", action="append", default=[],
+                        help="hit record, repeatable; hit_ok is the worst, pulses and tot_us the first's")
+    args = parser.parse_args(argv)
+    try:
+        vdd = supply(args.vdd)
+        if not args.quiet and not args.expect:
+            raise ExtractError("no --quiet or --expect window to judge hit_ok on")
+        folder = waveform.run_folder(args.dir)
+        results = []
+        for name in args.file or ["hit.txt"]:
+            waveform.progress(SCRIPT, f"judging {name}")
+            t, v = waveform.read_wrdata(folder / name)
+            results.append(judge(t, v, vdd, args.quiet, args.expect, args.rest))
+        figures = dict(results[0], hit_ok=min(result["hit_ok"] for result in results))
+        waveform.print_figures(figures)
+    except ExtractError as error:
+        waveform.fail(SCRIPT, error)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,102 @@
+# numpix design notes
+
+These notes keep the operating point of the input stage and every design failure met while the first
+circuit was built, with its cause and fix. Figures come from the schematic with the kit's models, junction
+areas and the estimated wire loads; each names the run that made it.
+
+## Input-stage operating point
+
+The point was derived per corner before the rest was sized, from the kit's models with body effect
+included. The first derivation swept the M2/M3 stack at 225 nA alone, with an ideal current source:
+
+| M2 (W/L, um) | M3 (W/L, um) | V(S1) tt | ss_cold | ss_hot | ff_hot | spread |
+|---|---|---|---|---|---|---|
+| 0.5/1 | 0.5/1 (diode) | 0.57 | 0.73 | 0.62 | 0.39 | 0.33 |
+| 0.15/2 | 0.15/2 | 0.71 | 0.90 | 0.84 | 0.50 | 0.41 |
+| 0.15/8 | 0.15/8 | 0.96 | 1.12 | 1.11 | 0.79 | 0.33 |
+| 2/0.5 | 0.15/12 | 0.79 | 0.94 | 0.89 | 0.63 | 0.31 |
+
+Every choice spreads V(S1) by 0.31 to 0.41 V from ss_cold to ff_hot, against the 0.2 V that the range budget
+assumed. The spread is mostly the process shift of the lv nMOS threshold, which reaches S1 through both M2
+and M3. Long, narrow devices flatten the temperature part (near their zero-temperature-coefficient point) but
+not the process part. No choice of M2 and M3 alone closes the range at ff_hot; see the open items below.
+
+The circuit as built (M2 0.15/8, M3 0.3/2 diode, cascode gate on M3's drain m) sits at the following point.
+Figures come from the operating point of the whole core with the bench references (iref_bias 25 nA, iref_db
+30 nA, iref_rst 1 nA), C_det 2 fF, schematic. The function bench prints the same values at every corner
+(run: `signoff sim signoff/numpix.toml function --corner tt,ss_cold,ss_hot,ff_hot --samples 0`).
+
+| quantity | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| V(S1) (V) | 0.792 | 0.930 | 0.890 | 0.661 |
+| headroom of MIB, vdd - V(S1) (V) | 0.407 | 0.149 | 0.189 | 0.658 |
+| V(in) (V) | 0.392 | 0.466 | 0.473 | 0.346 |
+| V(d) (V) | 0.597 | 0.740 | 0.642 | 0.431 |
+| V(m) (V) | 0.301 | 0.370 | 0.333 | 0.224 |
+| M1 V_SD (mV) | 195 | 189 | 247 | 230 |
+| 5 kT/q (mV) | 129 | 118 | 148 | 148 |
+| outa baseline (V) | 0.186 | 0.215 | 0.201 | 0.224 |
+| knee, V(d) - V_DSsat(M4) (V) | 0.488 | 0.642 | 0.521 | 0.305 |
+| knee - baseline (V) | 0.301 | 0.427 | 0.320 | 0.081 |
+| trip level, from the threshold bench (V) | 0.460 | 0.562 | 0.520 | 0.345 |
+| IBIAS (nA) | 247 | 222 | 230 | 269 |
+| IRESET at 10 pA nominal (pA) | 9.87 | 9.65 | 9.80 | 14.08 |
+
+M4's gate is tied to m, the drain of the level-shift diode M3. The drain of M1 then sits V_SG4 above m, so
+M1's V_SD equals V_GS2 - V_SG4 and follows S1 in each pixel, its own mismatch included. This replaces the
+vcasp replica of the plan of record: a replica in the bank only tracks the bank's devices.
+
+## Design failures
+
+1. **M1 in triode with a wide M2.** With M2 at 2/0.5 um, V_GS2 (0.28 V) was below V_SG4 (0.32 V), and the
+   tap on m left M1 with 4 mV across it. The op then settled with in near 0 V. Fix: M2 long and narrow
+   (0.15/8 um), so that V_GS2 - V_SG4 is 190 to 250 mV at every corner.
+2. **Reset mirror at 1:6.9 instead of 1:10.** At 100 pA a finger the nMOS diode's V_GS is only 40 mV at tt,
+   below 4 U_T, so the diode did not saturate while its partner did. Fix: a cascode MNC, gate on the diode,
+   holds MNR2's drain at the diode's level (9.86 pA at tt).
+3. **IRESET of 122 pA at ff_hot.** The long lv nMOS conducts about 100 pA a finger at V_GS = 0 at ff_hot, so the
+   first mirror stage had no control left. Fix: each first-stage device is five minimum-length segments in
+   series, whose halo threshold keeps V_GS near 0.15 V at 1 nA. IRESET at ff_hot is now 14.1 pA; the remaining
+   error is the pMOS diode, whose V_SG is 55 mV there (open item below).
+4. **No operating point at ss_cold.** The stacked pMOS diodes for vrst and vrstc needed about 1 V of the
+   1.08 V supply. Fix: M5 and M6 share one gate as a self-cascode, and the bank's diode is ten copies of the
+   same pair.
+5. **IBIAS 22 % high.** MNB2 copies 25 nA with 0.6 V more V_DS than its diode, and the 4 um nMOS still shows
+   enough output conductance for 31 nA. Fix: MIB has 8 fingers of the pMOS diode instead of 10 (247 nA at tt).
+6. **vfb replica off by the narrow-width effect.** A single 0.6 um finger does not match M7's 0.15 um width.
+   Fix: M7R is four 0.15 um fingers, each four times M7's length.
+7. **Charge gain 0.56 mV/e- with C_f = 0.2 fF.** M7's and M6's overlaps add about 0.09 fF from outa to in, and
+   the threshold came out at 487 e-. Fix: C_f = 0.09 fF; the gain at the trip is 0.92 mV/e- at tt and the
+   nominal threshold 295 e- at iref_db = 30 nA. The phase margin at 35 pA fell from 76 to 57 degrees.
+8. **Operating point not found in 7 of 24 ss_cold mismatch samples.** Gmin and source stepping fail on the
+   picoamp loop, and the short default transient operating point leaves the pixel firing, which read as a lost
+   sample. A 1 ms power-up transient of the same sample settled with M1 saturated. Fix: the sign-off
+   configuration runs ngspice's transient operating point for 1 ms (`optran 1 1 1 1u 1m 0`) when the
+   iterations fail; 24 of 24 samples then pass at both slow corners.
+9. **Bench comparisons read as redirections.** In an ngspice control block, `>` and `<` redirect output, so
+   `let fired = peak > half` wrote a file and kept the peak. Fix: every comparison uses `gt` and `lt`.
+10. **Stage 2 and discriminator slower than their 70 ns share.** M13 must be long for a voltage gain of 3 at
+    the trip, and the block bench gives 108 ns from outa to hit at tt. The whole chain still meets the speed
+    row on the schematic (87 to 114 ns). With the kit's non-quasi-static model switched on for M13 and M14
+    the block bench gives 365 ns; the sign-off runs use the quasi-static model that the kit selects by default.
+
+## Open items
+
+- **ENC.** The integrated noise at outb is about 2.5 mV rms and the 10 e- gain there is 22 to 44 uV/e-, so the
+  ENC is 57 e- at tt and 108 e- at ss_hot. At rest stage 2 carries about 50 pA, so outb's pole is near 30 kHz:
+  the low-frequency noise at outa passes to outb, while a 10 e- pulse does not. A faster rest point needs more
+  standby current in stage 2, which shortens the trip excursion that the leakage row relies on.
+- **Range at ff_hot.** The knee is 81 mV above the baseline at ff_hot, and the trip (0.345 V) is above the knee,
+  so the charge gain at the trip drops to 0.52 mV/e- there and the threshold to 233 e-. The pixel still fires
+  once per hit and the leakage shift is 16 e-.
+- **IRESET at ff_hot** is 41 % above nominal, against the plan's 5 %.
+
+## Simulator tolerance
+
+A run with abstol and gmin ten times lower (1e-17 A, 1e-16 S; `make tolerance`) gave the same figures at tt:
+tot_us 15.377 against 15.379 us, threshold 295 e-, leakage shift 18 e-.
+
+## Input held by the loop
+
+With iref_bias raised by 20 % (25 to 30 nA; `make loop-hold`), V(in) at tt moved from 0.392 V to 0.420 V and
+V(S1) from 0.792 V to 0.829 V. No bench source biases the input node.

@@ -1,6 +1,7 @@
 # Threshold agreement between two bisection brackets
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -12,12 +13,16 @@ SCRIPT = "brackets"
 
 
 def thresholds(folder):
-    """Threshold of each mismatch sample folder (name ending in _sample_N) below a bench folder."""
+    """Threshold of each mismatch sample below a bench folder, keyed sample_N."""
     folder = Path(folder)
     found = {}
     for sample in sorted(folder.glob("*_sample_*")):
+        # Name samples by number alone: the run folder's name also carries the swept bracket
+        name = re.search(r"sample_\d+$", sample.name)
+        if not name:
+            raise ExtractError(f"{sample} is not a sample folder")
         record = threshold.read_record(sample / "bisect.txt")
-        found[sample.name] = threshold.threshold(record, min_steps=9)["thr_e"]
+        found[name[0]] = threshold.threshold(record, min_steps=9)["thr_e"]
     if not found:
         raise ExtractError(f"no sample folders in {folder}")
     return found

@@ -60,3 +60,17 @@ def refused():
         last = done.stderr.strip().splitlines()[-1]
         assert "error" in last and cause in last, done.stderr
     return check
+
+
+@pytest.fixture
+def bisection():
+    """Nine steps over low to low + 1024 e- with both ends repeated, as the threshold benches run them."""
+    def record(threshold_e, low=0.0):
+        high, steps = low + 1024.0, []
+        for _ in range(9):
+            charge = (low + high) / 2
+            fired = charge > threshold_e
+            steps.append((charge, fired))
+            low, high = (low, charge) if fired else (charge, high)
+        return steps + [(low, False), (high, True)]
+    return record

@@ -11,6 +11,11 @@ btemperature temperature 0 v=temper
 .control
 shell rm -f yield.txt
 
+* Tie every node to ground through 10 TOhm for this bench alone: without it Newton fails in about
+* a quarter of the slow-corner samples, and the transient fallback stops in one of 200. It takes
+* about 1 % of the reset current, which no yield criterion is close enough to feel.
+option rshunt=1e13
+
 * quiet for 5 us, then 600 e-
 tran 5n 6.5u
 

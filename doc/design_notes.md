@@ -68,11 +68,17 @@ vcasp replica of the plan of record: a replica in the bank only tracks the bank'
 7. **Charge gain 0.56 mV/e- with C_f = 0.2 fF.** M7's and M6's overlaps add about 0.09 fF from outa to in, and
    the threshold came out at 487 e-. Fix: C_f = 0.09 fF; the gain at the trip is 0.92 mV/e- at tt and the
    nominal threshold 295 e- at iref_db = 30 nA. The phase margin at 35 pA fell from 76 to 57 degrees.
-8. **Operating point not found in 7 of 24 ss_cold mismatch samples.** Gmin and source stepping fail on the
-   picoamp loop, and the short default transient operating point leaves the pixel firing, which read as a lost
-   sample. A 1 ms power-up transient of the same sample settled with M1 saturated. Fix: the sign-off
-   configuration runs ngspice's transient operating point for 1 ms (`optran 1 1 1 1u 1m 0`) when the
-   iterations fail; 24 of 24 samples then pass at both slow corners.
+8. **Operating point not found in some slow-corner mismatch samples.** Gmin and source stepping fail on the
+   picoamp loop in about one ss_cold sample in four, and ngspice's default transient operating point (10 us)
+   leaves such a sample firing, which read as a lost pixel: 7 of 24 at first. A 1 ms power-up transient of the
+   same samples settled with M1 saturated. A 2 ms fallback (`optran 1 1 1 2u 2m 0`, now in the sign-off
+   configuration) still stopped in one sample of 200 with "timestep too small" at node vdd, and powering each
+   sample up from 0 V stopped as often during the ramp and took 6.5 minutes for 200 samples. Fix: the yield
+   bench ties every node to ground through 10 TOhm (`option rshunt=1e13`), after which every ss_cold operating
+   point of 200 converged without the fallback. That shunt takes about 1 % of the reset current (time over
+   threshold 15.59 against 15.38 us at tt), so it is kept out of the other benches. The yield bench takes M1's
+   V_SD from the settled quiet period rather than from a separate operating point, and every bench supply has
+   1 pF of grid decoupling behind its 10 ohm.
 9. **Bench comparisons read as redirections.** In an ngspice control block, `>` and `<` redirect output, so
    `let fired = peak > half` wrote a file and kept the peak. Fix: every comparison uses `gt` and `lt`.
 10. **Stage 2 and discriminator slower than their 70 ns share.** M13 must be long for a voltage gain of 3 at

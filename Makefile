@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/numpix.toml
 
-.PHONY: all function deps pytest brackets signoff test loop-hold tolerance clean
+.PHONY: all function deps pytest brackets signoff test blocks loop-hold tolerance clean
 
 all: function
 
@@ -36,6 +36,16 @@ signoff:
 	exit $$status
 
 test: pytest brackets signoff
+
+# Run the block benches at the typical corner, with the kit's models found through a generated .spiceinit
+blocks:
+	mkdir -p build/blocks
+	printf '%s\n' 'set num_threads=1' 'set ng_nomodcheck' \
+	  'osdi $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi' \
+	  'osdi $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi' \
+	  'setcs sourcepath = ( $$sourcepath $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice $(CURDIR) )' \
+	  > build/blocks/.spiceinit
+	for deck in benches/blocks/*.sp; do echo "make: $$deck"; (cd build/blocks && ngspice -b $(CURDIR)/$$deck 2>&1) | grep -E ' = |rror'; done
 
 # Recorded runs, outside CI
 loop-hold:

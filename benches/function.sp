@@ -3,7 +3,7 @@ numpix function
 .include cells/numpix_core.spice
 .include benches/frame.spice
 .param qinj=1200 tinj=45u
-.save v(hit) v(vdd) v(in) v(xcore.outa) v(xcore.xamp.s1) v(xcore.xamp.d)
+.save v(hit) v(vdd) v(in) v(xcore.outa) v(xcore.xamp.s1) v(xcore.xamp.d) v(xcore.xamp.m)
 
 .control
 * print the rest point
@@ -14,13 +14,18 @@ let vd_v = v(xcore.xamp.d)
 let outa_base_v = v(xcore.outa)
 let knee_v = v(xcore.xamp.d) - @n.xcore.xamp.xm4.nsg13_lv_pmos[vdss]
 let ireset_meas_pa = 1e12 * @n.xcore.xrst.xm6.nsg13_lv_pmos[ids]
+let vm_v = v(xcore.xamp.m)
+let ibias_meas_na = 1e9 * @n.xcore.xamp.xmib.nsg13_lv_pmos[ids]
 let vsd_m1_mv = 1000 * (vs1_v - vd_v)
 echo "vs1_v = $&vs1_v"
 echo "vin_v = $&vin_v"
+echo "vd_v = $&vd_v"
+echo "vm_v = $&vm_v"
 echo "outa_base_v = $&outa_base_v"
 echo "knee_v = $&knee_v"
 echo "vsd_m1_mv = $&vsd_m1_mv"
 echo "ireset_meas_pa = $&ireset_meas_pa"
+echo "ibias_meas_na = $&ibias_meas_na"
 
 * run both electrode sizes
 foreach size 2 0.5

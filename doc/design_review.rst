@@ -26,8 +26,8 @@ with the fix and the test or run that covers it. "Not run yet" says why.
        than 20 e-.
      - serious
      - Gain at the trip of at least 0.8 mV/e-, set by C_f.
-     - Leakage bench prints the gain at the trip beside the shift: 0.79 to 0.92 mV/e- at tt and ss_hot,
-       shift 18 and 20 e-; 0.52 mV/e- at ff_hot (range item in the design notes), shift 16 e-.
+     - Leakage bench prints the gain at the trip beside the shift: 0.79 mV/e- at tt and 0.87 mV/e- at
+       ss_hot, shift 18 e- at both; 0.52 mV/e- at ff_hot (range item in the design notes), shift 16 e-.
    * - 3
      - Threshold sigma budget left out the replica bias and the bias-set gain; about 42 e- in quadrature.
      - serious
@@ -86,8 +86,8 @@ with the fix and the test or run that covers it. "Not run yet" says why.
      - serious
      - The sign-off tool keeps a run's mismatch sample across alterparam and reset. The threshold bench
        repeats both final bracket ends after the search, so a redrawn sample shows as a contradiction.
-     - ``make brackets``: four samples bisected from two brackets (0 and 37 e- start) agree within 2 e-; run in
-       CI.
+     - ``make brackets``, run in CI: four samples bisected from brackets starting at 0 and 37 e- agree within
+       1 e- (281/280, 273/272, 275/276, 323/324 e-).
    * - 13
      - The start-up bench took outa's level at the end of the record as final, so a pixel stuck with outa
        high and hit high passed.

@@ -20,7 +20,32 @@ baseline after a hit and absorbs the sensor's leakage. Every other block is plai
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (kit models, junction areas, estimated wire loads), made by
+`signoff run signoff/numpix.toml` inside `make test` in CI on 2026-12-22. The core is not drawn yet, so no
+row has an extracted figure; the speed and ENC rows are held to the extracted layout once it exists.
+
+| row | limit | figure | worst corner | source | status |
+|---|---|---|---|---|---|
+| function at typical: one pulse per hit, none between, hit low at rest | 1 | 1 | tt, 10 and 35 pA | schematic | met |
+| function at every corner | 1 | 1 | all four, 10 and 35 pA | schematic | met |
+| yield: 200 samples settle with M1 saturated, stay silent, fire on 600 e- within 1 us | at least 0.99 | 1.00 (200 of 200 at each corner) | ss_cold, ss_hot | schematic | met |
+| speed: 1200 e- to hit | at most 150 ns | 114 ns | ss_hot | schematic | met on the schematic; extracted layout not built |
+| nominal threshold | 285 to 315 e- | 295 e- | tt | schematic | met |
+| threshold sigma, 200 samples | at most 35 e- | 26.7 e- | tt | schematic | met |
+| threshold sigma, stretch | at most 20 e- | 26.7 e- | tt | schematic | missed (stretch) |
+| ENC at the discriminator input | at most 40 e- | 109 e- | ss_hot | schematic | missed, open |
+| ENC, stretch | at most 25 e- | 109 e- | ss_hot | schematic | missed (stretch) |
+| leakage: threshold shift from 3 pA at 70 C, reset 10 pA | at most 20 e- | 18 e- | tt and ss_hot | schematic | met |
+| recovery after 2000 e- | at most 100 us | 32.7 us | ss_cold | schematic | met |
+| supply power, idle | at most 0.8 uW | 0.41 uW | tt | schematic | met |
+| phase margin of the reset loop, C_det 0.5 and 2 fF | at least 45 deg | 55.3 deg | ss_cold, 35 pA | schematic | met |
+| start-up from a 0 V supply ramp | at most 1000 us | 302 us | ss_cold | schematic | met |
+| model against transistors, time over threshold | at most 10 % | not measured | | model | open: no model yet |
+| core area against a 15 um pitch | at most 225 um2 | not measured | | layout | open: not drawn (stretch) |
+
+The open items and their reasons are in `signoff/pending`, and the design notes explain the two misses. The
+threshold bisection keeps its mismatch sample: `make brackets` bisects four samples from brackets that start
+at 0 and at 37 e-, and their thresholds agree within 1 e-.
 
 ## Use
 
@@ -32,10 +57,13 @@ every failure is on the open list, `signoff/pending`.
 |---|---|
 | `make` | runs the function bench at the typical corner and prints its figures |
 | `make test` | installs what the tests import (numpy, pytest), runs the tests, the bracket check and `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+| `make brackets` | bisects four mismatch samples from two brackets and checks that their thresholds agree (part of `make test`) |
+| `make blocks` | runs the block benches (mirror bank, amplifier with its reset loop, injection capacitor, stage 2 with the discriminator) at the typical corner |
 | `make loop-hold` | recorded run: the function bench with iref_bias at 25 and 30 nA |
 | `make tolerance` | recorded run: function, threshold and leakage with abstol and gmin ten times lower |
 
-CI (`.ci/run`) calls `make test`. CI_TIME
+CI (`.ci/run`) calls `make test`. The whole run took 9 minutes on 8 cores (2026-12-22); about 60 core-minutes
+of it are ngspice, so a 2-core machine needs about 35 minutes.
 
 ## Pins
 
@@ -53,6 +81,7 @@ CI (`.ci/run`) calls `make test`. CI_TIME
 
 `cells/` holds one SPICE subcircuit for each block and `numpix_core.spice` above them. `benches/` holds the
 ngspice testbenches, the sensor model (`sensor.spice`) and the frame that they share (`frame.spice`), and
-`benches/blocks/` the block benches. `extract/` is the Python extraction (ENC, threshold, yield, pulses) that
+`benches/blocks/` the block benches, plain ngspice decks that `make blocks` runs with a generated
+`.spiceinit` pointing at the kit. `extract/` is the Python extraction (ENC, threshold, yield, pulses) that
 the benches call, with its tests in `tests/`. `signoff/` holds the configuration, the copy of the locked
 limits and the open list. `doc/` holds the design notes and the design review.

@@ -7,7 +7,8 @@ areas and the estimated wire loads; each names the run that made it.
 ## Input-stage operating point
 
 The point was derived per corner before the rest was sized, from the kit's models with body effect
-included. The first derivation swept the M2/M3 stack at 225 nA alone, with an ideal current source:
+included. The first derivation swept the M2/M3 stack alone at 225 nA from an ideal current source, in a
+sizing deck that was run once and is not kept in the repository:
 
 | M2 (W/L, um) | M3 (W/L, um) | V(S1) tt | ss_cold | ss_hot | ff_hot | spread |
 |---|---|---|---|---|---|---|
@@ -21,10 +22,11 @@ assumed. The spread is mostly the process shift of the lv nMOS threshold, which 
 and M3. Long, narrow devices flatten the temperature part (near their zero-temperature-coefficient point) but
 not the process part. No choice of M2 and M3 alone closes the range at ff_hot; see the open items below.
 
-The circuit as built (M2 0.15/8, M3 0.3/2 diode, cascode gate on M3's drain m) sits at the following point.
-Figures come from the operating point of the whole core with the bench references (iref_bias 25 nA, iref_db
-30 nA, iref_rst 1 nA), C_det 2 fF, schematic. The function bench prints the same values at every corner
-(run: `signoff sim signoff/numpix.toml function --corner tt,ss_cold,ss_hot,ff_hot --samples 0`).
+The circuit as built (M2 0.15/8, M3 0.3/2 diode, cascode gate on M3's drain m) sits at the following point,
+with the bench references (iref_bias 25 nA, iref_db 30 nA, iref_rst 1 nA) and C_det 2 fF on the schematic.
+The figures are the function bench's operating-point prints (run: `signoff sim signoff/numpix.toml function
+--corner tt,ss_cold,ss_hot,ff_hot --samples 0 --at ireset_pa=10`); the headroom and the range are differences
+of those prints, and the trip level comes from the threshold bench of the sign-off run.
 
 | quantity | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
@@ -45,6 +47,14 @@ Figures come from the operating point of the whole core with the bench reference
 M4's gate is tied to m, the drain of the level-shift diode M3. The drain of M1 then sits V_SG4 above m, so
 M1's V_SD equals V_GS2 - V_SG4 and follows S1 in each pixel, its own mismatch included. This replaces the
 vcasp replica of the plan of record: a replica in the bank only tracks the bank's devices.
+
+## Block benches
+
+Each block was first run on its own bench before the core was assembled (`make blocks`, tt). The mirror
+bank gives 9.90 pA and 34.2 pA of reset current from 1 and 3.5 nA, and 247 nA of IBIAS. The amplifier with
+its reset loop rests at in = 0.392 V and outa = 0.186 V; a 1200 e- hit takes outa to 0.732 V and the loop
+brings it back to 0.186 V within 40 us. The injection capacitor is 2.150 fF, 13.4 e- per mV. Stage 2 with the
+discriminator trips at outa = 0.459 V with a gain of 3.05 there and takes 108 ns from a step to 0.55 V to hit.
 
 ## Design failures
 

@@ -95,3 +95,13 @@ with the fix and the test or run that covers it. "Not run yet" says why.
      - Settling is measured against outa's operating point at the same corner, the record runs to 2.5 ms, and
        hit high or outa off its operating point at the end fails the run.
      - Start-up row: 55 to 302 us.
+
+Changes to the plan
+-------------------
+
+The first circuit changed two parts of the plan. Neither has had a separate review yet.
+
+- M4's gate is tied to m, the drain of the level-shift diode M3, instead of a vcasp replica in the bank. M1's
+  V_SD is then V_GS2 - V_SG4 in each pixel, its own mismatch included (190 to 250 mV over the corners).
+- M5 and M6 share one gate line as a self-cascode, and the bank's diode is ten copies of the pair, because
+  stacked pMOS diodes for two gate lines left no headroom at ss_cold.

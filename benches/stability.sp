@@ -1,17 +1,8 @@
 numpix reset loop stability
 .include benches/sensor.spice
-.param ireset_pa=10 cdet_ff=2 iref_bias_na=25 iref_db_na=30 probe_current=0
+.param cdet_ff=2 probe_current=0
 
-* supply through 10 ohm with 1 pF of grid decoupling, and references
-vsupply vdd_source 0 {vdd}
-rsupply vdd_source vdd 10
-csupply vdd 0 1p
-irefb vdd iref_bias {iref_bias_na*1n}
-rrefb vdd iref_bias 1e12
-irefd vdd iref_db {iref_db_na*1n}
-rrefd vdd iref_db 1e12
-irefr vdd iref_rst {ireset_pa*100p}
-rrefr vdd iref_rst 1e12
+.include benches/supply.spice
 
 * blocks one by one, the loop opened at outa between the amplifier and the reset
 xsensor in 0 numpix_sensor cdet={cdet_ff*1f} ileak=0 q=0

@@ -9,14 +9,8 @@ Amplifier and reset loop bench
 .temp 27
 .options abstol=1e-16 gmin=1e-15 reltol=1e-4 method=gear
 
-* supply and references, 1 Tohm across each
-vsupply vdd 0 1.2
-irefb vdd iref_bias 25n
-rrefb vdd iref_bias 1e12
-irefd vdd iref_db 30n
-rrefd vdd iref_db 1e12
-irefr vdd iref_rst 1n
-rrefr vdd iref_rst 1e12
+.param vdd=1.2
+.include benches/supply.spice
 
 * amplifier and reset, loaded at outa by a 1 fF stand-in for stage 2
 xsensor in 0 numpix_sensor cdet=2f ileak=0 q=1200 t0=2u

@@ -51,7 +51,7 @@ vcasp replica of the plan of record: a replica in the bank only tracks the bank'
 ## Block benches
 
 Each block was first run on its own bench before the core was assembled (`make blocks`, tt). The mirror
-bank gives 9.90 pA and 34.2 pA of reset current from 1 and 3.5 nA, and 247 nA of IBIAS. The amplifier with
+bank gives 9.89 pA and 34.2 pA of reset current from 1 and 3.5 nA, and 247 nA of IBIAS. The amplifier with
 its reset loop rests at in = 0.392 V and outa = 0.186 V; a 1200 e- hit takes outa to 0.732 V and the loop
 brings it back to 0.186 V within 40 us. The injection capacitor is 2.150 fF, 13.4 e- per mV. Stage 2 with the
 discriminator trips at outa = 0.459 V with a gain of 3.05 there and takes 108 ns from a step to 0.55 V to hit.

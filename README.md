@@ -80,7 +80,8 @@ of it are ngspice, so a 2-core machine needs about 35 minutes.
 ## Layout of the repository
 
 `cells/` holds one SPICE subcircuit for each block and `numpix_core.spice` above them. `benches/` holds the
-ngspice testbenches, the sensor model (`sensor.spice`) and the frame that they share (`frame.spice`), and
+ngspice testbenches, the sensor model (`sensor.spice`), the supply and references (`supply.spice`) and the
+frame that most benches share (`frame.spice`), and
 `benches/blocks/` the block benches, plain ngspice decks that `make blocks` runs with a generated
 `.spiceinit` pointing at the kit. `extract/` is the Python extraction (ENC, threshold, yield, pulses) that
 the benches call, with its tests in `tests/`. `signoff/` holds the configuration, the copy of the locked

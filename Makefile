@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/numpix.toml
 
-.PHONY: all function deps pytest brackets signoff test blocks loop-hold tolerance clean
+.PHONY: all function deps pytest brackets signoff test blocks loop-hold tolerance crossings sigma-breakdown clean
 
 all: function
 
@@ -53,6 +53,13 @@ loop-hold:
 
 tolerance:
 	$(SIGNOFF) sim runs/tolerance.toml function threshold --corner tt --samples 0 --out build/tolerance
+
+crossings:
+	$(SIGNOFF) sim runs/crossings.toml speed stability startup power \
+	  --corner ss_cold_high,ff_hot_low,ff_cold,ss_hot_passives_fast,ff_hot_passives_slow --samples 0 --out build/crossings
+
+sigma-breakdown:
+	$(PYTHON) runs/sigma_breakdown.py --samples 40
 
 clean:
 	rm -rf build

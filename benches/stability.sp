@@ -45,5 +45,7 @@ foreach size 2 0.5
   end
 end
 echo "pm_deg = $&pm_worst"
+let pm_ok = pm_worst ge 45
+echo "pm_ok = $&pm_ok"
 .endc
 .end

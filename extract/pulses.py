@@ -53,7 +53,7 @@ def first_width(t, v, vdd):
 
 
 def judge(t, v, vdd, quiet=(), expect=(), rest=None):
-    """hit_ok, pulses and tot_us for one hit record."""
+    """hit_ok and pulses for one hit record."""
     half, checks = vdd / 2, []
 
     # Check silent windows
@@ -74,7 +74,32 @@ def judge(t, v, vdd, quiet=(), expect=(), rest=None):
     for label, passed in checks:
         waveform.progress(SCRIPT, f"{label}, {'pass' if passed else 'FAIL'}")
     good = all(passed for _, passed in checks)
-    return {"hit_ok": int(good), "pulses": waveform.rising_edges(t, v, vdd), "tot_us": first_width(t, v, vdd) * 1e6}
+    return {"hit_ok": int(good), "pulses": waveform.rising_edges(t, v, vdd)}
+
+
+def case(words):
+    """A record with its own windows: 'FILE quiet=T0:T1 expect=T0:T1 rest=T', windows repeatable."""
+    name, *settings = words.split()
+    windows = {"quiet": [], "expect": [], "rest": None}
+    for setting in settings:
+        key, _, value = setting.partition("=")
+        if key in ("quiet", "expect"):
+            windows[key].append(span(value))
+        elif key == "rest" and windows["rest"] is None:
+            windows["rest"] = seconds(value)
+        else:
+            raise argparse.ArgumentTypeError(f"'{setting}' is not quiet=, expect= or a single rest=")
+    if not windows["quiet"] and not windows["expect"]:
+        raise argparse.ArgumentTypeError(f"case '{name}' has no quiet= or expect= window")
+    return name, windows
+
+
+def transient_fallbacks(path):
+    """How often ngspice fell back to a transient operating point, from its log."""
+    lines = waveform.read_lines(path)
+    count = sum(1 for _, words in lines if " ".join(words[:3]) == "Transient op started")
+    waveform.progress(SCRIPT, f"{path.name}: {count} transient operating points")
+    return count
 
 
 def main(argv=None):
@@ -85,19 +110,31 @@ def main(argv=None):
     parser.add_argument("--expect", type=span, action="append", default=[], help="T0:T1 with exactly one pulse")
     parser.add_argument("--rest", type=seconds, help="time at which hit must be low")
     parser.add_argument("--file", action="append", default=[],
-                        help="hit record, repeatable; hit_ok is the worst, pulses and tot_us the first's")
+                        help="hit record judged on the windows above, repeatable; hit_ok is the worst of all "
+                             "records, pulses and tot_us the first's")
+    parser.add_argument("--case", type=case, action="append", default=[],
+                        help="hit record with its own windows: 'FILE quiet=T0:T1 expect=T0:T1 rest=T'")
+    parser.add_argument("--log", help="ngspice log in the run folder; a transient operating point fails hit_ok")
     args = parser.parse_args(argv)
     try:
         vdd = supply(args.vdd)
-        if not args.quiet and not args.expect:
+        records = [(name, {"quiet": args.quiet, "expect": args.expect, "rest": args.rest})
+                   for name in args.file or ([] if args.case else ["hit.txt"])] + args.case
+        if not all(windows["quiet"] or windows["expect"] for _, windows in records):
             raise ExtractError("no --quiet or --expect window to judge hit_ok on")
         folder = waveform.run_folder(args.dir)
         results = []
-        for name in args.file or ["hit.txt"]:
+        for name, windows in records:
             waveform.progress(SCRIPT, f"judging {name}")
             t, v = waveform.read_wrdata(folder / name)
-            results.append(judge(t, v, vdd, args.quiet, args.expect, args.rest))
+            results.append(judge(t, v, vdd, **windows))
+            if len(results) == 1:
+                results[0]["tot_us"] = first_width(t, v, vdd) * 1e6
         figures = dict(results[0], hit_ok=min(result["hit_ok"] for result in results))
+        if args.log:
+            figures["op_fallbacks"] = transient_fallbacks(folder / args.log)
+            if figures["op_fallbacks"]:
+                figures["hit_ok"] = 0
         waveform.print_figures(figures)
     except ExtractError as error:
         waveform.fail(SCRIPT, error)

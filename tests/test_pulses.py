@@ -29,7 +29,7 @@ def test_two_hits_either_order(first, second):
     t, v = train((2e-6, first, VDD), (10e-6, second, VDD))
     figures = pulses.judge(t, v, VDD, QUIET, EXPECT, rest=19e-6)
     assert figures["hit_ok"] == 1 and figures["pulses"] == 2
-    assert figures["tot_us"] == pytest.approx(first * 1e6, abs=1e-6)
+    assert pulses.first_width(t, v, VDD) == pytest.approx(first, abs=1e-12)
 
 
 @pytest.mark.parametrize("extra, ok", [
@@ -57,14 +57,14 @@ def test_missed_hit_and_late_rest():
 
 def test_width_skips_leading_high_part():
     t, v = train((0.5e-6, 0.0, 0.0), (2e-6, 1.5e-6, VDD), start_high=True)
-    figures = pulses.judge(t, v, VDD, expect=EXPECT[:1])
-    assert figures["tot_us"] == pytest.approx(1.5, abs=1e-6) and figures["pulses"] == 1
+    assert pulses.judge(t, v, VDD, expect=EXPECT[:1])["pulses"] == 1
+    assert pulses.first_width(t, v, VDD) == pytest.approx(1.5e-6, abs=1e-12)
 
 
 def test_incomplete_pulse_and_window_outside():
     t, v = train((2e-6, 30e-6, VDD))
     with pytest.raises(ExtractError, match="no complete pulse"):
-        pulses.judge(t, v, VDD, expect=EXPECT[:1])
+        pulses.first_width(t, v, VDD)
     t, v = train((2e-6, 1e-6, VDD))
     with pytest.raises(ExtractError, match="outside"):
         pulses.judge(t, v, VDD, quiet=[(15e-6, 25e-6)])
@@ -111,3 +111,55 @@ def test_script_takes_worst_file(tmp_path, wrdata, script, parse, order):
     figures = parse(done.stdout)
     assert figures["hit_ok"] == 0
     assert figures["tot_us"] == pytest.approx(3 if order == 1 else 2)
+
+
+def test_case_windows():
+    name, windows = pulses.case("hit_low.txt quiet=0.2u:5u expect=5u:40u rest=39u")
+    assert name == "hit_low.txt"
+    assert windows["quiet"] == [pytest.approx((0.2e-6, 5e-6))]
+    assert windows["expect"] == [pytest.approx((5e-6, 40e-6))]
+    assert windows["rest"] == pytest.approx(39e-6)
+    for words in ("hit.txt", "hit.txt rest=3u", "hit.txt expect=1u:2u rest=3u rest=4u", "hit.txt during=1u:2u"):
+        with pytest.raises(argparse.ArgumentTypeError):
+            pulses.case(words)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_script_cases_each_with_own_windows(tmp_path, wrdata, script, parse, order):
+    wrdata(tmp_path / "hit_pair.txt", *train((2e-6, 3e-6, VDD), (10e-6, 1e-6, VDD)))
+    wrdata(tmp_path / "hit_long.txt", *train((2e-6, 12e-6, VDD)))
+    cases = ["hit_pair.txt quiet=0:1u expect=1u:6u expect=9u:15u rest=19u",
+             "hit_long.txt quiet=0:1u expect=1u:19u rest=19u"][::order]
+    done = script("pulses", "--case", cases[0], "--case", cases[1], "--vdd", VDD, folder=tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert parse(done.stdout) == pytest.approx({"hit_ok": 1, "pulses": 2 if order == 1 else 1,
+                                                 "tot_us": 3 if order == 1 else 12})
+
+    # The long pulse judged on the pair's windows fails
+    done = script("pulses", "--case", "hit_long.txt quiet=0:1u expect=1u:6u expect=9u:15u rest=19u",
+                  "--case", cases[0], "--vdd", VDD, folder=tmp_path)
+    assert parse(done.stdout)["hit_ok"] == 0
+
+
+def test_script_transient_operating_point_fails(tmp_path, wrdata, script, parse):
+    wrdata(tmp_path / "hit.txt", *train((2e-6, 3e-6, VDD)))
+    args = ["--expect", "1u:6u", "--vdd", VDD, "--log", "run.log"]
+    (tmp_path / "run.log").write_text("Note: Starting source stepping\nNote: Source stepping completed\n")
+    done = script("pulses", *args, folder=tmp_path)
+    assert parse(done.stdout) == pytest.approx({"hit_ok": 1, "pulses": 1, "tot_us": 3, "op_fallbacks": 0})
+    (tmp_path / "run.log").write_text("Warning: source stepping failed\nTransient op started\n"
+                                      "Transient op finished successfully\n")
+    done = script("pulses", *args, folder=tmp_path)
+    assert parse(done.stdout) == pytest.approx({"hit_ok": 0, "pulses": 1, "tot_us": 3, "op_fallbacks": 1})
+    (tmp_path / "run.log").unlink()
+    refused = script("pulses", *args, folder=tmp_path)
+    assert refused.returncode != 0 and "run.log" in refused.stderr
+
+
+def test_script_missed_later_case_is_a_miss_not_an_error(tmp_path, wrdata, script, parse):
+    wrdata(tmp_path / "hit_first.txt", *train((2e-6, 3e-6, VDD)))
+    wrdata(tmp_path / "hit_silent.txt", *train())
+    done = script("pulses", "--case", "hit_first.txt expect=1u:6u", "--case", "hit_silent.txt expect=1u:6u",
+                  "--vdd", VDD, folder=tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert parse(done.stdout) == pytest.approx({"hit_ok": 0, "pulses": 1, "tot_us": 3})

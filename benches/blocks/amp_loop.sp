@@ -8,7 +8,7 @@ Input amplifier with its reset device, quiet bias lines
 .temp 27
 .options abstol=1e-16 gmin=1e-15 reltol=1e-4 method=gear
 .param vdd=1.2 nqs=1 cdet_ff=2 cload_ff=1.5
-.param vbase=0.15 vhold=0.3 holdon=0 qhit=10
+.param vbase=0.15 holdon=0 qhit=10
 .include benches/supply.spice
 
 * sensor, hit at 8 us, noise input
@@ -37,12 +37,22 @@ vbaseline baseline 0 {vbase}
 rfilterf vfb_replica vfb 1e10
 cfilterf vfb 0 100p
 
-* Hold in at its rest level for the first microsecond: the non-quasi-static model starts with an empty
-* channel and kicks every node it touches at t = 0, which the picoamp loop would take milliseconds to undo.
-vhold hold 0 {vhold}
+* Hold in and the amplifier's inner nodes at their rest levels for the first microsecond: the
+* non-quasi-static model starts with empty channels, which fill from their terminals at t = 0 with
+* milliamperes for picoseconds, and the picoamp loop would take milliseconds to undo the kick.
+.param vhold_in=0.3 vhold_s1=0.8 vhold_d=0.6 vhold_m=0.3 vhold_outa=0.15
 vcontrol control 0 pwl(0 {holdon} 1u {holdon} 1.01u 0)
-shold in hold control 0 holdswitch
-.model holdswitch sw vt=0.5 vh=0.1 ron=1k roff=1e18
+.model holdswitch sw vt=0.5 vh=0.1 ron=1 roff=1e18
+vhold_in hold_in 0 {vhold_in}
+shold_in in hold_in control 0 holdswitch
+vhold_s1 hold_s1 0 {vhold_s1}
+shold_s1 xamp.s1 hold_s1 control 0 holdswitch
+vhold_d hold_d 0 {vhold_d}
+shold_d xamp.d hold_d control 0 holdswitch
+vhold_m hold_m 0 {vhold_m}
+shold_m xamp.m hold_m control 0 holdswitch
+vhold_outa hold_outa 0 {vhold_outa}
+shold_outa outa hold_outa control 0 holdswitch
 
 .control
 * place the baseline at V_DSsat(M8) + 40 mV
@@ -76,18 +86,25 @@ echo "vsd_m1_mv = $&vsd_m1_mv"
 echo "ireset_pa = $&ireset_pa"
 echo "ibias_na = $&ibias_na"
 set rest_in = $&v(in)
+set rest_s1 = $&v(xamp.s1)
+set rest_d = $&v(xamp.d)
+set rest_m = $&v(xamp.m)
+set rest_outa = $&v(outa)
 
 * integrated output noise at outa, by device
 alter inoise ac = 1
 noise v(outa) inoise dec 10 1 10g 1
-setplot noise2
 let outa_noise_mv = 1000 * onoise_total
 echo "outa_noise_mv = $&outa_noise_mv"
 print all > noise_by_device.txt
 alter inoise ac = 0
 
 * hits of 10, 300 and 1200 e-, in held for the first microsecond
-alterparam vhold = $rest_in
+alterparam vhold_in = $rest_in
+alterparam vhold_s1 = $rest_s1
+alterparam vhold_d = $rest_d
+alterparam vhold_m = $rest_m
+alterparam vhold_outa = $rest_outa
 alterparam holdon = 1
 foreach charge 10 300 1200
   alterparam qhit = $charge

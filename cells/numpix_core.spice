@@ -1,8 +1,10 @@
 * numpix front-end core
 .subckt numpix_core vdd vss in inj hit iref_bias iref_db iref_rst
 
-* bias bank; iref_bias is also M8's gate line and iref_db the gate line of M15
-xbias iref_bias iref_db iref_rst vdd vss vbp vfb vrst numpix_bias
+* bias bank; iref_bias is also M8's gate line
+* The bank's own iref_db diode is tied off, since numpix_bias_stage2 holds that reference.
+xbias iref_bias vss iref_rst vdd vss vbp vfb vrst numpix_bias
+xbias2 iref_db vss numpix_bias_stage2
 
 * charge amplifier with its reset loop
 xamp in outa vdd vss vbp iref_bias numpix_amp
@@ -10,8 +12,8 @@ xrst in outa vdd vss vfb vrst numpix_rst
 xinj inj in numpix_inj
 
 * second stage and discriminator
-xgain2 outa outb vdd vss numpix_gain2
-xdisc outb outd vdd vss iref_db numpix_disc
+xgain2 outa outb vdd vss iref_db numpix_gain2
+xdisc outb outd hitb vdd vss iref_db numpix_disc
 
 * output buffers
 xinv1 hitb outd vdd vss sg13g2_inv_1

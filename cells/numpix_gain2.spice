@@ -1,6 +1,6 @@
 * Second gain stage
 
-.subckt numpix_gain2 outa outb vdd vss vdb
+.subckt numpix_gain2 outa outb hit vdd vss vdb
 
 * coupling from outa
 * Bottom plate on outa, so its parasitic loads the driven node and not x.
@@ -26,6 +26,11 @@ XM21 w2 w2 vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=
 * level. That bounds the restorer's pull-up and keeps x from overshooting after a hit.
 XM20L n20 pd vdd vdd sg13_lv_pmos w=3u l=0.5u ad=0.36p as=0.48p pd=4.8u ps=6.4u ng=4
 
+* inverter floor
+* About 1 nA always flows in M21, so w2 stays within about 30 mV of its rest level during a hit
+* and the held restorer sees a negative V_GS.
+XM20F w2 pd vdd vdd sg13_lv_pmos w=0.75u l=0.5u ad=0.26p as=0.26p pd=2.2u ps=2.2u
+
 * restorer
 * MR (four segments) carries about a two-hundredth of IREF while x is above w2 (a hit): it is biased by its
 * replica MRR, whose source follows w2. Below w2 it conducts freely, so x recovers fast.
@@ -34,6 +39,11 @@ XMRb r1 gr r2 vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0
 XMRc r2 gr r3 vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMRd r3 gr w2 vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMRR gr gr w2 vss sg13_lv_nmos w=7.5u l=0.13u ng=50 ad=0.6p as=0.64p pd=16u ps=17u
+
+* restorer hold while hit is high
+* The replica cannot bias MR below zero V_GS, where at ff_hot it leaks tens of pA. Pulling gr to
+* vss during a hit turns MR off while w2 stays up.
+XMH gr hit vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
 * restorer bias, about 5 pA
 XMIS pd vdb npd vss sg13_lv_nmos w=0.5u l=2u ad=0.17p as=0.17p pd=1.68u ps=1.68u

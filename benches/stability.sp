@@ -11,7 +11,7 @@ xamp in outa_amp vdd 0 vbp iref_bias numpix_amp
 xrst in outa vdd 0 vfb vrst numpix_rst
 xinj 0 in numpix_inj
 xbias2 iref_db 0 numpix_bias_stage2
-xgain2 outa outb hit vdd 0 iref_db numpix_gain2
+xgain2 outa outb vdd 0 iref_db numpix_gain2
 xdisc outb outd hitb vdd 0 iref_db numpix_disc
 xinv1 hitb outd vdd 0 sg13g2_inv_1
 cwire_in in 0 0.3f

@@ -12,7 +12,7 @@ xrst in outa vdd vss vfb vrst numpix_rst
 xinj inj in numpix_inj
 
 * second stage and discriminator
-xgain2 outa outb hit vdd vss iref_db numpix_gain2
+xgain2 outa outb vdd vss iref_db numpix_gain2
 xdisc outb outd hitb vdd vss iref_db numpix_disc
 
 * output buffers

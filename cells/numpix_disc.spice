@@ -12,8 +12,8 @@ XM15b n15 vdb vss vss sg13_lv_nmos w=0.75u l=2u ad=0.26p as=0.26p pd=2.2u ps=2.2
 
 * hysteresis, on while hitb is high
 * It must exceed the charge that hit can couple back into in when it falls (20 aF is 150 e-),
-* so the trip current is set at five times the release current.
-XM15H outd vdb nh vss sg13_lv_nmos w=1.6u l=2u ng=4 ad=0.19p as=0.29p pd=2.8u ps=4.3u
+* so the trip current is set at about four and a half times the release current.
+XM15H outd vdb nh vss sg13_lv_nmos w=1.3u l=2u ng=4 ad=0.16p as=0.23p pd=2.5u ps=3.8u
 XMSW nh hitb vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
 .ends numpix_disc

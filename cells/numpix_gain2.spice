@@ -1,13 +1,13 @@
 * Second gain stage
 
-.subckt numpix_gain2 outa outb hit vdd vss vdb
+.subckt numpix_gain2 outa outb vdd vss vdb
 
 * coupling from outa
 * Bottom plate on outa, so its parasitic loads the driven node and not x.
 XCC x outa cap_cmim w=1.14u l=1.15u
 
 * input and load
-XM12 outb x s12 vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u   $ minimum: least charge taken from the coupling cap, its offset is nulled
+XM12 outb x s12 vss sg13_lv_nmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u   $ 1 fF on x; its offset, nulled by the loop, must stay within w2's range
 XMLIM s12 vdb vss vss sg13_lv_nmos w=6u l=2u ng=6 ad=0.72p as=0.96p pd=9.6u ps=12.8u   $ three times IDB: caps the stage current in large hits, triode at rest
 XM13 outb outb vdd vdd sg13_lv_pmos w=0.3u l=0.6u ad=0.102p as=0.102p pd=1.28u ps=1.28u   $ W/L of M14 at a fifth of its area: outb pole
 
@@ -19,17 +19,17 @@ XM17c n17b vdb vss vss sg13_lv_nmos w=0.5u l=2u ad=0.17p as=0.17p pd=1.68u ps=1.
 
 * inverter back to the restorer
 XM20 w2 w n20 vdd sg13_lv_pmos w=0.15u l=1u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XM21 w2 w2 vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u   $ copy of M12, so w2 rests at x
+XM21 w2 w2 vss vss sg13_lv_nmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u   $ copy of M12, so w2 rests at x
 
 * inverter current limit
-* M20L holds the inverter to about 4 nA, twice the rest current of M12, so w2 can rise only a few tens of mV above its rest
+* M20L holds the inverter to about 10 nA, four times the rest current of M12, so w2 can rise only about 50 mV above its rest
 * level. That bounds the restorer's pull-up and keeps x from overshooting after a hit.
-XM20L n20 pd vdd vdd sg13_lv_pmos w=3u l=0.5u ad=0.36p as=0.48p pd=4.8u ps=6.4u ng=4
+XM20L n20 pd vdd vdd sg13_lv_pmos w=8u l=0.5u ng=8 ad=0.84p as=1.08p pd=11.4u ps=15.2u
 
 * inverter floor
-* About 1 nA always flows in M21, so w2 stays within about 30 mV of its rest level during a hit
-* and the held restorer sees a negative V_GS.
-XM20F w2 pd vdd vdd sg13_lv_pmos w=0.75u l=0.5u ad=0.26p as=0.26p pd=2.2u ps=2.2u
+* About 0.5 nA always flows in M21, which lowers the loop gain and keeps w2 within about
+* 50 mV of its rest level during a hit.
+XM20F w2 pd vdd vdd sg13_lv_pmos w=0.4u l=0.5u ad=0.14p as=0.14p pd=1.5u ps=1.5u
 
 * restorer
 * MR (four segments) carries about a two-hundredth of IREF while x is above w2 (a hit): it is biased by its
@@ -39,11 +39,6 @@ XMRb r1 gr r2 vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0
 XMRc r2 gr r3 vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMRd r3 gr w2 vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMRR gr gr w2 vss sg13_lv_nmos w=7.5u l=0.13u ng=50 ad=0.6p as=0.64p pd=16u ps=17u
-
-* restorer hold while hit is high
-* The replica cannot bias MR below zero V_GS, where at ff_hot it leaks tens of pA. Pulling gr to
-* vss during a hit turns MR off while w2 stays up.
-XMH gr hit vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
 * restorer bias, about 5 pA
 XMIS pd vdb npd vss sg13_lv_nmos w=0.5u l=2u ad=0.17p as=0.17p pd=1.68u ps=1.68u

@@ -27,7 +27,7 @@ Rdb vdd_bank vdb 1e12
 Xbias vdb 0 numpix_bias_stage2
 
 * blocks under test
-Xgain2 outa outb hit vdd_gain2 0 vdb numpix_gain2
+Xgain2 outa outb vdd_gain2 0 vdb numpix_gain2
 Xdisc outb outd hitb vdd_disc 0 vdb numpix_disc
 Xinv1 hitb outd vdd_logic 0 sg13g2_inv_1
 Xinv2 hit hitb vdd_logic 0 sg13g2_inv_1

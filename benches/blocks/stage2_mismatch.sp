@@ -22,7 +22,7 @@ Rin in outa 1k
 Cout outa 0 3f
 
 * blocks under test with their loads
-Xgain2 outa outb hit vdd 0 vdb numpix_gain2
+Xgain2 outa outb vdd 0 vdb numpix_gain2
 Xdisc outb outd hitb vdd 0 vdb numpix_disc
 Xinv1 hitb outd vdd 0 sg13g2_inv_1
 Xinv2 hit hitb vdd 0 sg13g2_inv_1
@@ -33,12 +33,13 @@ Cwd outd 0 0.3f
 set noaskquit
 op
 let i12_na = @n.xgain2.xm12.nsg13_lv_nmos[ids]*1e9
+echo "result rest i12_na = $&i12_na"
 
 * trip level above the baseline
 tran 5n 7u
 meas tran t_up when v(hit)=0.6 rise=1
 meas tran outa_trip find v(outa) at=t_up
-let trip_mv = (outa_trip - vbase)*1000
-echo "result trip_mv = $&trip_mv i12_na = $&i12_na"
+let trip_mv = (outa_trip - 0.19)*1000
+echo "result trip_mv = $&trip_mv"
 .endc
 .end

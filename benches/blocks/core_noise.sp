@@ -12,7 +12,7 @@ Core noise at outa and outb
 .include benches/sensor.spice
 .include cells/numpix_core.spice
 .temp 27
-.options abstol=1e-16 gmin=1e-15 reltol=1e-4 method=gear
+.options abstol=1e-16 gmin=1e-15 rshunt=1e16 reltol=1e-4 method=gear
 .param vsup=1.2
 .param vdd=vsup
 .include benches/frame.spice
@@ -20,10 +20,12 @@ Core noise at outa and outb
 
 * noise analysis input, no signal
 inoise 0 in dc 0 ac 1
-.save v(xcore.outa) v(xcore.outb)
 
 .control
 set noaskquit
+
+* operating point through a short transient, as the signoff benches do
+optran 1 1 1 2u 2m 0
 
 * integrated output noise, 1 Hz to 10 GHz
 noise v(xcore.outb) inoise dec 20 1 10g
@@ -41,11 +43,11 @@ meas tran outa_base avg v(xcore.outa) from=0.5u to=0.99u
 meas tran outa_high max v(xcore.outa) from=1u to=10u
 let gain_outb = (outb_base - outb_low)/10
 let gain_outa = (outa_high - outa_base)/10
-let enc_outb = noise4.noise_outb/gain_outb
+let enc_outb = noise2.noise_outb/gain_outb
 let enc_outa = noise4.noise_outa/gain_outa
 let gain_outb_uv = gain_outb*1e6
 let gain_outa_uv = gain_outa*1e6
-let noise_outb_mv = noise4.noise_outb*1e3
+let noise_outb_mv = noise2.noise_outb*1e3
 let noise_outa_mv = noise4.noise_outa*1e3
 echo "noise_outb_mv = $&noise_outb_mv gain_outb_uv_per_e = $&gain_outb_uv enc_outb_e = $&enc_outb"
 echo "noise_outa_mv = $&noise_outa_mv gain_outa_uv_per_e = $&gain_outa_uv enc_outa_e = $&enc_outa"

@@ -6,7 +6,7 @@
 XM14 outd outb vdd vdd sg13_lv_pmos w=0.5u l=1u ad=0.17p as=0.17p pd=1.68u ps=1.68u   $ same as M16: 0.5 um2 for matching, 3.5 fF on outb
 
 * threshold sink, held while hit is high
-* Two segments in series at the iref_db diode's length, 5.6 nA, releases about 100 e- above the baseline.
+* Two segments in series at the iref_db diode's length give 5.6 nA, about twice the rest current.
 XM15a outd vdb n15 vss sg13_lv_nmos w=0.75u l=2u ad=0.26p as=0.26p pd=2.2u ps=2.2u
 XM15b n15 vdb vss vss sg13_lv_nmos w=0.75u l=2u ad=0.26p as=0.26p pd=2.2u ps=2.2u
 

@@ -9,10 +9,10 @@ Mirror bank bench
 .include cells/numpix_amp.spice
 .include cells/numpix_rst.spice
 
-xbias iref_bias iref_db iref_rst vdd 0 vbp vfb vrst numpix_bias
+xbias iref_bias iref_db iref_rst vdd 0 vbp vbn vfb vrst vdb numpix_bias
 
 * pixel loads on the bias lines, input and output held at their rest levels
-xamp amp_in amp_out vdd 0 vbp iref_bias numpix_amp
+xamp amp_in amp_out vdd 0 vbp vbn numpix_amp
 vamp_in amp_in 0 0.39
 vamp_out amp_out 0 0.19
 xrst in in vdd 0 vfb vrst numpix_rst

@@ -14,8 +14,8 @@ Amplifier and reset loop bench
 
 * amplifier and reset, loaded at outa by a 1 fF stand-in for stage 2
 xsensor in 0 numpix_sensor cdet=2f ileak=0 q=1200 t0=2u
-xbias iref_bias iref_db iref_rst vdd 0 vbp vfb vrst numpix_bias
-xamp in outa vdd 0 vbp iref_bias numpix_amp
+xbias iref_bias iref_db iref_rst vdd 0 vbp vbn vfb vrst vdb numpix_bias
+xamp in outa vdd 0 vbp vbn numpix_amp
 xrst in outa vdd 0 vfb vrst numpix_rst
 xinj 0 in numpix_inj
 cload outa 0 1f

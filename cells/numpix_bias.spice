@@ -47,7 +47,8 @@ XMRD vdb iref_db bias_d vss sg13_lv_nmos w=0.3u l=2u ad=0.102p as=0.102p pd=1.28
 * Long nMOS carry about 1 nA at V_GS = 0 on ff_hot, so the input cannot be a diode. A follower
 * drives gate_r instead, and MCI, fifty M7 widths on vfb, holds the input's drain near obr's level,
 * because the string's current depends on its drain voltage by 3 to 5 %. MNL has its gate on vss
-* and only conducts at ff_hot, where the follower would otherwise starve.
+* and only conducts at ff_hot, where the follower would otherwise starve. MCR makes iref_rst the
+* loop's dominant pole.
 XMNI1 xi gate_r vss vss sg13_lv_nmos w=0.15u l=40u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMNI2 xi gate_r vss vss sg13_lv_nmos w=0.15u l=40u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMNF1 mnf1 iref_rst gate_r vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
@@ -56,7 +57,7 @@ XMNF3 vdd iref_rst mnf2 vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=
 XMNL gate_r vss vss vss sg13_lv_nmos w=1.5u l=2u ad=0.51p as=0.51p pd=3.68u ps=3.68u
 XMCI iref_rst vfb xi vss sg13_lv_nmos w=7.5u l=1u ad=2.55p as=2.55p pd=15.7u ps=15.7u
 XMNS gate_r gate_r vss vss sg13_lv_nmos w=0.15u l=20u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XMCR vss iref_rst vss vss sg13_lv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMCR vss iref_rst vss vss sg13_lv_nmos w=2u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * divide by 10 in a string of five input units
 XMNO1 mno1 gate_r vss vss sg13_lv_nmos w=0.15u l=40u ad=0.051p as=0.051p pd=0.98u ps=0.98u
@@ -105,7 +106,9 @@ XM6R10 yr vrst p5r vdd sg13_lv_pmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u 
 * drive vrst
 * At ff_hot the copies run at V_SG near 40 mV, so a diode would leave them in the linear
 * region. A follower keeps their drain yr a long pMOS V_SG below vrst instead. Its load MLB
-* hangs on bias_p, not on vrst, so that the loop has no state without current.
+* hangs on bias_p, not on vrst, so that the loop has no state without current. MCL is off at
+* rest; it clamps yr below vrst, without which the operating point often fails to converge.
+XMCL vrst vrst yr vdd sg13_lv_pmos w=0.3u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMLS vss yr vrst vdd sg13_lv_pmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMLB vrst bias_p vdd vdd sg13_lv_pmos w=0.15u l=40u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 

@@ -1,13 +1,11 @@
 * numpix front-end core
 .subckt numpix_core vdd vss in inj hit iref_bias iref_db iref_rst
 
-* bias bank; iref_bias is also M8's gate line
-* The bank's own iref_db diode is tied off, since numpix_bias_stage2 holds that reference.
-xbias iref_bias vss iref_rst vdd vss vbp vfb vrst numpix_bias
-xbias2 iref_db vss numpix_bias_stage2
+* bias bank; the iref_db diode node is the threshold line of stage 2 and the discriminator
+xbias iref_bias iref_db iref_rst vdd vss vbp vbn vfb vrst numpix_bias
 
 * charge amplifier with its reset loop
-xamp in outa vdd vss vbp iref_bias numpix_amp
+xamp in outa vdd vss vbp vbn numpix_amp
 xrst in outa vdd vss vfb vrst numpix_rst
 xinj inj in numpix_inj
 

@@ -1,11 +1,11 @@
 * numpix front-end core
-.subckt numpix_core vdd vss in inj hit iref_bias iref_db iref_rst
+.subckt numpix_core vdd vss in inj hit iref_bias iref_db iref_rst nqs=0
 
 * bias bank; the iref_db diode node is the threshold line of stage 2 and the discriminator
 xbias iref_bias iref_db iref_rst vdd vss vbp vbn vfb vrst numpix_bias
 
 * charge amplifier with its reset loop
-xamp in outa vdd vss vbp vbn numpix_amp
+xamp in outa vdd vss vbp vbn numpix_amp nqs={nqs}
 xrst in outa vdd vss vfb vrst numpix_rst
 xinj inj in numpix_inj
 

@@ -13,10 +13,10 @@ Mirror bank with the pixel loads on every line
 .include benches/supply.spice
 
 * bank and its loads: MIB and M8, M5 to M7, M15
-xbias iref_bias iref_db iref_rst vdd 0 vbp vbn vfb vrst vdb numpix_bias
+xbias iref_bias iref_db iref_rst vdd 0 vbp vbn vfb vrst numpix_bias
 xamp amp_in amp_out vdd 0 vbp vbn numpix_amp
 xrst in outa vdd 0 vfb vrst numpix_rst
-xdisc outb outd vdd 0 vdb numpix_disc
+xdisc outb outd hitb vdd 0 iref_db numpix_disc
 
 * hold the pixel nodes at their rest levels; outa follows the replica's obr
 vamp_in amp_in 0 0.39
@@ -36,7 +36,7 @@ foreach setting 10 35
   let ireset_error_pct = 100 * (ireset_pa / $setting - 1)
   let ibias_na = 1e9 * @n.xamp.xmib.nsg13_lv_pmos[ids]
   let ibiasn_na = 1e9 * @n.xamp.xm8.nsg13_lv_nmos[ids]
-  let idb_na = 1e9 * @n.xdisc.xm15.nsg13_lv_nmos[ids]
+  let idb_na = 1e9 * @n.xdisc.xm15a.nsg13_lv_nmos[ids]
   let m8_vdsat_mv = 1000 * @n.xamp.xm8.nsg13_lv_nmos[vdss]
   let baseline_mv = 1000 * v(xbias.obr)
   let vb_mv = 1000 * v(xbias.vb)

@@ -4,7 +4,7 @@ Stage 2 and discriminator bench
 .include sg13g2_stdcell.spice
 .include cells/numpix_gain2.spice
 .include cells/numpix_disc.spice
-.include cells/numpix_bias_stage2.spice
+.include cells/numpix_bias.spice
 .temp 27
 .options abstol=1e-16 gmin=1e-15 reltol=1e-4 method=gear
 
@@ -24,7 +24,9 @@ Cout outa 0 3f
 * threshold current
 Idb vdd_bank vdb {idb}
 Rdb vdd_bank vdb 1e12
-Xbias vdb 0 numpix_bias_stage2
+Ibias vdd_bank iref_bias 25n
+Irst vdd_bank iref_rst 1n
+Xbias iref_bias vdb iref_rst vdd_bank 0 vbp vbn vfb vrst numpix_bias
 
 * blocks under test
 Xgain2 outa outb vdd_gain2 0 vdb numpix_gain2

@@ -114,6 +114,8 @@ def main(argv=None):
                              "records, pulses and tot_us the first's")
     parser.add_argument("--case", type=case, action="append", default=[],
                         help="hit record with its own windows: 'FILE quiet=T0:T1 expect=T0:T1 rest=T'")
+    parser.add_argument("--extra-case", type=case, action="append", default=[],
+                        help="hit record with its own windows, judged into cases_ok instead of hit_ok")
     parser.add_argument("--log", help="ngspice log in the run folder; a transient operating point fails hit_ok")
     args = parser.parse_args(argv)
     try:
@@ -124,17 +126,20 @@ def main(argv=None):
             raise ExtractError("no --quiet or --expect window to judge hit_ok on")
         folder = waveform.run_folder(args.dir)
         results = []
-        for name, windows in records:
+        for name, windows in records + args.extra_case:
             waveform.progress(SCRIPT, f"judging {name}")
             t, v = waveform.read_wrdata(folder / name)
             results.append(judge(t, v, vdd, **windows))
             if len(results) == 1:
                 results[0]["tot_us"] = first_width(t, v, vdd) * 1e6
+        results, extras = results[:len(records)], results[len(records):]
         figures = dict(results[0], hit_ok=min(result["hit_ok"] for result in results))
+        if extras:
+            figures["cases_ok"] = min(result["hit_ok"] for result in extras)
         if args.log:
             figures["op_fallbacks"] = transient_fallbacks(folder / args.log)
             if figures["op_fallbacks"]:
-                figures["hit_ok"] = 0
+                figures |= {key: 0 for key in ("hit_ok", "cases_ok") if key in figures}
         waveform.print_figures(figures)
     except ExtractError as error:
         waveform.fail(SCRIPT, error)

@@ -163,3 +163,15 @@ def test_script_missed_later_case_is_a_miss_not_an_error(tmp_path, wrdata, scrip
                   "--vdd", VDD, folder=tmp_path)
     assert done.returncode == 0, done.stderr
     assert parse(done.stdout) == pytest.approx({"hit_ok": 0, "pulses": 1, "tot_us": 3})
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_script_extra_cases_judged_apart(tmp_path, wrdata, script, parse, order):
+    wrdata(tmp_path / "hit_pair.txt", *train((2e-6, 3e-6, VDD), (10e-6, 1e-6, VDD)))
+    wrdata(tmp_path / "hit_twice.txt", *train((2e-6, 3e-6, VDD), (6e-6, 0.5e-6, VDD)))
+    main = ["--case", "hit_pair.txt quiet=0:1u expect=1u:6u expect=9u:15u rest=19u"]
+    extras = ["hit_twice.txt quiet=0:1u expect=1u:9u rest=19u", "hit_pair.txt expect=1u:6u"][::order]
+    done = script("pulses", *main, "--extra-case", extras[0], "--extra-case", extras[1], "--vdd", VDD,
+                  folder=tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert parse(done.stdout) == pytest.approx({"hit_ok": 1, "pulses": 2, "tot_us": 3, "cases_ok": 0})

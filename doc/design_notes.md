@@ -96,6 +96,56 @@ discriminator trips at outa = 0.459 V with a gain of 3.05 there and takes 108 ns
     row on the schematic (87 to 114 ns). With the kit's non-quasi-static model switched on for M13 and M14
     the block bench gives 365 ns; the sign-off runs use the quasi-static model that the kit selects by default.
 
+### Second circuit
+
+These failures were met while the bank, the input stage and stage 2 were redesigned for the corners and
+mismatch. Each was seen on a block bench or a `signoff sim` run of the schematic.
+
+11. **V(s1) spread of 0.22 V or more with a diode M3.** With M3 as a diode under M2, both nMOS thresholds
+    and the body effect add at s1, so no sizing gave the range at ff_hot and the headroom at ss_cold
+    together (best: 0.199 V of range at ff_hot with 0.134 V of headroom at ss_cold). A pMOS diode spread
+    s1 by 0.31 V. Fix: M3's gate on s1, long, narrow and in strong inversion, near its zero-temperature
+    point (s1 spreads 0.10 V).
+12. **Non-quasi-static transient stops on long channels.** With rfmode=1 a single 32 um channel (and a
+    16 um one at the hot corners) stops the transient. Fix: M3 as four 8 um segments. In the whole core
+    the non-quasi-static model still stops the transient at its first step, because its channels start
+    empty and draw milliamperes for picoseconds, which knocks the picoamp loop; a bench that held the
+    amplifier's nodes for 1 us with ideal switches then failed its operating point. The speed bench
+    therefore runs the quasi-static model (open item).
+13. **M1's V_SD spread 17 to 22 mV sigma in the core.** IBIAS mismatch moves V_SD three times as much as
+    any other device (30 mV for 10 mV of MIB's gate). Fix for now: M2 lengthened from 6 to 9 um, which
+    costs 12 mV of range at ff_hot; larger IBIAS mirrors are the real fix.
+14. **Long nMOS diode in the reset mirror at ff_hot.** Long lv nMOS conduct about 1 nA at V_GS = 0 there,
+    so a diode-connected input cannot set 1 nA. Fix: two 0.15/40 um input units driven by a follower.
+15. **pMOS diode of the second reset stage in its linear region at ff_hot** (V_SG 40 mV). Fix: vrst driven
+    by a pMOS follower so the copies' drains sit a long pMOS V_SG below vrst.
+16. **Zero-current state in the vrst follower** with a self-biased load. Fix: the load's gate on bias_p.
+17. **Reset string 2 to 5 % low**, from its drain-voltage dependence even at L = 40 um. Fix: a cascode on
+    vfb holds the input's drain near the output string's drain.
+18. **vfb amplifier offset of 20 mV** from about 0.65 nA of gate tunnelling in a pMOS capacitor at 1.1 V.
+    Fix: the capacitor removed.
+19. **Gate-current shot noise on the 100 MOhm vbp line** (8.9 mV each at outa from two devices whose gates
+    hung on it). Fix: their gates moved to bias_p.
+20. **IRESET 8 % high at ff_hot** from gate-drain leakage of the M7 copies at 1.07 V. Fix: a cascode holds
+    their drains near 0.3 V.
+21. **Operating point of the bank fails in some corners** (Newton, then a transient fallback to an all-zero
+    state). Fix so far: a clamp on the vrst follower node and a slower reset input loop; the convergence
+    is still narrow (open item).
+22. **pMOS restorer for stage 2** held x about 80 mV high, because its junction leakage beat its off
+    current. Fix: an nMOS restorer, whose junction pulls the same way as its weak direction.
+23. **Plain nMOS restorer** gave a 544 kHz high-pass at tt (the loop gain multiplied its conductance).
+    Fix: a replica bias at 1/200 and a floor current in the inverter.
+24. **Unlimited inverter in the stage-2 loop** drew 3.2 uA at ss_cold and held x 70 mV high for 0.7 ms
+    after a hit. Fix: a current limit from the pd line; a limit in M21's leg or driven from outb made a
+    latched-off state.
+25. **Hysteresis at 25 % of IDB** gave six or seven pulses with 20 aF from hit to in, because 20 aF at
+    1.2 V kicks about 150 e- back into in. Fix: hysteresis of about 78 %, so hit releases near the
+    baseline.
+26. **Restorer held during hits** (switched by hitb): the operating point settled fired in 4 of 12
+    samples. Fix: no hold; the restorer's weak direction limits the droop instead.
+27. **Stage-2 loop range of +-30 mV with a minimum M12**: the loop saturated and the trip spread 33 mV.
+    Fix: M12 0.3/0.5 um and a +-50 mV range (12.4 mV of spread).
+
 ## Open items
 
 - **ENC.** The integrated noise at outb is about 2.5 mV rms and the 10 e- gain there is 22 to 44 uV/e-, so the

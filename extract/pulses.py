@@ -116,7 +116,8 @@ def main(argv=None):
                         help="hit record with its own windows: 'FILE quiet=T0:T1 expect=T0:T1 rest=T'")
     parser.add_argument("--extra-case", type=case, action="append", default=[],
                         help="hit record with its own windows, judged into cases_ok instead of hit_ok")
-    parser.add_argument("--log", help="ngspice log in the run folder; a transient operating point fails hit_ok")
+    parser.add_argument("--log", help="ngspice log in the run folder; a transient operating point fails cases_ok, "
+                                      "or hit_ok where there are no extra cases")
     args = parser.parse_args(argv)
     try:
         vdd = supply(args.vdd)
@@ -139,7 +140,7 @@ def main(argv=None):
         if args.log:
             figures["op_fallbacks"] = transient_fallbacks(folder / args.log)
             if figures["op_fallbacks"]:
-                figures |= {key: 0 for key in ("hit_ok", "cases_ok") if key in figures}
+                figures["cases_ok" if extras else "hit_ok"] = 0
         waveform.print_figures(figures)
     except ExtractError as error:
         waveform.fail(SCRIPT, error)

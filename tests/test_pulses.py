@@ -175,3 +175,12 @@ def test_script_extra_cases_judged_apart(tmp_path, wrdata, script, parse, order)
                   folder=tmp_path)
     assert done.returncode == 0, done.stderr
     assert parse(done.stdout) == pytest.approx({"hit_ok": 1, "pulses": 2, "tot_us": 3, "cases_ok": 0})
+
+
+def test_script_transient_operating_point_fails_the_extra_cases_only(tmp_path, wrdata, script, parse):
+    wrdata(tmp_path / "hit.txt", *train((2e-6, 3e-6, VDD)))
+    (tmp_path / "run.log").write_text("Transient op started\nTransient op finished successfully\n")
+    done = script("pulses", "--case", "hit.txt expect=1u:6u", "--extra-case", "hit.txt expect=1u:6u",
+                  "--vdd", VDD, "--log", "run.log", folder=tmp_path)
+    assert parse(done.stdout) == pytest.approx({"hit_ok": 1, "pulses": 1, "tot_us": 3, "cases_ok": 0,
+                                                 "op_fallbacks": 1})

@@ -2,7 +2,9 @@ numpix design review
 ====================
 
 The plan was reviewed before any circuit work, by reviewers who had only the requirements and the plan, and
-fixed afterwards. A second reading of the plan added two cases on the benches. This table keeps each finding
+fixed afterwards. A second reading of the plan added two cases on the benches. Rows 14 to 23 come from the
+review of the first circuit, and rows 24 to 29 from the review of the second circuit's plan, which was given
+only the requirements, the plan and a page describing the changes. This table keeps each finding
 with the fix and the test or run that covers it. "Not run yet" says why.
 
 .. list-table::
@@ -95,6 +97,114 @@ with the fix and the test or run that covers it. "Not run yet" says why.
      - Settling is measured against outa's operating point at the same corner, the record runs to 2.5 ms, and
        hit high or outa off its operating point at the end fails the run.
      - Start-up row: 55 to 302 us.
+   * - 14
+     - ENC set by the mirror bank's noise: the IBIAS diodes' noise rides unfiltered gate lines into MIB and
+       M8 (46 mV rms at outa at tt, ENC at outa alone 54 e-).
+     - serious
+     - Open. The second circuit filters vbp and vbn (ten weak pass devices into a MOS capacitor) and brings
+       the bank's share of the noise power at outa to 14 % (ss_hot) and 20 % (tt); it is not landed.
+     - Noise bench prints the ENC at outa beside the ENC at outb and the five largest contributors at outb.
+   * - 15
+     - Stage 2 rests at about 50 pA, so outb's pole is a few kHz to 30 kHz and a 10 e- pulse does not pass
+       (ENC 109 e- at ss_hot).
+     - serious
+     - Open. The AC-coupled stage 2 of the second circuit rests at 2.5 nA with outb's pole at 2.5 to 5 MHz,
+       but its restorer fails review finding 24; not landed.
+     - ENC row at ss_hot (pending).
+   * - 16
+     - With the non-quasi-static model on M13 and M14 the speed is 195 to 257 ns.
+     - serious
+     - Open. The second circuit's stage 2 has no device over 1 um; its input stage keeps 9 and 32 um
+       channels (M2, M3), on which the non-quasi-static model stops the whole-core transient at its first
+       step (design notes, failure 12).
+     - Speed bench, quasi-static; the non-quasi-static run is a pending item.
+   * - 17
+     - IRESET spreads about 40 % from pixel to pixel; with 3 pA of leakage one pixel in 200 sticks with hit
+       high.
+     - serious
+     - Open. The second circuit's bank gives 8.6 % sigma over 200 samples at tt; not landed.
+     - Project row yield_leakage, 200 samples at ss_hot with 3 pA: 199 of 200 work on the first circuit,
+       which meets the row; the spread itself is unchanged.
+   * - 18
+     - The bank leaks about 5 pA at ff_hot past its setting, so the leakage row ran at 14 pA.
+     - serious
+     - Open. The second circuit's bank holds IRESET within 3 % at every corner at 10 and 35 pA; not
+       landed.
+     - Leakage, function and recovery benches print ireset_meas_pa.
+   * - 19
+     - Phase margin under 45 degrees in 8 of 60 samples at ss_cold and 35 pA.
+     - serious
+     - Open. The second circuit's input stage has 112 to 119 degrees at every corner.
+     - Project row stability_samples: 200 samples at ss_cold and 35 pA, at least 198 with 45 degrees. On the
+       first circuit 4 samples have no operating point, so the row is not measured.
+   * - 20
+     - The vfb replica does not track at ff_hot; range 81 mV there.
+     - serious
+     - Open. The second circuit's input stage (M3 in strong inversion, gate on s1) and vfb loop give 238 to
+       395 mV of range; not landed.
+     - Function bench prints range_mv (knee minus baseline) at every corner.
+   * - 21
+     - Threshold moves -21 % to +23 % over process.
+     - moderate
+     - Open.
+     - Project row threshold_corners prints the threshold at every corner (no limit): 233 to 363 e-.
+   * - 22
+     - No hysteresis: 10 aF from hit to in gives a second pulse.
+     - serious
+     - Open. The second circuit's discriminator has hysteresis switched by hitb and passes 20 aF; not
+       landed.
+     - Project row function_cases: 20 aF from hit to in at every corner.
+   * - 23
+     - Function bench too thin, and an operating point reached only through the transient fallback.
+     - moderate
+     - Cases at 360 e- (1.2 times the nominal threshold) and 10000 e-, and with 20 aF from hit to in; a
+       transient operating point fails the cases.
+     - Project row function_cases at every corner, 10 and 35 pA: missed on the first circuit in 7 of 8 runs.
+   * - 24
+     - Second circuit, stage 2: the restorer's nMOS string conducts freely in the direction that pulls x
+       down and only weakly in the direction that restores it, so after one 2000 e- hit x recovers in
+       about 3.5 s at tt and 28 ms at ff_hot, a hit train lowers x and raises the threshold by hundreds
+       of e-, and at power-up x charges in the weak direction for 13 ms to 35 s.
+     - serious
+     - A charge-pump restorer: two bank-set currents into x, switched by the rest loop, with the pull-down
+       at most 1 pA and the pull-up at least ten times that. Not built.
+     - Not built. The start-up and recovery benches must also probe x, with a case of two 2000 e- hits
+       200 us apart.
+   * - 25
+     - Second circuit, discriminator: the hysteresis in charge scales with temperature while the 20 aF
+       kick-back (150 e- at 1.2 V, 165 e- at 1.32 V) does not, so at 0 C and 1.32 V the one-pulse margin is
+       -10 to +14 e-.
+     - moderate
+     - Keep the hit-to-in coupling under 4 aF with a shield in the layout, and show three ENC of margin at
+       ff, 0 C and 1.32 V with the extracted coupling.
+     - Not built.
+   * - 26
+     - Second circuit: the threshold sigma budget was not redone at x, where M14 and M16 reach the trip one
+       to one; the pair gives 20 to 38 e- before the sinks.
+     - moderate
+     - Size M14 and M16 for 2 mV of V_T sigma (2.3 to 6 um2), raise the rest current to hold outb's pole.
+     - Not built; threshold sigma over 200 samples.
+   * - 27
+     - Second circuit: the quasi-static speed figure does not hold on the 41 um M2/M3 path (f_T about 2 MHz).
+     - moderate
+     - Model M2 and M3 as segments of 2 um or less, or bound the difference on an amplifier-only bench with
+       the non-quasi-static model.
+     - Not built.
+   * - 28
+     - Second circuit: the bank's new loops (vfb amplifier, follower-driven mirror inputs, vb follower) and
+       the stage-2 rest loop have no stability row; the nMOS 1:10 input has a pole near 24 kHz.
+     - moderate
+     - A Tian-probe row for each loop at ss_cold and ff_hot, at 10, 35 and 48 pA, and a step test for the
+       rest loop.
+     - Not built.
+   * - 29
+     - Second circuit: weak-inversion filter pass devices raise their resistance about 16 times at ss_cold,
+       so vbp settles to 5 mV in 0.7 to 1.4 ms; the bank's 147 um2 of gate area is 65 % of the pitch.
+     - minor
+     - A power-on bypass of the filters, and a start-up bench that prints vbp and vbn; report the pixel's area
+       apart from the bank.
+     - Not built.
+
 
 Changes to the plan
 -------------------
@@ -105,3 +215,10 @@ The first circuit changed two parts of the plan. Neither has had a separate revi
   V_SD is then V_GS2 - V_SG4 in each pixel, its own mismatch included (190 to 250 mV over the corners).
 - M5 and M6 share one gate line as a self-cascode, and the bank's diode is ten copies of the pair, because
   stacked pMOS diodes for two gate lines left no headroom at ss_cold.
+
+The second circuit proposes five more changes, which were reviewed (rows 24 to 29) and are not in the
+product yet: M3 in strong inversion with its gate on s1 and C_f of 0.25 fF (about 0.40 mV/e-); stage 2
+AC-coupled through the smallest cap_cmim with a rest-current loop and restorer, tripping relative to the
+pixel's own baseline; a discriminator with hysteresis switched by hitb; filtered bias lines and
+follower-driven reset mirrors with a vfb loop around copies of M7; and a speed bench on the quasi-static
+model. The design notes give the sizes and figures of each.

@@ -60,6 +60,7 @@ def main():
     parser.add_argument("--per-device", action="store_true", help="one group per device instead of per block")
     parser.add_argument("--only", nargs="*", help="group names to run (default: all)")
     parser.add_argument("--out", default="build/sigma")
+    parser.add_argument("--cores", type=int, default=4, help="cores for each signoff run")
     args = parser.parse_args()
 
     texts = {cell: (ROOT / "cells" / f"{cell}.spice").read_text() for cell in CELLS}
@@ -81,7 +82,7 @@ def main():
 
         print(f"sigma_breakdown: {name}: {len(keep)} devices with mismatch, {args.samples} samples", flush=True)
         subprocess.run(["signoff", "sim", str(relative / "config.toml"), "threshold", "--corner", "tt",
-                        "--samples", str(args.samples), "--out", str(relative / "run")],
+                        "--samples", str(args.samples), "-j", str(args.cores), "--out", str(relative / "run")],
                        cwd=ROOT, check=True, stdout=subprocess.DEVNULL)
         values = thresholds(folder / "run")
         if len(values) < 2:

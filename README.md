@@ -21,31 +21,39 @@ baseline after a hit and absorbs the sensor's leakage. Every other block is plai
 ## Results
 
 Every figure below is from the schematic (kit models, junction areas, estimated wire loads), made by
-`signoff run signoff/numpix.toml` inside `make test` in CI on 2026-12-22. The core is not drawn yet, so no
-row has an extracted figure; the speed and ENC rows are held to the extracted layout once it exists.
+`signoff run signoff/numpix.toml` on 2026-12-22 from the commit that added the corners-and-mismatch benches
+(the same run that `make test` makes in CI). The core is not drawn yet, so no row has an extracted figure; the
+speed and ENC rows are held to the extracted layout once it exists.
 
 | row | limit | figure | worst corner | source | status |
 |---|---|---|---|---|---|
 | function at typical: one pulse per hit, none between, hit low at rest | 1 | 1 | tt, 10 and 35 pA | schematic | met |
 | function at every corner | 1 | 1 | all four, 10 and 35 pA | schematic | met |
+| function cases: 360 e-, 10000 e-, 20 aF from hit to in, no transient operating point (project row) | 1 | 0 | 7 of 8 runs | schematic | missed, open |
 | yield: 200 samples settle with M1 saturated, stay silent, fire on 600 e- within 1 us | at least 0.99 | 1.00 (200 of 200 at each corner) | ss_cold, ss_hot | schematic | met |
-| speed: 1200 e- to hit | at most 150 ns | 114 ns | ss_hot | schematic | met on the schematic; extracted layout not built |
+| yield with 3 pA of sensor leakage (project row) | at least 0.99 | 0.995 (199 of 200) | ss_hot | schematic | met |
+| speed: 1200 e- to hit, quasi-static model | at most 150 ns | 114 ns | ss_hot | schematic | met on the schematic; extracted layout and non-quasi-static run open |
 | nominal threshold | 285 to 315 e- | 295 e- | tt | schematic | met |
+| threshold at every corner (project row, no limit) | | 233 to 363 e- | ff_hot, ss_cold | schematic | printed |
 | threshold sigma, 200 samples | at most 35 e- | 26.7 e- | tt | schematic | met |
 | threshold sigma, stretch | at most 20 e- | 26.7 e- | tt | schematic | missed (stretch) |
-| ENC at the discriminator input | at most 40 e- | 109 e- | ss_hot | schematic | missed, open |
+| ENC at the discriminator input (outb) | at most 40 e- | 109 e- (60 e- at outa) | ss_hot | schematic | missed, open |
 | ENC, stretch | at most 25 e- | 109 e- | ss_hot | schematic | missed (stretch) |
-| leakage: threshold shift from 3 pA at 70 C, reset 10 pA | at most 20 e- | 18 e- | tt and ss_hot | schematic | met |
+| leakage: threshold shift from 3 pA at 70 C, reset 10 pA | at most 20 e- | 18 e- | tt and ss_hot | schematic | met (IRESET is 14 pA at ff_hot, see the design notes) |
 | recovery after 2000 e- | at most 100 us | 32.7 us | ss_cold | schematic | met |
 | supply power, idle | at most 0.8 uW | 0.41 uW | tt | schematic | met |
 | phase margin of the reset loop, C_det 0.5 and 2 fF | at least 45 deg | 55.3 deg | ss_cold, 35 pA | schematic | met |
+| phase margin in 200 samples at ss_cold, 35 pA (project row) | 198 of 200 at 45 deg | not measured: 4 samples have no operating point | ss_cold | schematic | open |
 | start-up from a 0 V supply ramp | at most 1000 us | 302 us | ss_cold | schematic | met |
 | model against transistors, time over threshold | at most 10 % | not measured | | model | open: no model yet |
 | core area against a 15 um pitch | at most 225 um2 | not measured | | layout | open: not drawn (stretch) |
 
-The open items and their reasons are in `signoff/pending`, and the design notes explain the two misses. The
-threshold bisection keeps its mismatch sample: `make brackets` bisects four samples from brackets that start
-at 0 and at 37 e-, and their thresholds agree within 1 e-.
+The open items and their reasons are in `signoff/pending`. A second circuit for the corners and mismatch
+(quiet matched bank, a stage 2 that rests fast and trips on the pixel's own baseline, hysteresis, range at
+ff_hot) was built and run on the schematic but is not in the product yet: the design notes give its sizes,
+its figures and why it did not land, and the design review lists what its review found. The threshold
+bisection keeps its mismatch sample: `make brackets` bisects four samples from brackets that start at 0 and
+at 37 e-, and their thresholds agree within 1 e-.
 
 ## Use
 
@@ -61,6 +69,8 @@ every failure is on the open list, `signoff/pending`.
 | `make blocks` | runs the block benches (mirror bank, amplifier with its reset loop, injection capacitor, stage 2 with the discriminator) at the typical corner |
 | `make loop-hold` | recorded run: the function bench with iref_bias at 25 and 30 nA |
 | `make tolerance` | recorded run: function, threshold and leakage with abstol and gmin ten times lower |
+| `make crossings` | recorded run: speed, stability, start-up and power at the corners where the ranges cross |
+| `make sigma-breakdown` | recorded run: threshold sigma with mismatch on one block at a time, 40 samples each |
 
 CI (`.ci/run`) calls `make test`. The whole run took 9 minutes on 8 cores (2026-12-22); about 60 core-minutes
 of it are ngspice, so a 2-core machine needs about 35 minutes.
@@ -84,5 +94,7 @@ ngspice testbenches, the sensor model (`sensor.spice`), the supply and reference
 frame that most benches share (`frame.spice`), and
 `benches/blocks/` the block benches, plain ngspice decks that `make blocks` runs with a generated
 `.spiceinit` pointing at the kit. `extract/` is the Python extraction (ENC, threshold, yield, pulses) that
-the benches call, with its tests in `tests/`. `signoff/` holds the configuration, the copy of the locked
-limits and the open list. `doc/` holds the design notes and the design review.
+the benches call, with its tests in `tests/`. `signoff/` holds the two configurations (`numpix.toml` for the
+rows on transistors, `numpix_core.toml` for the drawn core, which has no layout yet), the copies of the
+locked limits and the open list. `runs/` holds the configurations and the script of the recorded runs
+outside CI. `doc/` holds the design notes and the design review.

@@ -96,10 +96,10 @@ discriminator trips at outa = 0.459 V with a gain of 3.05 there and takes 108 ns
     row on the schematic (87 to 114 ns). With the kit's non-quasi-static model switched on for M13 and M14
     the block bench gives 365 ns; the sign-off runs use the quasi-static model that the kit selects by default.
 
-### Second circuit
+### Failures of the second circuit
 
 These failures were met while the bank, the input stage and stage 2 were redesigned for the corners and
-mismatch. Each was seen on a block bench or a `signoff sim` run of the schematic.
+mismatch (next section). Each was seen on a block bench or a `signoff sim` run of the schematic.
 
 11. **V(s1) spread of 0.22 V or more with a diode M3.** With M3 as a diode under M2, both nMOS thresholds
     and the body effect add at s1, so no sizing gave the range at ff_hot and the headroom at ss_cold
@@ -146,16 +146,65 @@ mismatch. Each was seen on a block bench or a `signoff sim` run of the schematic
 27. **Stage-2 loop range of +-30 mV with a minimum M12**: the loop saturated and the trip spread 33 mV.
     Fix: M12 0.3/0.5 um and a +-50 mV range (12.4 mV of spread).
 
+## Second circuit, not landed
+
+A second circuit was built for the corners and mismatch and run on the schematic. It is not in the product,
+because with it the threshold at tt, the leakage row at ss_hot and the start-up row at the slow corners fail,
+and its stage-2 restorer fails review (design review, row 24). You should read it as the starting point of
+the next attempt. Its blocks were:
+
+| block | change |
+|---|---|
+| input stage | M3 four 0.15/8 um segments in strong inversion, gate on s1, under M2 (0.15/9 um); M4 0.4 um long; C_f 0.25 fF drawn |
+| bank | vbp and vbn through ten weak pass devices in series (about 100 MOhm) into MOS capacitors; reset mirror of an nMOS 1:10 stage (0.15/40 um units, follower-driven input) and ten copies of M5/M6 driven by a pMOS follower; vfb from an amplifier that holds the sources of ten copies of M7 at vb, a follower of an M8 copy about 35 mV above M8's V_DSsat |
+| stage 2 | outa AC-coupled through the smallest cap_cmim to x, the gate of M12 (0.3/0.5 um) into the diode M13 (0.3/0.6 um); a loop (M16 against M17, a current-limited inverter, a restorer of four minimum nMOS) holds M12 at iref_db/12; MLIM caps the current in large hits |
+| discriminator | M14 0.5/1 um against IDB from the iref_db diode (2/2 um, four fingers), with a hysteresis sink switched by hitb (release at about 22 % of the trip current) |
+
+Its figures, from `signoff sim signoff/numpix.toml BENCH --samples 0` on that netlist (schematic, 10 pA
+unless named):
+
+| figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| IRESET at 10 / 35 pA (pA) | 9.82 / 34.64 | 9.73 / 34.51 | 9.72 / 34.58 | 9.94 / 35.78 |
+| range, knee minus baseline (mV) | 338 | 395 | 341 | 238 |
+| threshold (e-) | 343 | 283 | 355 | 459 |
+| leakage shift (e-) | 10 | | 66 | 10 |
+| speed, quasi-static (ns) | 51 | | | 83 |
+| ENC at outb / at outa (e-) | 31.8 / 37.0 | | no operating point | 41.3 / 45.1 |
+| phase margin at 10 / 35 pA (deg) | 117 / 112 | 119 / 113 | 119 / 114 | 119 / 115 |
+| recovery after 2000 e- (us) | 31.5 | 32.3 | 32.1 | 29.4 |
+| start-up (us) | 214 | fails | fails | 162 |
+| power (uW) | 0.43 | | | 0.52 |
+
+IRESET sigma was 8.6 % over 200 samples at tt (bank bench), and 20 samples at ss_cold all settled with M1
+saturated and fired on 600 e-. At ss_hot Newton's operating point fails only when stage 2 is present; the
+2 ms transient fallback leaves the stage-2 rest loop unsettled, which is what moves the ss_hot threshold with
+leakage (a 20 ms fallback settles x to the same 0.1288 V with and without leakage). The same loop made the
+operating point fail in 2 to 3 of 20 mismatch samples of the yield (with leakage) and stability benches at
+ss_cold. The 360 e- case fired at tt and the slow corners at 10 pA only. The review of its plan (design
+review, rows 24 to 29) found the restorer's strong direction reversed (x recovers in seconds at tt after a
+2000 e- hit), too little hysteresis margin at 0 C and 1.32 V, M14 and M16 undersized for the sigma budget
+at x, and no stability rows for the new loops.
+
 ## Open items
 
 - **ENC.** The integrated noise at outb is about 2.5 mV rms and the 10 e- gain there is 22 to 44 uV/e-, so the
   ENC is 57 e- at tt and 108 e- at ss_hot. At rest stage 2 carries about 50 pA, so outb's pole is near 30 kHz:
   the low-frequency noise at outa passes to outb, while a 10 e- pulse does not. A faster rest point needs more
   standby current in stage 2, which shortens the trip excursion that the leakage row relies on.
+  Attempts at the ENC row so far: (1) the first circuit, 108.6 e- at ss_hot; (2) the second circuit
+  (filtered bias lines, AC-coupled stage 2 resting at 2.5 nA), 31.8 e- at tt and 41.3 e- at ff_hot, with no
+  operating point at ss_hot, not landed. MIB is then the largest contributor (4.0 mV of 6.8 mV at outb at tt);
+  at ss_hot it sits at V_SD 0.17 V against a V_DSsat of 0.14 V, so it cannot be moved further into strong
+  inversion without lowering s1.
 - **Range at ff_hot.** The knee is 81 mV above the baseline at ff_hot, and the trip (0.345 V) is above the knee,
   so the charge gain at the trip drops to 0.52 mV/e- there and the threshold to 233 e-. The pixel still fires
   once per hit and the leakage shift is 16 e-.
-- **IRESET at ff_hot** is 41 % above nominal, against the plan's 5 %.
+- **IRESET at ff_hot** is 41 % above nominal, against the plan's 5 %. The second circuit's bank holds it within
+  3 %; with IRESET at a true 10 pA the first circuit's leakage shift at ff_hot is 22 e- (design review, row 18),
+  so the bank can only land together with a stage 2 that trips relative to the baseline or a larger range.
+- **Non-quasi-static speed.** Not run in the sign-off: on the first circuit M13 and M14 take the speed to 195 to
+  257 ns (design review, row 16).
 
 ## Simulator tolerance
 

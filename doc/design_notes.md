@@ -206,6 +206,45 @@ at x, and no stability rows for the new loops.
 - **Non-quasi-static speed.** Not run in the sign-off: on the first circuit M13 and M14 take the speed to 195 to
   257 ns (design review, row 16).
 
+## Threshold sigma by block
+
+`make sigma-breakdown` runs the threshold bench at tt over 40 samples with mismatch on one block's devices
+at a time (every other device of the blocks gets mm_ok=0; the kit's two inverters keep their mismatch in
+every group). On the first circuit (run of 2026-12-22):
+
+| block with mismatch | threshold sigma (e-) | share of the variance |
+|---|---|---|
+| numpix_bias (22 devices) | 21.3 | 56 % |
+| numpix_gain2 (8 devices, M12 segments and M13) | 12.8 | 20 % |
+| numpix_rst (M5, M6, M7) | 10.7 | 14 % |
+| numpix_amp (6 devices) | 8.4 | 9 % |
+| numpix_disc (M14, M15) | 3.0 | 1 % |
+| quadrature sum | 28.5 | |
+
+The sum is close to the 26.7 e- of the 200-sample run with every device mismatched. The bank dominates, through
+the reset mirror (its 0.15/0.13 um segments spread IRESET by about 40 %) and the vfb replica, which set outa's
+baseline one to one under an absolute trip. That is what the second circuit's matched bank and relative trip
+aim at. The per-device split inside the bank was not run.
+
+## Crossing corners
+
+`make crossings` runs the speed, stability, start-up and power benches at five corners outside the sign-off set
+(slow and cold at 1.32 V; fast and hot at 1.08 V; fast and cold; slow transistors with fast passives at 70 C;
+fast transistors with slow passives at 70 C). On the first circuit (run of 2026-12-22):
+
+| corner | speed (ns) | phase margin 10 / 35 pA (deg) | start-up (us) | power (uW) |
+|---|---|---|---|---|
+| ss, 1.32 V, 0 C | no hit | no crossing / 53.9 | 305.5 | 1.26 |
+| ff, 1.08 V, 70 C | 101.9 | 85.5 / 57.8 | 52.9 | 0.39 |
+| ff, 1.2 V, 0 C | 76.4 | 88.5 / 56.1 | 109.5 | 0.42 |
+| ss, 1.08 V, 70 C, fast passives | 109.8 | 91.0 / 60.1 | 227.4 | 0.34 |
+| ff, 1.32 V, 70 C, slow passives | 107.9 | 86.0 / 58.1 | 59.1 | 0.50 |
+
+At slow, cold and 1.32 V Newton's operating point fails and the 2 ms transient fallback ends with outa at
+0.935 V, in at 0.212 V and hit high, so the speed, power and 10 pA stability figures there are read from a
+false state. From a supply ramp (the start-up bench) the same corner settles to outa at 0.218 V with hit low.
+This case is listed in signoff/pending. Every other crossing meets its row.
+
 ## Simulator tolerance
 
 A run with abstol and gmin ten times lower (1e-17 A, 1e-16 S; `make tolerance`) gave the same figures at tt:

@@ -72,8 +72,10 @@ every failure is on the open list, `signoff/pending`.
 | `make crossings` | recorded run: speed, stability, start-up and power at the corners where the ranges cross |
 | `make sigma-breakdown` | recorded run: threshold sigma with mismatch on one block at a time, 40 samples each |
 
-CI (`.ci/run`) calls `make test`. The whole run took 9 minutes on 8 cores (2026-12-22); about 60 core-minutes
-of it are ngspice, so a 2-core machine needs about 35 minutes.
+CI (`.ci/run`) calls `make test`. The whole run took 21 minutes on a clean clone on 8 cores (2026-12-22, with
+two other ngspice processes running beside it); the 200-sample yield, threshold and stability runs and the
+function bench make up most of it. By that figure it is about 120 core-minutes, so a 2-core machine should
+need about an hour (an estimate; it was not run on 2 cores).
 
 ## Pins
 

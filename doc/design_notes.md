@@ -186,6 +186,16 @@ review, rows 24 to 29) found the restorer's strong direction reversed (x recover
 2000 e- hit), too little hysteresis margin at 0 C and 1.32 V, M14 and M16 undersized for the sigma budget
 at x, and no stability rows for the new loops.
 
+A further pass on stage 2 and the discriminator of that circuit (no change to the bank or the input stage)
+made Newton's operating point converge at every corner: the restorer carries a twelfth of its bias (0.7 to
+1.3 pA, against up to 0.08 pA of M12's gate leakage into x), M12 and its copy M21 are 0.3/0.13 um so x stays
+inside the loop's range at ff_hot, and every copy on the vdb line is built from the diode's own 0.5/8 um
+finger. Its thresholds at 10 pA were 293, 289, 323 and 331 e- at tt, ss_cold, ss_hot and ff_hot, 333 and 377 e-
+at 35 pA (tt, ff_hot), the leakage shift 8 e- at ss_hot, and the threshold sigma 18.8 e- over 19 samples at tt
+(one more sample had no operating point). 360 e- still did not fire at ss_hot and ff_hot at 35 pA, and the
+restorer's direction (design review, row 24) and its droop at ff_hot were not addressed, so this pass is not
+landed either.
+
 ## Open items
 
 - **ENC.** The integrated noise at outb is about 2.5 mV rms and the 10 e- gain there is 22 to 44 uV/e-, so the

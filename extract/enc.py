@@ -44,7 +44,7 @@ def gain(path, hit_s, sign=-1):
         raise ExtractError(f"{path}: no samples after the hit at {hit_s:g} s")
 
     # Reject a pulse of the wrong sign, or one that does not move
-    word, other = ("rise", "fall") if sign > 0 else ("fall", "rise")
+    word = "rise" if sign > 0 else "fall"
     peak, wrong = float(after.max()), float(after.min())
     if peak <= 0:
         raise ExtractError(f"{path}: no {word} from the baseline after the hit (largest move {-wrong:.3g} V)")

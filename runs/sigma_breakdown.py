@@ -5,7 +5,6 @@ import argparse
 import math
 import re
 import subprocess
-import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent

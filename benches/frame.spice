@@ -1,5 +1,5 @@
 * numpix bench frame
-.param cdet_ff=2 ileak_pa=0 qhit=1200 thit=5u qinj=0 tinj=1 cinj_nominal=2.15f
+.param cdet_ff=2 ileak_pa=0 qhit=1200 thit=5u qinj=0 tinj=1 cinj_nominal=2.15f nqs=0
 
 .include benches/supply.spice
 
@@ -8,4 +8,4 @@ xsensor in 0 numpix_sensor cdet={cdet_ff*1f} ileak={ileak_pa*1p} q={qhit} t0={th
 vinj inj_source 0 pwl(0 0 {tinj} 0 {tinj+2n} {-qinj*1.602e-19/cinj_nominal})
 rinj inj_source inj 1k
 
-xcore vdd 0 in inj hit iref_bias iref_db iref_rst numpix_core
+xcore vdd 0 in inj hit iref_bias iref_db iref_rst numpix_core nqs={nqs}

@@ -1,5 +1,5 @@
 * numpix power-up frame
-.param ireset_pa=10 iref_bias_na=25 iref_db_na=30 ramp=10u ramp_on=1 qhit=0 thit=1
+.param ireset_pa=10 iref_bias_na=25 iref_db_na=30 ramp=10u ramp_on=1 qhit=0 thit=1 nqs=0
 
 * supply ramp from 0 V through 10 ohm and 1 pF of grid decoupling; the references rise with it
 vsupply vdd_source 0 dc {vdd*ramp_on} pwl(0 0 {ramp} {vdd})
@@ -14,4 +14,4 @@ rrefr vdd iref_rst 1e12
 
 xsensor in 0 numpix_sensor cdet=2f ileak=0 q={qhit} t0={thit}
 vinj inj 0 0
-xcore vdd 0 in inj hit iref_bias iref_db iref_rst numpix_core
+xcore vdd 0 in inj hit iref_bias iref_db iref_rst numpix_core nqs={nqs}

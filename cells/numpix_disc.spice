@@ -1,11 +1,19 @@
 * Current discriminator
 
-.subckt numpix_disc outb outd vdd vss vdb
+.subckt numpix_disc outb outd hitb vdd vss vdb nqs=0
 
 * mirror of the stage 2 load
-XM14 outd outb vdd vdd sg13_lv_pmos w=0.15u l=19u ad=0.051p as=0.051p pd=0.98u ps=0.98u   $ W/L 0.6 of M13: 30 nA out while M13 carries 56 nA
+XM14 outd outb vdd vdd sg13_lv_pmos w=0.5u l=1u ad=0.17p as=0.17p pd=1.68u ps=1.68u   $ same as M16: 0.5 um2 for matching, 3.5 fF on outb
 
-* threshold sink
-XM15 outd vdb vss vss sg13_lv_nmos w=0.3u l=6u ad=0.102p as=0.102p pd=1.28u ps=1.28u   $ 1.8 um2 to match the bank diode; vdb is quiet, so length costs no speed
+* threshold sink, held while hit is high
+* One unit over two in parallel carries 2/3 of an 8 um unit, about 13 nA at tt, twice the rest current.
+XM15a outd vdb n15 vss sg13_lv_nmos w=0.5u l=8u ad=0.17p as=0.17p pd=1.68u ps=1.68u rfmode={nqs}
+XM15b n15 vdb vss vss sg13_lv_nmos w=1u l=8u ng=2 ad=0.12p as=0.18p pd=1.6u ps=2.4u rfmode={nqs}
+
+* hysteresis, on while hitb is high
+* It must exceed the charge that hit can couple back into in when it falls (20 aF is 150 e-).
+* Two units put the trip near 50 nA at tt, about seven times the rest current.
+XM15H outd vdb nh vss sg13_lv_nmos w=1u l=8u ng=2 ad=0.12p as=0.18p pd=1.6u ps=2.4u rfmode={nqs}
+XMSW nh hitb vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
 .ends numpix_disc

@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/numpix.toml
 
-.PHONY: all function deps pytest brackets signoff test blocks loop-hold tolerance crossings sigma-breakdown clean
+.PHONY: all function deps pytest brackets signoff test blocks nodeset loop-hold tolerance crossings sigma-breakdown clean
 
 all: function
 
@@ -36,6 +36,10 @@ signoff:
 	exit $$status
 
 test: pytest brackets signoff
+
+# Write the Newton start levels of the benches from the nominal operating points
+nodeset:
+	$(PYTHON) runs/nodeset.py
 
 # Run the block benches at the typical corner, with the kit's models found through a generated .spiceinit
 blocks:

@@ -8,4 +8,7 @@ xsensor in 0 numpix_sensor cdet={cdet_ff*1f} ileak={ileak_pa*1p} q={qhit} t0={th
 vinj inj_source 0 pwl(0 0 {tinj} 0 {tinj+2n} {-qinj*1.602e-19/cinj_nominal})
 rinj inj_source inj 1k
 
+* start Newton near the rest point
+.include benches/nodeset.spice
+
 xcore vdd 0 in inj hit iref_bias iref_db iref_rst numpix_core nqs={nqs}

@@ -16,6 +16,9 @@ xinv1 hitb outd vdd 0 sg13g2_inv_1
 cwire_in in 0 0.3f
 cwire_outa outa 0 0.3f
 
+* start Newton near the rest point
+.include benches/nodeset_blocks.spice
+
 * Tian probe: voltage then current injection on the amplifier side
 vprobe outa_amp outa dc 0 ac {1-probe_current}
 iprobe 0 outa_amp dc 0 ac {probe_current}

@@ -1,7 +1,8 @@
 # numpix design notes
 
-These notes keep the operating point of the input stage and every design failure met while the first
-circuit was built, with its cause and fix. Figures come from the schematic with the kit's models, junction
+These notes keep the operating point of the input stage and every design failure met while the two
+circuits were built, with its cause and fix. The product is the second circuit, built for the corners and
+mismatch; the first circuit is kept here only where its failures explain a choice. Figures come from the schematic with the kit's models, junction
 areas and the estimated wire loads; each names the run that made it.
 
 ## Input-stage operating point
@@ -20,41 +21,44 @@ sizing deck that was run once and is not kept in the repository:
 Every choice spreads V(S1) by 0.31 to 0.41 V from ss_cold to ff_hot, against the 0.2 V that the range budget
 assumed. The spread is mostly the process shift of the lv nMOS threshold, which reaches S1 through both M2
 and M3. Long, narrow devices flatten the temperature part (near their zero-temperature-coefficient point) but
-not the process part. No choice of M2 and M3 alone closes the range at ff_hot; see the open items below.
+not the process part. No choice of M2 and M3 alone closes the range at ff_hot. The second circuit therefore puts M3's gate on s1
+instead of making it a diode (design failure 11).
 
-The circuit as built (M2 0.15/8, M3 0.3/2 diode, cascode gate on M3's drain m) sits at the following point,
-with the bench references (iref_bias 25 nA, iref_db 30 nA, iref_rst 1 nA) and C_det 2 fF on the schematic.
-The figures are the function bench's operating-point prints (run: `signoff sim signoff/numpix.toml function
---corner tt,ss_cold,ss_hot,ff_hot --samples 0 --at ireset_pa=10`); the headroom and the range are differences
-of those prints, and the trip level comes from the threshold bench of the sign-off run.
+In the circuit as built, M3 is four 0.15/8 um segments in series, in strong inversion with its gate on s1,
+under M2 (0.15/9 um). M4 (2/0.4 um) has its gate on M3's drain m, so the drain of M1 sits V_SG4 above m and
+M1's V_SD equals V_GS2 - V_SG4 in each pixel, its own mismatch included. This replaces the vcasp replica of
+the plan of record, because a replica in the bank only tracks the bank's devices. The point below is with
+the bench references (iref_bias 25 nA, iref_db 30 nA, iref_rst 1 nA) and C_det 2 fF on the schematic. The
+figures are the function bench's operating-point prints (runs of 2026-12-23: `signoff sim
+signoff/numpix.toml function --corner CORNER --samples 0`); the headroom is a difference of those prints.
 
 | quantity | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| V(S1) (V) | 0.792 | 0.930 | 0.890 | 0.661 |
-| headroom of MIB, vdd - V(S1) (V) | 0.407 | 0.149 | 0.189 | 0.658 |
-| V(in) (V) | 0.392 | 0.466 | 0.473 | 0.346 |
-| V(d) (V) | 0.597 | 0.740 | 0.642 | 0.431 |
-| V(m) (V) | 0.301 | 0.370 | 0.333 | 0.224 |
-| M1 V_SD (mV) | 195 | 189 | 247 | 230 |
+| V(S1) (V) | 0.804 | 0.826 | 0.910 | 0.801 |
+| headroom of MIB, vdd - V(S1) (V) | 0.396 | 0.254 | 0.170 | 0.519 |
+| V(in) (V) | 0.402 | 0.360 | 0.491 | 0.486 |
+| V(d) (V) | 0.593 | 0.631 | 0.643 | 0.543 |
+| V(m) (V) | 0.293 | 0.261 | 0.328 | 0.327 |
+| M1 V_SD (mV) | 210 | 194 | 267 | 258 |
 | 5 kT/q (mV) | 129 | 118 | 148 | 148 |
-| outa baseline (V) | 0.186 | 0.215 | 0.201 | 0.224 |
-| knee, V(d) - V_DSsat(M4) (V) | 0.488 | 0.642 | 0.521 | 0.305 |
-| knee - baseline (V) | 0.301 | 0.427 | 0.320 | 0.081 |
-| trip level, from the threshold bench (V) | 0.460 | 0.562 | 0.520 | 0.345 |
-| IBIAS (nA) | 247 | 222 | 230 | 269 |
-| IRESET at 10 pA nominal (pA) | 9.87 | 9.65 | 9.80 | 14.08 |
+| outa baseline (V) | 0.148 | 0.140 | 0.182 | 0.182 |
+| knee, V(d) - V_DSsat(M4) (V) | 0.486 | 0.535 | 0.524 | 0.420 |
+| knee - baseline (mV) | 338 | 395 | 341 | 238 |
+| IBIAS (nA) | 256 | 228 | 242 | 275 |
+| IRESET at 10 pA nominal (pA) | 9.82 | 9.73 | 9.72 | 9.94 |
+| IRESET at 35 pA nominal (pA) | 34.64 | 34.51 | 34.58 | 35.78 |
 
-M4's gate is tied to m, the drain of the level-shift diode M3. The drain of M1 then sits V_SG4 above m, so
-M1's V_SD equals V_GS2 - V_SG4 and follows S1 in each pixel, its own mismatch included. This replaces the
-vcasp replica of the plan of record: a replica in the bank only tracks the bank's devices.
+The trip is relative to outa's own baseline (stage 2 is AC-coupled). At tt it is 118 mV above the baseline
+in the threshold bench, so the 238 mV of range at ff_hot still leaves about 100 mV to the knee.
 
 ## Block benches
 
-Each block was first run on its own bench before the core was assembled (`make blocks`, tt). The mirror
-bank gives 9.89 pA and 34.2 pA of reset current from 1 and 3.5 nA, and 247 nA of IBIAS. The amplifier with
-its reset loop rests at in = 0.392 V and outa = 0.186 V; a 1200 e- hit takes outa to 0.732 V and the loop
-brings it back to 0.186 V within 40 us. The injection capacitor is 2.150 fF, 13.4 e- per mV. Stage 2 with the
-discriminator trips at outa = 0.459 V with a gain of 3.05 there and takes 108 ns from a step to 0.55 V to hit.
+`make blocks` runs each block's own bench at tt (run of 2026-12-23). With the pixel loads on every line, the
+mirror bank gives 9.82 and 34.64 pA of reset current from 1 and 3.5 nA (-1.8 and -1.0 %), 256 nA of IBIAS and
+24.2 nA of IBIASN, and holds outa's baseline at 147 mV, 32 mV above M8's V_DSsat; the bank draws 90 nA. The
+injection capacitor is 2.150 fF, 13.4 e- per mV. At rest M12 carries 5.2 nA and the restorer 0.04 pA, and x
+sits at 0.261 V. From outa to outb stage 2 passes 186 kHz to 4.1 MHz (its high-pass is the rest loop), and
+on a slow ramp of outa the discriminator trips 130 mV above the baseline and releases 5.6 mV above it.
 
 ## Design failures
 
@@ -145,82 +149,80 @@ mismatch (next section). Each was seen on a block bench or a `signoff sim` run o
     samples. Fix: no hold; the restorer's weak direction limits the droop instead.
 27. **Stage-2 loop range of +-30 mV with a minimum M12**: the loop saturated and the trip spread 33 mV.
     Fix: M12 0.3/0.5 um and a +-50 mV range (12.4 mV of spread).
+28. **Non-quasi-static transient from an operating point.** The operating point leaves the kit's
+    non-quasi-static channel charge empty, so the first step of a transient starts away from it. On one
+    0.15/8 um nMOS with a 1 MOhm load the drain stood at 1.10 V 10 ns into the transient against 0.968 V
+    at DC, and settled only after about 1 us; in the core the first step stopped with "timestep too
+    small". Fix: the speed bench starts from a 0 V supply ramp (uic), lets the front end settle for
+    800 us and then measures the hit, with rfmode=1 on every signal-path device longer than 2 um (M2, M3,
+    M8, MLIM and the M15 sinks). At tt the delay is 37.5 ns against 39.7 ns with the quasi-static model,
+    and the ramp-started quasi-static run agrees with the old operating-point bench within 0.2 ns.
+29. **No operating point in about 6 % of mismatch samples.** Newton, gmin and source stepping failed and
+    the transient fallback ended in NaN at its first step: 12 of 200 threshold samples at tt, 34 of 400
+    yield samples and 45 of 400 with 3 pA of leakage at the slow corners, 12 of 200 stability samples at
+    ss_cold. Mismatch on no single block caused it alone, and a start near the nominal levels of the
+    stage-2 loop's nodes was enough for most samples. Fix: every bench starts Newton from the nominal
+    levels (`.nodeset`, a quadratic in vdd through ss_cold, tt and ff_hot, written by `make nodeset`).
+    An average of the two slow corners at 1.08 V still left 4 ss_cold samples of 60 without a point;
+    ss_cold's own levels converged in every failing sample that was tried.
 
-## Second circuit, not landed
+## Second circuit
 
-A second circuit was built for the corners and mismatch and run on the schematic. It is not in the product,
-because with it the threshold at tt, the leakage row at ss_hot and the start-up row at the slow corners fail,
-and its stage-2 restorer fails review (design review, row 24). You should read it as the starting point of
-the next attempt. Its blocks were:
+The second circuit was built for the corners and mismatch. Its blocks are:
 
-| block | change |
+| block | change from the first circuit |
 |---|---|
 | input stage | M3 four 0.15/8 um segments in strong inversion, gate on s1, under M2 (0.15/9 um); M4 0.4 um long; C_f 0.25 fF drawn |
 | bank | vbp and vbn through ten weak pass devices in series (about 100 MOhm) into MOS capacitors; reset mirror of an nMOS 1:10 stage (0.15/40 um units, follower-driven input) and ten copies of M5/M6 driven by a pMOS follower; vfb from an amplifier that holds the sources of ten copies of M7 at vb, a follower of an M8 copy about 35 mV above M8's V_DSsat |
-| stage 2 | outa AC-coupled through the smallest cap_cmim to x, the gate of M12 (0.3/0.5 um) into the diode M13 (0.3/0.6 um); a loop (M16 against M17, a current-limited inverter, a restorer of four minimum nMOS) holds M12 at iref_db/12; MLIM caps the current in large hits |
-| discriminator | M14 0.5/1 um against IDB from the iref_db diode (2/2 um, four fingers), with a hysteresis sink switched by hitb (release at about 22 % of the trip current) |
+| stage 2 | outa AC-coupled through the smallest cap_cmim to x, the gate of M12 (0.3/0.13 um) into the diode M13 (0.3/0.6 um); a loop (M16 against M17, a current-limited inverter, a restorer of four minimum nMOS at a twelfth of its bias) holds M12 near its rest current; MLIM caps the current in large hits |
+| discriminator | M14 0.5/1 um against IDB from the iref_db diode (0.5/8 um units), with a hysteresis unit switched by hitb, so hit releases near the baseline |
 
-Its figures, from `signoff sim signoff/numpix.toml BENCH --samples 0` on that netlist (schematic, 10 pA
-unless named):
+The restorer rectifies. While x is above w2 (during a hit, when the rest loop pulls w2 down) it carries a
+twelfth of its bias, 0.7 to 1.3 pA, so x droops by well under a millivolt over a 30 us pulse. Below w2 it
+conducts freely, so x is back at rest as soon as the pulse ends. In the recovery bench x is at its rest level
+within a microvolt after two 2000 e- hits 200 us apart at tt, and both pulses are 31.5 us long.
+
+Its nominal figures, from `signoff sim signoff/numpix.toml BENCH --samples 0` on 2026-12-23 (schematic,
+10 pA unless named):
 
 | figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| IRESET at 10 / 35 pA (pA) | 9.82 / 34.64 | 9.73 / 34.51 | 9.72 / 34.58 | 9.94 / 35.78 |
-| range, knee minus baseline (mV) | 338 | 395 | 341 | 238 |
-| threshold (e-) | 343 | 283 | 355 | 459 |
-| leakage shift (e-) | 10 | | 66 | 10 |
-| speed, quasi-static (ns) | 51 | | | 83 |
-| ENC at outb / at outa (e-) | 31.8 / 37.0 | | no operating point | 41.3 / 45.1 |
-| phase margin at 10 / 35 pA (deg) | 117 / 112 | 119 / 113 | 119 / 114 | 119 / 115 |
-| recovery after 2000 e- (us) | 31.5 | 32.3 | 32.1 | 29.4 |
-| start-up (us) | 214 | fails | fails | 162 |
-| power (uW) | 0.43 | | | 0.52 |
+| function, 1200 e- pairs at 10 / 35 pA | met / met | met / met | met / met | met / met |
+| threshold (e-) | 293 | | | |
+| leakage shift at 70 C (e-) | 10 | | 8 | 8 |
+| speed, non-quasi-static on the long devices (ns) | 37.5 | 37.5 | 39.8 | 45.2 |
+| ENC at outb / at outa (e-) | | | 34.9 / 39.1 | |
+| phase margin at 10 / 35 pA (deg) | 118.7 / 111.6 | 118.1 / 112.7 | 119 / 113.7 | 115.8 / 112.0 |
+| recovery after 2000 e- (us) | 31.5 | | | |
+| start-up (us) | 214 | 195 | 271 | |
+| power (uW) | 0.44 | | | |
 
-IRESET sigma was 8.6 % over 200 samples at tt (bank bench), and 20 samples at ss_cold all settled with M1
-saturated and fired on 600 e-. At ss_hot Newton's operating point fails only when stage 2 is present; the
-2 ms transient fallback leaves the stage-2 rest loop unsettled, which is what moves the ss_hot threshold with
-leakage (a 20 ms fallback settles x to the same 0.1288 V with and without leakage). The same loop made the
-operating point fail in 2 to 3 of 20 mismatch samples of the yield (with leakage) and stability benches at
-ss_cold. The 360 e- case fired at tt and the slow corners at 10 pA only. The review of its plan (design
-review, rows 24 to 29) found the restorer's strong direction reversed (x recovers in seconds at tt after a
-2000 e- hit), too little hysteresis margin at 0 C and 1.32 V, M14 and M16 undersized for the sigma budget
-at x, and no stability rows for the new loops.
-
-A further pass on stage 2 and the discriminator of that circuit (no change to the bank or the input stage)
-made Newton's operating point converge at every corner: the restorer carries a twelfth of its bias (0.7 to
-1.3 pA, against up to 0.08 pA of M12's gate leakage into x), M12 and its copy M21 are 0.3/0.13 um so x stays
-inside the loop's range at ff_hot, and every copy on the vdb line is built from the diode's own 0.5/8 um
-finger. Its thresholds at 10 pA were 293, 289, 323 and 331 e- at tt, ss_cold, ss_hot and ff_hot, 333 and 377 e-
-at 35 pA (tt, ff_hot), the leakage shift 8 e- at ss_hot, and the threshold sigma 18.8 e- over 19 samples at tt
-(one more sample had no operating point). 360 e- still did not fire at ss_hot and ff_hot at 35 pA, and the
-restorer's direction (design review, row 24) and its droop at ff_hot were not addressed, so this pass is not
-landed either.
+The speed figure with the quasi-static model is 39.7 ns at tt, so the long channels cost nothing
+measurable there. At ss_hot the five largest noise contributors at outb are MIB (5.1 mV), M1 (1.9 mV), M8
+(1.7 mV), M6 (1.3 mV) and the last pass device of the vbp filter (1.2 mV), out of 7.4 mV in all. The 360 e-
+case of the function bench does not fire at ss_hot and ff_hot at 35 pA, where the threshold is above 360 e-
+(THR35).
 
 ## Open items
 
-- **ENC.** The integrated noise at outb is about 2.5 mV rms and the 10 e- gain there is 22 to 44 uV/e-, so the
-  ENC is 57 e- at tt and 108 e- at ss_hot. At rest stage 2 carries about 50 pA, so outb's pole is near 30 kHz:
-  the low-frequency noise at outa passes to outb, while a 10 e- pulse does not. A faster rest point needs more
-  standby current in stage 2, which shortens the trip excursion that the leakage row relies on.
-  Attempts at the ENC row so far: (1) the first circuit, 108.6 e- at ss_hot; (2) the second circuit
-  (filtered bias lines, AC-coupled stage 2 resting at 2.5 nA), 31.8 e- at tt and 41.3 e- at ff_hot, with no
-  operating point at ss_hot, not landed. MIB is then the largest contributor (4.0 mV of 6.8 mV at outb at tt);
-  at ss_hot it sits at V_SD 0.17 V against a V_DSsat of 0.14 V, so it cannot be moved further into strong
-  inversion without lowering s1.
-- **Range at ff_hot.** The knee is 81 mV above the baseline at ff_hot, and the trip (0.345 V) is above the knee,
-  so the charge gain at the trip drops to 0.52 mV/e- there and the threshold to 233 e-. The pixel still fires
-  once per hit and the leakage shift is 16 e-.
-- **IRESET at ff_hot** is 41 % above nominal, against the plan's 5 %. The second circuit's bank holds it within
-  3 %; with IRESET at a true 10 pA the first circuit's leakage shift at ff_hot is 22 e- (design review, row 18),
-  so the bank can only land together with a stage 2 that trips relative to the baseline or a larger range.
-- **Non-quasi-static speed.** Not run in the sign-off: on the first circuit M13 and M14 take the speed to 195 to
-  257 ns (design review, row 16).
+- **ENC.** Attempts at the ENC row: (1) the first circuit, 108.6 e- at ss_hot, with stage 2 resting at about
+  50 pA so that outb's pole was near 30 kHz and a 10 e- pulse did not pass; (2) an earlier pass of the second
+  circuit, 31.8 e- at tt and 41.3 e- at ff_hot with no operating point at ss_hot; (3) the second circuit as
+  landed, 34.9 e- at ss_hot on the schematic. MIB is the largest contributor. At ss_hot it sits at a V_SD of
+  0.17 V against a V_DSsat of 0.14 V, so it cannot move further into strong inversion without lowering s1.
+  The row is held to the extracted layout, which does not exist yet.
+- **35 pA and the 360 e- case.** The threshold rises with the reset current, so a pixel set for 300 e- at
+  10 pA does not fire on 360 e- at 35 pA at the hot corners. A 35 pA mode needs its own iref_db setting.
+- **Bank loops.** The vfb amplifier, the follower-driven reset mirror input and the vrst follower have no
+  phase-margin row yet (design review, row 28); the start-up bench shows that vbp, vbn and x settle from a
+  supply ramp.
+- **Operating point.** Newton needs a start near the rest point (design failure 29).
 
 ## Threshold sigma by block
 
 `make sigma-breakdown` runs the threshold bench at tt over 40 samples with mismatch on one block's devices
 at a time (every other device of the blocks gets mm_ok=0; the kit's two inverters keep their mismatch in
-every group). On the first circuit (run of 2026-12-22):
+every group). On the first circuit (run of 2026-12-22; not yet repeated on the second circuit):
 
 | block with mismatch | threshold sigma (e-) | share of the variance |
 |---|---|---|

@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/numpix.toml
 
-.PHONY: all function deps pytest brackets signoff test blocks nodeset loop-hold tolerance crossings sigma-breakdown clean
+.PHONY: all function deps pytest brackets signoff test layout blocks nodeset loop-hold tolerance crossings sigma-breakdown clean
 
 all: function
 
@@ -36,6 +36,12 @@ signoff:
 	exit $$status
 
 test: pytest brackets signoff
+
+# Draw the core and write its LVS netlist, the schematics without their estimated wire loads (cwire_)
+layout:
+	mkdir -p build/gds build/lvs
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/numpix_core.py
+	for cell in cells/*.spice; do grep -v '^cwire_' $$cell > build/lvs/$$(basename $$cell); done
 
 # Write the Newton start levels of the benches from the nominal operating points
 nodeset:

@@ -111,7 +111,12 @@ XM6R10 yr vrst p5r vdd sg13_lv_pmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u 
 * rest; it clamps yr below vrst, without which the operating point often fails to converge.
 XMCL vrst vrst yr vdd sg13_lv_pmos w=0.3u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMLS vss yr vrst vdd sg13_lv_pmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XMLB vrst bias_p vdd vdd sg13_lv_pmos w=0.15u l=40u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMLB vrst bias_p vdd vdd sg13_lv_pmos w=0.15u l=4u ad=0.051p as=0.051p pd=0.98u ps=0.98u   $ a few nA: the follower's pole sits well above the loop's crossover
+
+* dominant pole of the vrst loop
+* A MIM capacitor, because the gate current of a MOS capacitor on yr is a sizeable part of the
+* 100 pA string current (IRESET 35 % high at tt with a 1/2 um nMOS).
+XCYR yr vss cap_cmim w=2u l=2u
 
 * set outa's baseline vb about 35 mV above M8's V_DSsat
 * MVB follows MNB, a copy of M8, at 24 times its W/L and a fortieth of its current, so vb is

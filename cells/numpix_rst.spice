@@ -10,5 +10,5 @@ XM5 p5 vrst vdd vdd sg13_lv_pmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0
 XM6 in vrst p5 vdd sg13_lv_pmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
 * feedback capacitance, estimated drawn coupling; M7 and M6 overlaps add about 0.09 fF more
-CF outa in 0.25f
+cwire_f outa in 0.25f
 .ends numpix_rst

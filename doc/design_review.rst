@@ -101,75 +101,74 @@ with the fix and the test or run that covers it. "Not run yet" says why.
      - ENC set by the mirror bank's noise: the IBIAS diodes' noise rides unfiltered gate lines into MIB and
        M8 (46 mV rms at outa at tt, ENC at outa alone 54 e-).
      - serious
-     - Open. The second circuit filters vbp and vbn (ten weak pass devices into a MOS capacitor) and brings
-       the bank's share of the noise power at outa to 14 % (ss_hot) and 20 % (tt); it is not landed.
-     - Noise bench prints the ENC at outa beside the ENC at outb and the five largest contributors at outb.
+     - vbp and vbn filtered by ten weak pass devices into a MOS capacitor; the bank's share of the noise
+       power at outa fell to 14 % (ss_hot) and 20 % (tt) on an earlier pass of the second circuit.
+     - Noise bench prints the ENC at outa beside the ENC at outb and the five largest contributors at outb:
+       34.9 e- at outb and 39.1 e- at outa at ss_hot; the largest bank device is fifth.
    * - 15
      - Stage 2 rests at about 50 pA, so outb's pole is a few kHz to 30 kHz and a 10 e- pulse does not pass
        (ENC 109 e- at ss_hot).
      - serious
-     - Open. The AC-coupled stage 2 of the second circuit rests at 2.5 nA with outb's pole at 2.5 to 5 MHz,
-       but its restorer fails review finding 24; not landed.
-     - ENC row at ss_hot (pending).
+     - Stage 2 AC-coupled from outa, resting at about 5 nA; outa to outb passes 186 kHz to 4.1 MHz at tt.
+     - ENC row at ss_hot: 34.9 e- on the schematic (the extracted layout is pending).
    * - 16
      - With the non-quasi-static model on M13 and M14 the speed is 195 to 257 ns.
      - serious
-     - Open. The second circuit's stage 2 has no device over 1 um; its input stage keeps 9 and 32 um
-       channels (M2, M3), on which the non-quasi-static model stops the whole-core transient at its first
-       step (design notes, failure 12).
-     - Speed bench, quasi-static; the non-quasi-static run is a pending item.
+     - Stage 2's signal devices are 1 um or shorter. The speed bench starts from a supply ramp, so that the
+       non-quasi-static channel charge starts consistent (design notes, failure 28), and runs rfmode=1 on
+       M2, M3, M8, MLIM and the M15 sinks.
+     - Speed row at every corner with the non-quasi-static model: 37.5 to 45.2 ns.
    * - 17
      - IRESET spreads about 40 % from pixel to pixel; with 3 pA of leakage one pixel in 200 sticks with hit
        high.
      - serious
-     - Open. The second circuit's bank gives 8.6 % sigma over 200 samples at tt; not landed.
-     - Project row yield_leakage, 200 samples at ss_hot with 3 pA: 199 of 200 work on the first circuit,
-       which meets the row; the spread itself is unchanged.
+     - Matched bank: 8.6 % sigma of IRESET over 200 samples at tt (bank bench).
+     - Project row yield_leakage, 200 samples at ss_hot with 3 pA of leakage.
    * - 18
      - The bank leaks about 5 pA at ff_hot past its setting, so the leakage row ran at 14 pA.
      - serious
-     - Open. The second circuit's bank holds IRESET within 3 % at every corner at 10 and 35 pA; not
-       landed.
-     - Leakage, function and recovery benches print ireset_meas_pa.
+     - Bank with follower-driven mirror inputs: IRESET within 3 % of its setting at every corner at 10 and
+       35 pA.
+     - Leakage, function and recovery benches print ireset_meas_pa (9.72 to 9.94 pA at 10 pA).
    * - 19
      - Phase margin under 45 degrees in 8 of 60 samples at ss_cold and 35 pA.
      - serious
-     - Open. The second circuit's input stage has 112 to 119 degrees at every corner.
-     - Project row stability_samples: 200 samples at ss_cold and 35 pA, at least 198 with 45 degrees. On the
-       first circuit 4 samples have no operating point, so the row is not measured.
+     - Input stage with C_f 0.25 fF and the matched bank: 111 to 119 degrees at every corner.
+     - Project row stability_samples: 200 of 200 samples at ss_cold and 35 pA have 108 degrees or more.
    * - 20
      - The vfb replica does not track at ff_hot; range 81 mV there.
      - serious
-     - Open. The second circuit's input stage (M3 in strong inversion, gate on s1) and vfb loop give 238 to
-       395 mV of range; not landed.
+     - M3 in strong inversion with its gate on s1, and vfb from a loop around copies of M7: 238 to 395 mV
+       of range, against a trip about 120 mV above the baseline.
      - Function bench prints range_mv (knee minus baseline) at every corner.
    * - 21
      - Threshold moves -21 % to +23 % over process.
      - moderate
-     - Open.
-     - Project row threshold_corners prints the threshold at every corner (no limit): 233 to 363 e-.
+     - Trip relative to the pixel's own baseline, IDB and the stage-2 rest sink from one unit device.
+     - Project row threshold_corners prints the threshold at every corner (no limit).
    * - 22
      - No hysteresis: 10 aF from hit to in gives a second pulse.
      - serious
-     - Open. The second circuit's discriminator has hysteresis switched by hitb and passes 20 aF; not
-       landed.
-     - Project row function_cases: 20 aF from hit to in at every corner.
+     - Hysteresis switched by hitb, releasing near the baseline.
+     - Project row function_cases: 20 aF from hit to in passes at every corner and reset current.
    * - 23
      - Function bench too thin, and an operating point reached only through the transient fallback.
      - moderate
      - Cases at 360 e- (1.2 times the nominal threshold) and 10000 e-, and with 20 aF from hit to in; a
        transient operating point fails the cases.
-     - Project row function_cases at every corner, 10 and 35 pA: missed on the first circuit in 7 of 8 runs.
+     - Project row function_cases at every corner, 10 and 35 pA: only 360 e- at ss_hot and ff_hot at 35 pA
+       misses (pending).
    * - 24
      - Second circuit, stage 2: the restorer's nMOS string conducts freely in the direction that pulls x
        down and only weakly in the direction that restores it, so after one 2000 e- hit x recovers in
        about 3.5 s at tt and 28 ms at ff_hot, a hit train lowers x and raises the threshold by hundreds
        of e-, and at power-up x charges in the weak direction for 13 ms to 35 s.
      - serious
-     - A charge-pump restorer: two bank-set currents into x, switched by the rest loop, with the pull-down
-       at most 1 pA and the pull-up at least ten times that. Not built.
-     - Not built. The start-up and recovery benches must also probe x, with a case of two 2000 e- hits
-       200 us apart.
+     - A rectifying restorer: while x is above w2 it carries a twelfth of its bias (0.7 to 1.3 pA), below
+       w2 it conducts freely, so the strong direction restores x. This replaced the charge pump proposed
+       in review because it needs no switch.
+     - Recovery bench with two 2000 e- hits 200 us apart (project row recovery_repeat, x within 2 mV):
+       x returns to within 1 uV at every corner; the start-up bench prints x's settling (73 to 526 us).
    * - 25
      - Second circuit, discriminator: the hysteresis in charge scales with temperature while the 20 aF
        kick-back (150 e- at 1.2 V, 165 e- at 1.32 V) does not, so at 0 C and 1.32 V the one-pulse margin is
@@ -177,33 +176,33 @@ with the fix and the test or run that covers it. "Not run yet" says why.
      - moderate
      - Keep the hit-to-in coupling under 4 aF with a shield in the layout, and show three ENC of margin at
        ff, 0 C and 1.32 V with the extracted coupling.
-     - Not built.
+     - Not run yet: needs the drawn core. The 20 aF case passes at the four sign-off corners.
    * - 26
      - Second circuit: the threshold sigma budget was not redone at x, where M14 and M16 reach the trip one
        to one; the pair gives 20 to 38 e- before the sinks.
      - moderate
-     - Size M14 and M16 for 2 mV of V_T sigma (2.3 to 6 um2), raise the rest current to hold outb's pole.
-     - Not built; threshold sigma over 200 samples.
+     - Not resized: M14 and M16 stay 0.5/1 um, because the measured sigma meets the row.
+     - Threshold sigma over 200 samples at tt: 20.9 e-.
    * - 27
      - Second circuit: the quasi-static speed figure does not hold on the 41 um M2/M3 path (f_T about 2 MHz).
      - moderate
-     - Model M2 and M3 as segments of 2 um or less, or bound the difference on an amplifier-only bench with
-       the non-quasi-static model.
-     - Not built.
+     - The speed bench runs the non-quasi-static model on M2 and M3 (and on M8, MLIM and the M15 sinks),
+       starting from a supply ramp.
+     - Speed row: 37.5 ns at tt against 39.7 ns quasi-static.
    * - 28
      - Second circuit: the bank's new loops (vfb amplifier, follower-driven mirror inputs, vb follower) and
        the stage-2 rest loop have no stability row; the nMOS 1:10 input has a pole near 24 kHz.
      - moderate
      - A Tian-probe row for each loop at ss_cold and ff_hot, at 10, 35 and 48 pA, and a step test for the
        rest loop.
-     - Not built.
+     - Rest loop: the two-hit recovery case. The bank's loops have no margin bench yet (pending).
    * - 29
      - Second circuit: weak-inversion filter pass devices raise their resistance about 16 times at ss_cold,
        so vbp settles to 5 mV in 0.7 to 1.4 ms; the bank's 147 um2 of gate area is 65 % of the pitch.
      - minor
-     - A power-on bypass of the filters, and a start-up bench that prints vbp and vbn; report the pixel's area
-       apart from the bank.
-     - Not built.
+     - No bypass: from a supply ramp vbp settles in 15 to 45 us and vbn in 10 to 20 us at tt and at the
+       five crossing corners, well inside the start-up limit. The pixel's area apart from the bank waits for the layout.
+     - Start-up bench prints vbp_settle_us and vbn_settle_us.
 
 
 Changes to the plan
@@ -216,9 +215,9 @@ The first circuit changed two parts of the plan. Neither has had a separate revi
 - M5 and M6 share one gate line as a self-cascode, and the bank's diode is ten copies of the pair, because
   stacked pMOS diodes for two gate lines left no headroom at ss_cold.
 
-The second circuit proposes five more changes, which were reviewed (rows 24 to 29) and are not in the
-product yet: M3 in strong inversion with its gate on s1 and C_f of 0.25 fF (about 0.40 mV/e-); stage 2
-AC-coupled through the smallest cap_cmim with a rest-current loop and restorer, tripping relative to the
-pixel's own baseline; a discriminator with hysteresis switched by hitb; filtered bias lines and
-follower-driven reset mirrors with a vfb loop around copies of M7; and a speed bench on the quasi-static
-model. The design notes give the sizes and figures of each.
+The second circuit changed five more parts of the plan, which were reviewed (rows 24 to 29): M3 in strong
+inversion with its gate on s1 and C_f of 0.25 fF (about 0.40 mV/e-); stage 2 AC-coupled through the smallest
+cap_cmim with a rest-current loop and a rectifying restorer, tripping relative to the pixel's own baseline; a
+discriminator with hysteresis switched by hitb; filtered bias lines and follower-driven reset mirrors with a
+vfb loop around copies of M7; and a speed bench that starts from a supply ramp with the non-quasi-static
+model on the long devices. The design notes give the sizes and figures of each.

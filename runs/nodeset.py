@@ -87,8 +87,6 @@ def main():
         top = node.removeprefix("xcore.")
         if top != "hit":
             blocks.append(f".nodeset v({top})={level}")
-        if top == "outa":
-            blocks.append(f".nodeset v(outa_amp)={level}")
 
     (ROOT / "benches/nodeset.spice").write_text(
         HEADER.format(title="numpix Newton start levels, core in a frame") + "\n".join(core) + "\n")

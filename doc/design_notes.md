@@ -163,8 +163,11 @@ mismatch (next section). Each was seen on a block bench or a `signoff sim` run o
     ss_cold. Mismatch on no single block caused it alone, and a start near the nominal levels of the
     stage-2 loop's nodes was enough for most samples. Fix: every bench starts Newton from the nominal
     levels (`.nodeset`, a quadratic in vdd through ss_cold, tt and ff_hot, written by `make nodeset`).
-    An average of the two slow corners at 1.08 V still left 4 ss_cold samples of 60 without a point;
-    ss_cold's own levels converged in every failing sample that was tried.
+    An average of the two slow corners at 1.08 V still left 4 ss_cold samples of 60 without a point, and
+    with ss_cold's levels 2 of 400 yield samples still failed, one of them even from its own corner's
+    exact levels. That sample settles normally from a supply ramp (x at 0.395 V, hit low). The transient
+    fallback had stopped in NaN because of its 2 us steps: with 50 ns steps (`optran 1 1 1 50n 2m 0` in
+    the sign-off configuration) both samples reached their operating point and fired on 600 e-.
 
 ## Second circuit
 
@@ -201,7 +204,7 @@ The speed figure with the quasi-static model is 39.7 ns at tt, so the long chann
 measurable there. At ss_hot the five largest noise contributors at outb are MIB (5.1 mV), M1 (1.9 mV), M8
 (1.7 mV), M6 (1.3 mV) and the last pass device of the vbp filter (1.2 mV), out of 7.4 mV in all. The 360 e-
 case of the function bench does not fire at ss_hot and ff_hot at 35 pA, where the threshold is above 360 e-
-(THR35).
+(335, 367 and 377 e- at tt, ss_hot and ff_hot, from the threshold bench at 35 pA).
 
 ## Open items
 
@@ -242,20 +245,20 @@ aim at. The per-device split inside the bank was not run.
 
 `make crossings` runs the speed, stability, start-up and power benches at five corners outside the sign-off set
 (slow and cold at 1.32 V; fast and hot at 1.08 V; fast and cold; slow transistors with fast passives at 70 C;
-fast transistors with slow passives at 70 C). On the first circuit (run of 2026-12-22):
+fast transistors with slow passives at 70 C). On the second circuit (run of 2026-12-23):
 
-| corner | speed (ns) | phase margin 10 / 35 pA (deg) | start-up (us) | power (uW) |
+| corner | speed (ns) | phase margin 10 / 35 pA (deg) | start-up of outa / x (us) | power (uW) |
 |---|---|---|---|---|
-| ss, 1.32 V, 0 C | no hit | no crossing / 53.9 | 305.5 | 1.26 |
-| ff, 1.08 V, 70 C | 101.9 | 85.5 / 57.8 | 52.9 | 0.39 |
-| ff, 1.2 V, 0 C | 76.4 | 88.5 / 56.1 | 109.5 | 0.42 |
-| ss, 1.08 V, 70 C, fast passives | 109.8 | 91.0 / 60.1 | 227.4 | 0.34 |
-| ff, 1.32 V, 70 C, slow passives | 107.9 | 86.0 / 58.1 | 59.1 | 0.50 |
+| ss, 1.32 V, 0 C | 40.7 | 117.5 / 112.4 | 86 / 434 | 0.48 |
+| ff, 1.08 V, 70 C | 41.4 | 115.7 / 111.9 | 122 / 121 | 0.42 |
+| ff, 1.2 V, 0 C | 36.0 | 115.3 / 110.6 | 64 / 73 | 0.45 |
+| ss, 1.08 V, 70 C, fast passives | 40.0 | 114.7 / 110.4 | 92 / 526 | 0.38 |
+| ff, 1.32 V, 70 C, slow passives | 45.3 | 121.8 / 117.3 | 152 / 151 | 0.54 |
 
-At slow, cold and 1.32 V Newton's operating point fails and the 2 ms transient fallback ends with outa at
-0.935 V, in at 0.212 V and hit high, so the speed, power and 10 pA stability figures there are read from a
-false state. From a supply ramp (the start-up bench) the same corner settles to outa at 0.218 V with hit low.
-This case is listed in signoff/pending. Every other crossing meets its row.
+Every crossing meets its row. The slow, cold, 1.32 V case, where the first circuit's operating point ended in
+a false state with hit high, now settles with hit low from the operating point and from the supply ramp. At
+the slow corners x settles well after outa, because the restorer there carries under a picoampere; it is
+still inside the 1 ms of the start-up row, which is judged on outa.
 
 ## Simulator tolerance
 

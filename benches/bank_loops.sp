@@ -1,6 +1,6 @@
 numpix bank loop steps
 .include benches/sensor.spice
-.param cdet_ff=2 step_vfb=0 step_vrst=0 step_rst=0
+.param nqs=0 cdet_ff=2 step_vfb=0 step_vrst=0 step_rst=0
 .csparam reset_setting={ireset_pa}
 
 .include benches/supply.spice

@@ -14,7 +14,4 @@ rrefr vdd iref_rst 1e12
 
 xsensor in 0 numpix_sensor cdet=2f ileak=0 q={qhit} t0={thit}
 vinj inj 0 0
-* start Newton near the rest point
-.include benches/nodeset.spice
-
-xcore vdd 0 in inj hit iref_bias iref_db iref_rst numpix_core nqs={nqs}
+xcore vdd 0 in inj hit iref_bias iref_db iref_rst numpix_core

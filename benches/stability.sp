@@ -1,6 +1,6 @@
 numpix reset loop stability
 .include benches/sensor.spice
-.param cdet_ff=2 probe_current=0
+.param nqs=0 cdet_ff=2 probe_current=0
 
 .include benches/supply.spice
 

@@ -1,5 +1,5 @@
 * numpix input amplifier
-.subckt numpix_amp in outa vdd vss vbp vbn nqs=0
+.subckt numpix_amp in outa vdd vss vbp vbn
 
 * bias source: 8 fingers of the bank's pMOS diode, whose nMOS feed runs about 20 % high
 XMIB s1 vbp vdd vdd sg13_lv_pmos w=1.6u l=2u ng=8 ad=0.30p as=0.37p pd=4.6u ps=5.6u
@@ -11,6 +11,8 @@ XM1 d in s1 s1 sg13_lv_pmos w=0.5u l=0.3u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * M3 is a long narrow channel in strong inversion that sets V(s1) near its zero-temperature point, so
 * s1 spreads about 0.1 V over the corners against 0.27 V for a stack of two diodes. It is drawn as four
 * 8 um segments because the kit's non-quasi-static model stops the transient on 16 um and longer channels.
+* rfmode follows nqs, a parameter of the bench (1 in the speed bench) rather than of the subcircuit,
+* because the extracted core takes no parameters.
 XM3a m s1 n3a vss sg13_lv_nmos w=0.15u l=8u ad=0.051p as=0.051p pd=0.98u ps=0.98u rfmode={nqs}
 XM3b n3a s1 n3b vss sg13_lv_nmos w=0.15u l=8u ad=0.051p as=0.051p pd=0.98u ps=0.98u rfmode={nqs}
 XM3c n3b s1 n3c vss sg13_lv_nmos w=0.15u l=8u ad=0.051p as=0.051p pd=0.98u ps=0.98u rfmode={nqs}

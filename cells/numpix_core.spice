@@ -1,17 +1,17 @@
 * numpix front-end core
-.subckt numpix_core vdd vss in inj hit iref_bias iref_db iref_rst nqs=0
+.subckt numpix_core vdd vss in inj hit iref_bias iref_db iref_rst
 
 * bias bank; the iref_db diode node is the threshold line of stage 2 and the discriminator
 xbias iref_bias iref_db iref_rst vdd vss vbp vbn vfb vrst numpix_bias
 
 * charge amplifier with its reset loop
-xamp in outa vdd vss vbp vbn numpix_amp nqs={nqs}
+xamp in outa vdd vss vbp vbn numpix_amp
 xrst in outa vdd vss vfb vrst numpix_rst
 xinj inj in numpix_inj
 
 * second stage and discriminator
-xgain2 outa outb vdd vss iref_db numpix_gain2 nqs={nqs}
-xdisc outb outd hitb vdd vss iref_db numpix_disc nqs={nqs}
+xgain2 outa outb vdd vss iref_db numpix_gain2
+xdisc outb outd hitb vdd vss iref_db numpix_disc
 
 * output buffers
 xinv1 hitb outd vdd vss sg13g2_inv_1

@@ -1,6 +1,6 @@
 * Current discriminator
 
-.subckt numpix_disc outb outd hitb vdd vss vdb nqs=0
+.subckt numpix_disc outb outd hitb vdd vss vdb
 
 * mirror of the stage 2 load
 XM14 outd outb vdd vdd sg13_lv_pmos w=0.5u l=1u ad=0.17p as=0.17p pd=1.68u ps=1.68u   $ same as M16: 0.5 um2 for matching, 3.5 fF on outb

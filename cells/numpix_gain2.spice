@@ -1,6 +1,6 @@
 * Second gain stage
 
-.subckt numpix_gain2 outa outb vdd vss vdb nqs=0
+.subckt numpix_gain2 outa outb vdd vss vdb
 
 * coupling from outa
 * Bottom plate on outa, so its parasitic loads the driven node and not x.

@@ -78,6 +78,9 @@ def main():
 
     nodes = sorted(set.intersection(*(set(levels) for levels in points.values())))
     nodes = [node for node in nodes if node.startswith("xcore.") or node in ("in", "hit", "iref_bias", "iref_db", "iref_rst")]
+
+    # Skip the nodes inside the kit's own subcircuits (a capacitor's x.1), whose names the kit owns
+    nodes = [node for node in nodes if not node.rsplit(".", 1)[-1].isdigit()]
     core, blocks = [], []
     for node in nodes:
         low = points["ss_cold"][node]

@@ -9,7 +9,7 @@ Mirror bank with the pixel loads on every line
 .temp 27
 .options abstol=1e-16 gmin=1e-15 rshunt=1e16 reltol=1e-4 method=gear
 
-.param vdd=1.2
+.param vdd=1.2 nqs=0
 .include benches/supply.spice
 
 * bank and its loads: MIB and M8, M5 to M7, M15

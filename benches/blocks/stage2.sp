@@ -8,7 +8,7 @@ Stage 2 and discriminator bench
 .temp 27
 .options abstol=1e-16 gmin=1e-15 reltol=1e-4 method=gear
 
-.param vsup=1.2 idb=30n vbase=0.19 rate=40k
+.param vsup=1.2 idb=30n vbase=0.19 rate=40k nqs=0
 
 * supplies, split so each block's current reads alone
 Vgain2 vdd_gain2 0 {vsup}

@@ -8,15 +8,20 @@ electrode, holds the input where the input device conducts its bias current in s
 baseline after a hit and absorbs the sensor's leakage. Every other block is plain, and nothing is trimmed.
 
 ```
- electrode ─ in ─┬─[numpix_amp: M1 follower, M2 over diode M3, cascode M4, sink M8]── outa ─┐
- (C_det, leak)   │                                                                         │
- inj ─[numpix_inj: cap_cmim]─┤                                                             │
-                 └──◄──[numpix_rst: M7 (gate vfb), C_f, IRESET source M5/M6]◄──────────────┤
-                                                                                           │
-  outa ─[numpix_gain2: nMOS M12, pMOS diode M13]─ outb ─[numpix_disc: M14 against IDB]─ outd
-  outd ─[sg13g2_inv_1]─ hitb ─[sg13g2_inv_1]─ hit            (on a hit: in -, outa +, outb -, outd +, hit +)
-  iref_bias, iref_db, iref_rst ─[numpix_bias: mirror bank, vfb replica]─ bias lines
+ electrode ─ in ─┬─[numpix_amp: M1 follower, M2 over M3, cascode M4, sink M8]── outa ─┐
+ (C_det, leak)   │                                                                   │
+ inj ─[numpix_inj: cap_cmim]─┤                                                       │
+                 └──◄──[numpix_rst: M7 (gate vfb), C_f, IRESET source M5/M6]◄────────┤
+                                                                                     │
+  outa ─┤cap_cmim├─ x ─[numpix_gain2: M12, diode M13, rest loop and restorer on x]─ outb
+  outb ─[numpix_disc: M14 against IDB, hysteresis switched by hitb]─ outd
+  outd ─[sg13g2_inv_1]─ hitb ─[sg13g2_inv_1]─ hit      (on a hit: in -, outa +, x +, outb -, outd +, hit +)
+  iref_bias, iref_db, iref_rst ─[numpix_bias: filtered mirror bank, vfb loop on copies of M7]─ bias lines
 ```
+
+Stage 2 is AC-coupled, so the discriminator trips at a fixed step above the pixel's own baseline. A slow loop
+holds M12 at its rest current through a restorer that pulls x back quickly after a hit and lets it droop by
+less than a millivolt during one.
 
 ## Results
 
@@ -66,11 +71,13 @@ every failure is on the open list, `signoff/pending`.
 | `make` | runs the function bench at the typical corner and prints its figures |
 | `make test` | installs what the tests import (numpy, pytest), runs the tests, the bracket check and `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 | `make brackets` | bisects four mismatch samples from two brackets and checks that their thresholds agree (part of `make test`) |
-| `make blocks` | runs the block benches (mirror bank, amplifier with its reset loop, injection capacitor, stage 2 with the discriminator) at the typical corner |
+| `make blocks` | runs the block benches (mirror bank, stage 2's rest point in the core, injection capacitor, stage 2 with the discriminator) at the typical corner |
+| `make nodeset` | writes the Newton start levels of the benches (`benches/nodeset.spice`, `benches/nodeset_blocks.spice`) from the nominal operating points; run it after a change to the cells |
 | `make loop-hold` | recorded run: the function bench with iref_bias at 25 and 30 nA |
 | `make tolerance` | recorded run: function, threshold and leakage with abstol and gmin ten times lower |
 | `make crossings` | recorded run: speed, stability, start-up and power at the corners where the ranges cross |
 | `make sigma-breakdown` | recorded run: threshold sigma with mismatch on one block at a time, 40 samples each |
+| `make layout` | draws the core with KLayout into `build/gds/` and writes the LVS netlists into `build/lvs/` |
 
 CI (`.ci/run`) calls `make test`. The whole run took 21 minutes on a clean clone on 8 cores (2026-12-22, with
 two other ngspice processes running beside it); the 200-sample yield, threshold and stability runs and the

@@ -161,13 +161,21 @@ mismatch (next section). Each was seen on a block bench or a `signoff sim` run o
     the transient fallback ended in NaN at its first step: 12 of 200 threshold samples at tt, 34 of 400
     yield samples and 45 of 400 with 3 pA of leakage at the slow corners, 12 of 200 stability samples at
     ss_cold. Mismatch on no single block caused it alone, and a start near the nominal levels of the
-    stage-2 loop's nodes was enough for most samples. Fix: every bench starts Newton from the nominal
-    levels (`.nodeset`, a quadratic in vdd through ss_cold, tt and ff_hot, written by `make nodeset`).
-    An average of the two slow corners at 1.08 V still left 4 ss_cold samples of 60 without a point, and
+    stage-2 loop's nodes was enough for most samples. Fix: the benches that start from an operating
+    point start Newton from the nominal levels (`.nodeset`, a quadratic in vdd through ss_cold, tt and
+    ff_hot, written by `make nodeset`). An average of the two slow corners at 1.08 V still left 4 ss_cold samples of 60 without a point, and
     with ss_cold's levels 2 of 400 yield samples still failed, one of them even from its own corner's
     exact levels. That sample settles normally from a supply ramp (x at 0.395 V, hit low). The transient
     fallback had stopped in NaN because of its 2 us steps: with 50 ns steps (`optran 1 1 1 50n 2m 0` in
     the sign-off configuration) both samples reached their operating point and fired on 600 e-.
+30. **vrst follower loop underdamped.** A 2 pA step into vrst rang with a period of about 12 us, each lobe
+    0.4 to 0.5 times the one before (a damping of about 0.25) at tt. The follower MLS ran at about 1 nA
+    from a 0.15/40 um load, so its pole at vrst (about 150 fF of gates) sat below the loop's crossover.
+    Fix: MLB 0.15/4 um (about ten times the current) and a 2 x 2 um MIM capacitor on yr, which makes yr
+    the dominant pole; the response no longer crosses its rest level. A 1/2 um nMOS capacitor on yr damped
+    it as well, but its gate current raised IRESET by 35 % at tt and 1200 % at ff_hot, because the string
+    on yr carries only 100 pA. The bank now draws 100 nA at tt, against the plan's first-cut budget of
+    100 nA for the reference branches.
 
 ## Second circuit
 
@@ -216,30 +224,42 @@ case of the function bench does not fire at ss_hot and ff_hot at 35 pA, where th
   The row is held to the extracted layout, which does not exist yet.
 - **35 pA and the 360 e- case.** The threshold rises with the reset current, so a pixel set for 300 e- at
   10 pA does not fire on 360 e- at 35 pA at the hot corners. A 35 pA mode needs its own iref_db setting.
-- **Bank loops.** The vfb amplifier, the follower-driven reset mirror input and the vrst follower have no
-  phase-margin row yet (design review, row 28); the start-up bench shows that vbp, vbn and x settle from a
-  supply ramp.
+- **Bank loops.** The bank's loops are shown by a step bench (`bank_loops`), not by a loop-gain probe,
+  because their loops close inside numpix_bias. The row takes the overshoot of a current step into vfb,
+  the ringing of a step into vrst and the overshoot of gate_r after a 10 % step of iref_rst: 15 % worst
+  (vfb at tt, 10 pA), against 20 % (a damping of about 0.46).
+- **Rows on the extracted core.** A study of `signoff extract` on the drawn amplifier showed what the benches
+  need before every row can run on the extracted core. Node probes keep working (signoff renames
+  v(xcore.xamp.s1) to the extracted net), but device probes (the printed reset current, IBIAS and M4's
+  V_DSsat for the knee) do not, because the extracted devices are numbered in Magic's order. The extracted
+  netlist has no rfmode either, so the non-quasi-static speed needs a netlist of the project's own with
+  rfmode on the long devices. Until then the rows run on the schematic.
 - **Operating point.** Newton needs a start near the rest point (design failure 29).
 
 ## Threshold sigma by block
 
 `make sigma-breakdown` runs the threshold bench at tt over 40 samples with mismatch on one block's devices
 at a time (every other device of the blocks gets mm_ok=0; the kit's two inverters keep their mismatch in
-every group). On the first circuit (run of 2026-12-22; not yet repeated on the second circuit):
+every group). On the second circuit (runs of 2026-12-23; the amplifier and reset groups ran before the vrst
+follower fix of design failure 30, the others after it):
 
 | block with mismatch | threshold sigma (e-) | share of the variance |
 |---|---|---|
-| numpix_bias (22 devices) | 21.3 | 56 % |
-| numpix_gain2 (8 devices, M12 segments and M13) | 12.8 | 20 % |
-| numpix_rst (M5, M6, M7) | 10.7 | 14 % |
-| numpix_amp (6 devices) | 8.4 | 9 % |
-| numpix_disc (M14, M15) | 3.0 | 1 % |
-| quadrature sum | 28.5 | |
+| numpix_gain2 (23 devices) | 17.5 | 59 % |
+| numpix_disc (5 devices) | 12.1 | 28 % |
+| numpix_amp (9 devices) | 6.5 | 8 % |
+| numpix_bias (84 devices) | 4.2 | 3 % |
+| numpix_rst (M5, M6, M7) | 2.1 | 1 % |
+| quadrature sum | 22.7 | |
 
-The sum is close to the 26.7 e- of the 200-sample run with every device mismatched. The bank dominates, through
-the reset mirror (its 0.15/0.13 um segments spread IRESET by about 40 %) and the vfb replica, which set outa's
-baseline one to one under an absolute trip. That is what the second circuit's matched bank and relative trip
-aim at. The per-device split inside the bank was not run.
+The 200-sample run with every device mismatched gives 20.9 e-. With the trip relative to the pixel's own
+baseline, the bank and the reset device no longer set the threshold; stage 2 and the discriminator do, as
+the design review foresaw for M14 and M16 (row 26). The stretch row (20 e-) would need larger M12, M14 and
+M16, at the cost of outb's pole.
+
+On the first circuit (run of 2026-12-22) the bank gave 21.3 e- of 28.5 e-, through the reset mirror and the
+vfb replica, which set outa's baseline one to one under an absolute trip; stage 2 gave 12.8, the reset
+device 10.7, the amplifier 8.4 and the discriminator 3.0 e-.
 
 ## Crossing corners
 

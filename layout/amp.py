@@ -1,0 +1,228 @@
+# Pixel input cells: amplifier, reset and injection
+
+import os
+
+import pya
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
+    "Metal1": (8, 0), "Metal1.pin": (8, 2), "Metal1.text": (8, 25),
+    "Via1": (19, 0), "Metal2": (10, 0), "Metal2.pin": (10, 2), "Metal2.text": (10, 25),
+    "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0),
+    "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
+}
+
+
+def box(cell, layer, x1, y1, x2, y2):
+    index = cell.layout().layer(*LAYERS[layer])
+    cell.shapes(index).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def device(cell, kind, w, l, x, y, ng=1):
+    """Place an SG13_dev transistor with its first diffusion head's lower left corner at x, y."""
+    pcell = cell.layout().create_cell(kind, "SG13_dev", {"w": f"{w}u", "l": f"{l}u", "ng": ng})
+    cell.insert(pya.DCellInstArray(pcell.cell_index(), pya.DTrans(x, y)))
+
+
+def contacts(cell, x1, y1, x2, y2):
+    """Fill a region with 0.16 um contacts at 0.34 um pitch, centred."""
+    columns = max(1, int((x2 - x1 - 0.16) / 0.34 + 1e-6) + 1)
+    rows = max(1, int((y2 - y1 - 0.16) / 0.34 + 1e-6) + 1)
+    x0 = (x1 + x2) / 2 - ((columns - 1) * 0.34 + 0.16) / 2
+    y0 = (y1 + y2) / 2 - ((rows - 1) * 0.34 + 0.16) / 2
+    for column in range(columns):
+        for row in range(rows):
+            x, y = x0 + column * 0.34, y0 + row * 0.34
+            box(cell, "Cont", x, y, x + 0.16, y + 0.16)
+
+
+def tap(cell, x1, y1, x2, y2, substrate):
+    """Diffusion tie with contacts and Metal1; substrate ties get pSD."""
+    box(cell, "Activ", x1, y1, x2, y2)
+    box(cell, "Metal1", x1, y1, x2, y2)
+    contacts(cell, x1 + 0.07, y1 + 0.07, x2 - 0.07, y2 - 0.07)
+    if substrate:
+        box(cell, "pSD", x1 - 0.03, y1 - 0.03, x2 + 0.03, y2 + 0.03)
+
+
+def poly_contact(cell, x, y):
+    """Contact centred at x, y on a 0.3 um poly pad, Metal1 0.16 x 0.26 um over it."""
+    box(cell, "GatPoly", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+    box(cell, "Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+    box(cell, "Metal1", x - 0.08, y - 0.13, x + 0.08, y + 0.13)
+
+
+def via1(cell, x, y):
+    box(cell, "Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    box(cell, "Metal1", x - 0.155, y - 0.155, x + 0.155, y + 0.155)
+    box(cell, "Metal2", x - 0.155, y - 0.155, x + 0.155, y + 0.155)
+
+
+def wire(cell, layer, points, width):
+    """Manhattan path through the points, square ends half a width past the first and last."""
+    index = cell.layout().layer(*LAYERS[layer])
+    path = pya.DPath([pya.DPoint(x, y) for x, y in points], width, width / 2, width / 2)
+    cell.shapes(index).insert(path.polygon())
+
+
+def pin(cell, layer, net, x1, y1, x2, y2):
+    box(cell, layer + ".pin", x1, y1, x2, y2)
+    index = cell.layout().layer(*LAYERS[layer + ".pin"])
+    cell.shapes(index).insert(pya.DText(net, pya.DTrans((x1 + x2) / 2, (y1 + y2) / 2)))
+
+
+def label(cell, layer, net, x, y):
+    index = cell.layout().layer(*LAYERS[layer + ".text"])
+    cell.shapes(index).insert(pya.DText(net, pya.DTrans(x, y)))
+
+
+def draw_numpix_amp(layout):
+    cell = layout.create_cell("numpix_amp")
+    width = 10.7
+
+    # MIB: two rows of four 0.2/2 um fingers, sharing one vbp poly bar
+    row_a, row_b, head = 0.97, 1.71, 0.31
+    box(cell, "NWell", 0, 0, width, 2.98)
+    tap(cell, 0.24, 0.24, width - 0.24, 0.54, substrate=False)
+    tap(cell, 0.24, 2.44, width - 0.24, 2.74, substrate=False)
+    box(cell, "Metal1", 0, 0.24, width, 0.54)
+    box(cell, "Metal1", 0, 2.44, width, 2.74)
+    device(cell, "pmos", 0.8, 2, head, row_a, ng=4)
+    device(cell, "pmos", 0.8, 2, head, row_b, ng=4)
+    box(cell, "GatPoly", head + 0.37, row_a + 0.37, head + 9.69, row_b - 0.07)
+    for finger in range(5):
+        x = head + finger * 2.44 + 0.07
+        if finger % 2 == 0:
+            box(cell, "Metal1", x, 0.54, x + 0.16, 2.44)
+        else:
+            box(cell, "Metal1", x, row_a + 0.02, x + 0.16, row_b + 0.28)
+            via1(cell, x + 0.08, row_a + 0.52)
+    poly_contact(cell, head + 1.37, row_a + 0.52)
+    via1(cell, head + 1.37, row_a + 0.52)
+    wire(cell, "Metal2", [(0.145, row_a + 0.52), (head + 1.37, row_a + 0.52)], 0.29)
+    wire(cell, "Metal2", [(head + 2.59, row_a + 0.52), (width - 0.25, row_a + 0.52)], 0.29)
+
+    # M3 and M2 stack: one row of same-orientation strips, sources on the left, dummies at both ends
+    left, rail_bottom = 0.3, 3.22
+    centres = [rail_bottom + 0.815 + 0.78 * strip for strip in range(6)]
+    centres.append(centres[-1] + 0.9)
+    lengths = [8, 8, 8, 8, 8, 9, 9]
+    rail_top = centres[-1] + 0.515
+    tap(cell, 0.1, rail_bottom, width - 0.1, rail_bottom + 0.3, substrate=True)
+    tap(cell, 0.1, rail_top, width - 0.1, rail_top + 0.3, substrate=True)
+    box(cell, "Metal1", 0, rail_bottom, width, rail_bottom + 0.3)
+    box(cell, "Metal1", 0, rail_top, width, rail_top + 0.3)
+    box(cell, "Metal1", 0, rail_bottom, 0.19, rail_top + 0.3)
+    for centre, length in zip(centres, lengths):
+        device(cell, "nmos", 0.15, length, left, centre - 0.15)
+
+    # Join the active gates into one s1 plate with its contact bar above M2
+    box(cell, "GatPoly", left + 0.37, centres[1] - 0.255, left + 8.37, centres[5] + 0.455)
+    for x in (1.0, 3.0, 5.0, 7.0):
+        box(cell, "Cont", left + x, centres[5] + 0.225, left + x + 0.16, centres[5] + 0.385)
+    box(cell, "Metal1", left + 0.6, centres[5] + 0.225, left + 8.5, centres[5] + 0.385)
+    bar = centres[5] + 0.305
+
+    # Tie the dummies to vss
+    x_mid = left + 4.5
+    poly_contact(cell, x_mid, centres[0] - 0.295)
+    box(cell, "Metal1", x_mid - 0.08, rail_bottom + 0.3, x_mid + 0.08, centres[0] - 0.2)
+    poly_contact(cell, x_mid, centres[6] + 0.295)
+    box(cell, "Metal1", x_mid - 0.08, centres[6] + 0.2, x_mid + 0.08, rail_top)
+    for x, span in ((left + 0.07, centres[1]), (left + 8.51, centres[0])):
+        box(cell, "Metal1", x, rail_bottom + 0.3, x + 0.16, span)
+    for x in (left + 0.07, left + 9.51):
+        box(cell, "Metal1", x, centres[6], x + 0.16, rail_top)
+
+    # Link each drain to the next source along the gap above it
+    for strip in range(1, 5):
+        c = centres[strip]
+        box(cell, "Metal1", left + 0.07, c + 0.31, left + 8.67, c + 0.47)
+        box(cell, "Metal1", left + 0.07, c + 0.31, left + 0.23, c + 0.78)
+        box(cell, "Metal1", left + 8.51, c, left + 8.67, c + 0.47)
+    m_x, m_y = 7.955, centres[4] + 0.39
+    box(cell, "Metal1", m_x - 0.145, m_y - 0.145, m_x + 0.145, m_y + 0.145)
+    via1(cell, m_x, m_y)
+
+    # s1 bar down to the MIB drains
+    via1(cell, head + 2.59, bar)
+    wire(cell, "Metal2", [(head + 2.59, row_a + 0.52), (head + 2.59, bar)], 0.29)
+
+    # Follower M1 and cascode M4 in their own s1 well
+    y_dev = rail_top + 0.3 + 0.85
+    x_m4 = 7.51
+    x_m1 = x_m4 + 1.29
+    box(cell, "NWell", x_m4 - 0.31, rail_top + 0.54, width, y_dev + 2.31)
+    device(cell, "pmos", 2, 0.4, x_m4, y_dev)
+    device(cell, "pmos", 0.5, 0.3, x_m1, y_dev)
+    tap(cell, x_m1 + 1.36, y_dev, x_m1 + 1.66, y_dev + 0.5, substrate=False)
+
+    # M4 gate on m
+    box(cell, "GatPoly", x_m4 + 0.34, y_dev - 0.37, x_m4 + 0.74, y_dev)
+    box(cell, "Cont", x_m4 + 0.46, y_dev - 0.30, x_m4 + 0.62, y_dev - 0.14)
+    box(cell, "Metal1", x_m4 + 0.46, y_dev - 0.65, x_m4 + 0.62, y_dev - 0.09)
+    via1(cell, x_m4 + 0.445, y_dev - 0.505)
+    wire(cell, "Metal2", [(m_x, m_y), (m_x, y_dev - 0.505)], 0.29)
+
+    # d from M2's drain to the M4 and M1 junction
+    d_x = left + 9.59
+    via1(cell, d_x, centres[5])
+    box(cell, "Metal1", x_m4 + 0.85, y_dev, x_m1 + 0.23, y_dev + 0.5)
+    box(cell, "Metal1", x_m4 + 0.85, y_dev - 0.65, x_m4 + 1.14, y_dev + 0.5)
+    via1(cell, x_m4 + 0.995, y_dev - 0.505)
+    wire(cell, "Metal2", [(d_x, centres[5]), (d_x, y_dev - 0.505), (x_m4 + 0.995, y_dev - 0.505)], 0.29)
+
+    # M1 gate on in, out to the right edge
+    box(cell, "GatPoly", x_m1 + 0.34, y_dev + 0.5, x_m1 + 0.64, y_dev + 0.87)
+    box(cell, "Cont", x_m1 + 0.41, y_dev + 0.64, x_m1 + 0.57, y_dev + 0.80)
+    box(cell, "Metal1", x_m1 + 0.41, y_dev + 0.59, x_m1 + 0.57, y_dev + 1.0)
+    in_y = y_dev + 1.05
+    via1(cell, x_m1 + 0.49, in_y)
+    wire(cell, "Metal2", [(x_m1 + 0.49, in_y), (width - 0.145, in_y)], 0.29)
+
+    # s1 to M1's source, the well tie and the MIB drains
+    box(cell, "Metal1", x_m1 + 0.75, y_dev, width, y_dev + 0.5)
+    via1(cell, 10.45, y_dev + 0.25)
+    wire(cell, "Metal2", [(10.45, row_a + 0.52), (10.45, y_dev + 0.25)], 0.3)
+
+    # M8 sink on outa
+    x_m8, y_m8 = 2.2, y_dev + 0.6
+    device(cell, "nmos", 0.3, 4, x_m8, y_m8)
+    box(cell, "Metal1", x_m8 + 0.07, rail_top + 0.3, x_m8 + 0.23, y_m8 + 0.3)
+    box(cell, "GatPoly", x_m8 + 2.19, y_m8 + 0.37, x_m8 + 2.49, y_m8 + 0.67)
+    box(cell, "Cont", x_m8 + 2.26, y_m8 + 0.44, x_m8 + 2.42, y_m8 + 0.60)
+    via1(cell, x_m8 + 2.34, y_m8 + 0.52)
+    wire(cell, "Metal2", [(0.145, y_m8 + 0.52), (x_m8 + 2.34, y_m8 + 0.52)], 0.29)
+    outa_y = y_m8 + 0.15
+    box(cell, "Metal1", x_m8 + 4.45, outa_y - 0.15, x_m4 + 0.23, outa_y + 0.15)
+    via1(cell, x_m8 + 4.53, outa_y)
+    top = y_dev + 2.31
+    wire(cell, "Metal2", [(x_m8 + 4.53, outa_y), (x_m8 + 4.53, top - 0.145)], 0.29)
+
+    # Ports and probed nets
+    pin(cell, "Metal1", "vdd", 0, 0.24, 0.3, 0.54)
+    pin(cell, "Metal1", "vss", 0, rail_bottom, 0.3, rail_bottom + 0.3)
+    pin(cell, "Metal2", "vbp", 0, row_a + 0.375, 0.29, row_a + 0.665)
+    pin(cell, "Metal2", "vbn", 0, y_m8 + 0.375, 0.29, y_m8 + 0.665)
+    pin(cell, "Metal2", "outa", x_m8 + 4.385, top - 0.29, x_m8 + 4.675, top)
+    pin(cell, "Metal2", "in", width - 0.29, in_y - 0.145, width, in_y + 0.145)
+    label(cell, "Metal2", "s1", 10.45, 5.0)
+    label(cell, "Metal2", "d", d_x, centres[6])
+    label(cell, "Metal2", "m", m_x, centres[5])
+    return cell
+
+
+def write(cell, folder="build/gds"):
+    os.makedirs(folder, exist_ok=True)
+    path = os.path.join(folder, cell.name + ".gds")
+    cell.write(path)
+    box_um = cell.dbbox()
+    print(f"{path}: {box_um.width():.2f} x {box_um.height():.2f} um, lower left {box_um.left:.2f} {box_um.bottom:.2f}")
+
+
+if __name__ == "__main__":
+    layout = pya.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    for draw in (draw_numpix_amp,):
+        write(draw(layout))

@@ -18,10 +18,14 @@ def box(cell, layer, x1, y1, x2, y2):
     cell.shapes(index).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
 
-def device(cell, kind, w, l, x, y, ng=1):
-    """Place an SG13_dev transistor with its first diffusion head's lower left corner at x, y."""
+def device(cell, kind, w, l, x, y, ng=1, upright=False):
+    """Place an SG13_dev transistor with its first diffusion head's lower left corner at x, y.
+
+    Upright devices are turned by 90 degrees, so the channel runs up from the head at x, y.
+    """
     pcell = cell.layout().create_cell(kind, "SG13_dev", {"w": f"{w}u", "l": f"{l}u", "ng": ng})
-    cell.insert(pya.DCellInstArray(pcell.cell_index(), pya.DTrans(x, y)))
+    trans = pya.DTrans(pya.DTrans.R90, pya.DVector(x + 0.3, y)) if upright else pya.DTrans(x, y)
+    cell.insert(pya.DCellInstArray(pcell.cell_index(), trans))
 
 
 def contacts(cell, x1, y1, x2, y2):
@@ -56,6 +60,15 @@ def via1(cell, x, y):
     box(cell, "Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
     box(cell, "Metal1", x - 0.155, y - 0.155, x + 0.155, y + 0.155)
     box(cell, "Metal2", x - 0.155, y - 0.155, x + 0.155, y + 0.155)
+
+
+def via_stack(cell, x, y, top):
+    """Vias from Metal2 up to Metal3, Metal4 or Metal5 centred at x, y, with pads of minimum area."""
+    levels = [("Via2", "Metal3"), ("Via3", "Metal4"), ("Via4", "Metal5")][:top - 2]
+    box(cell, "Metal2", x - 0.155, y - 0.155, x + 0.155, y + 0.155)
+    for via, metal in levels:
+        box(cell, via, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        box(cell, metal, x - 0.19, y - 0.19, x + 0.19, y + 0.19)
 
 
 def wire(cell, layer, points, width):
@@ -154,8 +167,9 @@ def draw_numpix_amp(layout):
     x_m1 = x_m4 + 1.29
     box(cell, "NWell", x_m4 - 0.31, rail_top + 0.54, width, y_dev + 2.31)
     device(cell, "pmos", 2, 0.4, x_m4, y_dev)
-    device(cell, "pmos", 0.5, 0.3, x_m1, y_dev)
-    tap(cell, x_m1 + 1.36, y_dev, x_m1 + 1.66, y_dev + 0.5, substrate=False)
+    y_m1 = y_dev + 0.8
+    device(cell, "pmos", 0.5, 0.3, x_m1, y_m1)
+    tap(cell, x_m1 + 1.36, y_m1, x_m1 + 1.66, y_m1 + 0.5, substrate=False)
 
     # M4 gate on m
     box(cell, "GatPoly", x_m4 + 0.34, y_dev - 0.37, x_m4 + 0.74, y_dev)
@@ -167,23 +181,23 @@ def draw_numpix_amp(layout):
     # d from M2's drain to the M4 and M1 junction
     d_x = left + 9.59
     via1(cell, d_x, centres[5])
-    box(cell, "Metal1", x_m4 + 0.85, y_dev, x_m1 + 0.23, y_dev + 0.5)
+    box(cell, "Metal1", x_m4 + 0.85, y_m1, x_m1 + 0.23, y_m1 + 0.5)
     box(cell, "Metal1", x_m4 + 0.85, y_dev - 0.65, x_m4 + 1.14, y_dev + 0.5)
     via1(cell, x_m4 + 0.995, y_dev - 0.505)
     wire(cell, "Metal2", [(d_x, centres[5]), (d_x, y_dev - 0.505), (x_m4 + 0.995, y_dev - 0.505)], 0.29)
 
     # M1 gate on in, out to the right edge
-    box(cell, "GatPoly", x_m1 + 0.34, y_dev + 0.5, x_m1 + 0.64, y_dev + 0.87)
-    box(cell, "Cont", x_m1 + 0.41, y_dev + 0.64, x_m1 + 0.57, y_dev + 0.80)
-    box(cell, "Metal1", x_m1 + 0.41, y_dev + 0.59, x_m1 + 0.57, y_dev + 1.0)
-    in_y = y_dev + 1.05
+    box(cell, "GatPoly", x_m1 + 0.34, y_m1 + 0.5, x_m1 + 0.64, y_m1 + 0.87)
+    box(cell, "Cont", x_m1 + 0.41, y_m1 + 0.64, x_m1 + 0.57, y_m1 + 0.80)
+    box(cell, "Metal1", x_m1 + 0.41, y_m1 + 0.59, x_m1 + 0.57, y_m1 + 1.0)
+    in_y = y_m1 + 1.05
     via1(cell, x_m1 + 0.49, in_y)
-    wire(cell, "Metal2", [(x_m1 + 0.49, in_y), (width - 0.145, in_y)], 0.29)
+    wire(cell, "Metal2", [(x_m1 + 0.49, in_y), (width - 0.1, in_y)], 0.2)
 
     # s1 to M1's source, the well tie and the MIB drains
-    box(cell, "Metal1", x_m1 + 0.75, y_dev, width, y_dev + 0.5)
-    via1(cell, 10.45, y_dev + 0.25)
-    wire(cell, "Metal2", [(10.45, row_a + 0.52), (10.45, y_dev + 0.25)], 0.3)
+    box(cell, "Metal1", x_m1 + 0.75, y_m1, width - 0.1, y_m1 + 0.5)
+    via1(cell, 10.45, y_m1 + 0.25)
+    wire(cell, "Metal2", [(10.45, row_a + 0.52), (10.45, y_m1 + 0.25)], 0.3)
 
     # M8 sink on outa
     x_m8, y_m8 = 2.2, y_dev + 0.6
@@ -205,10 +219,89 @@ def draw_numpix_amp(layout):
     pin(cell, "Metal2", "vbp", 0, row_a + 0.375, 0.29, row_a + 0.665)
     pin(cell, "Metal2", "vbn", 0, y_m8 + 0.375, 0.29, y_m8 + 0.665)
     pin(cell, "Metal2", "outa", x_m8 + 4.385, top - 0.29, x_m8 + 4.675, top)
-    pin(cell, "Metal2", "in", width - 0.29, in_y - 0.145, width, in_y + 0.145)
+    pin(cell, "Metal2", "in", width - 0.2, in_y - 0.1, width, in_y + 0.1)
     label(cell, "Metal2", "s1", 10.45, 5.0)
     label(cell, "Metal2", "d", d_x, centres[6])
     label(cell, "Metal2", "m", m_x, centres[5])
+    return cell
+
+
+def draw_numpix_rst(layout):
+    cell = layout.create_cell("numpix_rst")
+    in_y, top = 12.35, 12.81
+
+    # IRESET source: M5 and M6 upright in one column, vdd at the bottom, in at the top
+    x_p, y_m5 = 2.55, 0.31
+    y_m6 = y_m5 + 10.74 + 0.21
+    width = x_p + 1.25
+    box(cell, "NWell", x_p - 0.31, 0, width, top)
+    device(cell, "pmos", 0.15, 10, x_p, y_m5, upright=True)
+    device(cell, "pmos", 0.15, 0.5, x_p, y_m6, upright=True)
+    tap(cell, x_p + 0.71, 0.24, x_p + 1.01, 0.69, substrate=False)
+    box(cell, "Metal1", 0, 0.24, width, 0.54)
+    box(cell, "Metal1", x_p + 0.02, y_m5 + 10.51, x_p + 0.28, y_m6 + 0.23)
+
+    # Join both gates beside the p5 heads and take vrst down to the bottom edge
+    box(cell, "GatPoly", x_p + 0.37, y_m5 + 9.5, x_p + 0.57, y_m6 + 0.87)
+    box(cell, "GatPoly", x_p + 0.3, 1.45, x_p + 0.6, 1.75)
+    box(cell, "Cont", x_p + 0.37, 1.52, x_p + 0.53, 1.68)
+    via1(cell, x_p + 0.45, 1.6)
+    wire(cell, "Metal2", [(x_p + 0.45, 1.6), (x_p + 0.45, 0.145)], 0.29)
+
+    # M7 upright beside the well, drain under the in line, source on outa
+    x_m7, y_m7 = 1.6, in_y - 1.59
+    device(cell, "nmos", 0.15, 1, x_m7, y_m7, upright=True)
+    tap(cell, 0.2, 9.35, 1.6, 9.65, substrate=True)
+    box(cell, "Metal1", 0, 9.35, 1.6, 9.65)
+
+    # M7 gate on vfb, down to the bottom edge
+    gate_y = y_m7 + 0.87
+    box(cell, "GatPoly", x_m7 - 0.295, gate_y - 0.15, x_m7, gate_y + 0.15)
+    box(cell, "Cont", x_m7 - 0.225, gate_y - 0.08, x_m7 - 0.065, gate_y + 0.08)
+    box(cell, "Metal1", x_m7 - 0.745, gate_y - 0.08, x_m7 - 0.015, gate_y + 0.08)
+    via1(cell, x_m7 - 0.6, gate_y)
+    wire(cell, "Metal2", [(x_m7 - 0.6, gate_y), (x_m7 - 0.6, 0.145)], 0.29)
+
+    # in straight from the left edge over M7's drain to M6's drain
+    via1(cell, x_m7 + 0.15, in_y)
+    via1(cell, x_p + 0.15, in_y)
+    wire(cell, "Metal2", [(0.1, in_y), (x_p + 0.15, in_y)], 0.2)
+
+    # outa under in and parallel to it for the feedback capacitance, then up past in's end
+    outa_x, outa_y = x_p + 0.65, in_y - 0.55
+    via1(cell, x_m7 + 0.15, y_m7 + 0.15)
+    wire(cell, "Metal2", [(x_m7 + 0.15, y_m7 + 0.15), (x_m7 + 0.15, outa_y), (outa_x, outa_y), (outa_x, top - 0.1)], 0.2)
+
+    # Ports and probed nets
+    pin(cell, "Metal2", "in", 0, in_y - 0.1, 0.2, in_y + 0.1)
+    pin(cell, "Metal2", "outa", outa_x - 0.1, top - 0.2, outa_x + 0.1, top)
+    pin(cell, "Metal2", "vfb", x_m7 - 0.745, 0, x_m7 - 0.455, 0.29)
+    pin(cell, "Metal2", "vrst", x_p + 0.305, 0, x_p + 0.595, 0.29)
+    pin(cell, "Metal1", "vdd", 0, 0.24, 0.3, 0.54)
+    pin(cell, "Metal1", "vss", 0, 9.35, 0.3, 9.65)
+    return cell
+
+
+def draw_numpix_inj(layout):
+    cell = layout.create_cell("numpix_inj")
+
+    # Top plate (in) down to Metal2 at the bottom edge through a Metal5 island
+    centre, island = 1.17, 0.82
+    box(cell, "TopMetal1", centre - 0.82, 0, centre + 0.82, 3.175)
+    box(cell, "TopVia1", centre - 0.21, island - 0.21, centre + 0.21, island + 0.21)
+    box(cell, "Metal5", centre - 0.31, island - 0.31, centre + 0.31, island + 0.31)
+    via_stack(cell, centre, island, 5)
+    wire(cell, "Metal2", [(centre, island), (centre, 0.145)], 0.29)
+
+    # Capacitor, bottom plate on inj, with its Metal5 plate 0.24 um above the island
+    plate = island + 0.31 + 0.24
+    capacitor = layout.create_cell("cmim", "SG13_dev", {"w": "1.14u", "l": "1.15u"})
+    cell.insert(pya.DCellInstArray(capacitor.cell_index(), pya.DTrans(centre - 0.57, plate + 0.6)))
+    via_stack(cell, 2.04, plate + 1.175, 5)
+    box(cell, "Metal2", 1.85, plate + 0.985, 2.34, plate + 1.365)
+
+    pin(cell, "Metal2", "in", centre - 0.145, 0, centre + 0.145, 0.29)
+    pin(cell, "Metal2", "inj", 2.34 - 0.29, plate + 1.03, 2.34, plate + 1.32)
     return cell
 
 
@@ -224,5 +317,5 @@ if __name__ == "__main__":
     layout = pya.Layout()
     layout.dbu = 0.001
     layout.technology_name = "sg13g2"
-    for draw in (draw_numpix_amp,):
+    for draw in (draw_numpix_amp, draw_numpix_rst, draw_numpix_inj):
         write(draw(layout))

@@ -286,21 +286,21 @@ def draw_numpix_inj(layout):
     cell = layout.create_cell("numpix_inj")
 
     # Top plate (in) down to Metal2 at the bottom edge through a Metal5 island
-    centre, island = 1.17, 0.82
-    box(cell, "TopMetal1", centre - 0.82, 0, centre + 0.82, 3.175)
+    centre, island = 1.17, 0.63
+    plate = island + 0.31 + 0.21
+    box(cell, "TopMetal1", centre - 0.82, 0, centre + 0.82, plate + 1.805)
     box(cell, "TopVia1", centre - 0.21, island - 0.21, centre + 0.21, island + 0.21)
     box(cell, "Metal5", centre - 0.31, island - 0.31, centre + 0.31, island + 0.31)
     via_stack(cell, centre, island, 5)
-    wire(cell, "Metal2", [(centre, island), (centre, 0.145)], 0.29)
+    wire(cell, "Metal2", [(centre, island), (centre, 0.1)], 0.2)
 
-    # Capacitor, bottom plate on inj, with its Metal5 plate 0.24 um above the island
-    plate = island + 0.31 + 0.24
+    # Capacitor, bottom plate on inj
     capacitor = layout.create_cell("cmim", "SG13_dev", {"w": "1.14u", "l": "1.15u"})
     cell.insert(pya.DCellInstArray(capacitor.cell_index(), pya.DTrans(centre - 0.57, plate + 0.6)))
     via_stack(cell, 2.04, plate + 1.175, 5)
     box(cell, "Metal2", 1.85, plate + 0.985, 2.34, plate + 1.365)
 
-    pin(cell, "Metal2", "in", centre - 0.145, 0, centre + 0.145, 0.29)
+    pin(cell, "Metal2", "in", centre - 0.1, 0, centre + 0.1, 0.2)
     pin(cell, "Metal2", "inj", 2.34 - 0.29, plate + 1.03, 2.34, plate + 1.32)
     return cell
 

@@ -24,7 +24,7 @@ def device(cell, kind, w, l, x, y, ng=1, upright=False):
     Upright devices are turned by 90 degrees, so the channel runs up from the head at x, y.
     """
     pcell = cell.layout().create_cell(kind, "SG13_dev", {"w": f"{w}u", "l": f"{l}u", "ng": ng})
-    trans = pya.DTrans(pya.DTrans.R90, pya.DVector(x + 0.3, y)) if upright else pya.DTrans(x, y)
+    trans = pya.DTrans(pya.DTrans.R90, pya.DVector(x + max(w, 0.3), y)) if upright else pya.DTrans(x, y)
     cell.insert(pya.DCellInstArray(pcell.cell_index(), trans))
 
 
@@ -59,7 +59,7 @@ def poly_contact(cell, x, y):
 def via1(cell, x, y):
     box(cell, "Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
     box(cell, "Metal1", x - 0.155, y - 0.155, x + 0.155, y + 0.155)
-    box(cell, "Metal2", x - 0.155, y - 0.155, x + 0.155, y + 0.155)
+    box(cell, "Metal2", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
 
 
 def via_stack(cell, x, y, top):
@@ -153,7 +153,7 @@ def draw_numpix_amp(layout):
         box(cell, "Metal1", left + 0.07, c + 0.31, left + 8.67, c + 0.47)
         box(cell, "Metal1", left + 0.07, c + 0.31, left + 0.23, c + 0.78)
         box(cell, "Metal1", left + 8.51, c, left + 8.67, c + 0.47)
-    m_x, m_y = 7.955, centres[4] + 0.39
+    m_x, m_y = 5.9, centres[4] + 0.39
     box(cell, "Metal1", m_x - 0.145, m_y - 0.145, m_x + 0.145, m_y + 0.145)
     via1(cell, m_x, m_y)
 
@@ -161,30 +161,31 @@ def draw_numpix_amp(layout):
     via1(cell, head + 2.59, bar)
     wire(cell, "Metal2", [(head + 2.59, row_a + 0.52), (head + 2.59, bar)], 0.29)
 
-    # Follower M1 and cascode M4 in their own s1 well
-    y_dev = rail_top + 0.3 + 0.85
-    x_m4 = 7.51
-    x_m1 = x_m4 + 1.29
-    box(cell, "NWell", x_m4 - 0.31, rail_top + 0.54, width, y_dev + 2.31)
-    device(cell, "pmos", 2, 0.4, x_m4, y_dev)
-    y_m1 = y_dev + 0.8
+    # Follower M1 and cascode M4 in their own s1 well, clear of the right edge
+    y_dev, x_m4 = rail_top + 0.85, 6.4
+    x_m1 = x_m4 + 2.25
+    y_m1 = y_dev + 0.1
+    top = y_m1 + 1.64
+    box(cell, "NWell", x_m4 - 0.31, rail_top + 0.54, x_m1 + 1.39, top)
+    device(cell, "pmos", 2, 0.4, x_m4, y_dev, upright=True)
     device(cell, "pmos", 0.5, 0.3, x_m1, y_m1)
-    tap(cell, x_m1 + 1.36, y_m1, x_m1 + 1.66, y_m1 + 0.5, substrate=False)
+    tap(cell, x_m1 + 0.85, y_m1 + 0.98, x_m1 + 1.15, y_m1 + 1.4, substrate=False)
 
-    # M4 gate on m
-    box(cell, "GatPoly", x_m4 + 0.34, y_dev - 0.37, x_m4 + 0.74, y_dev)
-    box(cell, "Cont", x_m4 + 0.46, y_dev - 0.30, x_m4 + 0.62, y_dev - 0.14)
-    box(cell, "Metal1", x_m4 + 0.46, y_dev - 0.65, x_m4 + 0.62, y_dev - 0.09)
-    via1(cell, x_m4 + 0.445, y_dev - 0.505)
-    wire(cell, "Metal2", [(m_x, m_y), (m_x, y_dev - 0.505)], 0.29)
+    # M4 gate on m, contacted at its left end
+    gate_y = y_dev + 0.54
+    box(cell, "GatPoly", x_m4 - 0.37, gate_y - 0.2, x_m4 - 0.07, gate_y + 0.2)
+    box(cell, "Cont", x_m4 - 0.3, gate_y - 0.08, x_m4 - 0.14, gate_y + 0.08)
+    box(cell, "Metal1", x_m4 - 0.655, gate_y - 0.14, x_m4 - 0.09, gate_y + 0.08)
+    via1(cell, m_x, gate_y - 0.14)
+    wire(cell, "Metal2", [(m_x, m_y), (m_x, gate_y - 0.14)], 0.29)
 
-    # d from M2's drain to the M4 and M1 junction
+    # d from M2's drain to M4's lower head and M1's left head
     d_x = left + 9.59
     via1(cell, d_x, centres[5])
-    box(cell, "Metal1", x_m4 + 0.85, y_m1, x_m1 + 0.23, y_m1 + 0.5)
-    box(cell, "Metal1", x_m4 + 0.85, y_dev - 0.65, x_m4 + 1.14, y_dev + 0.5)
-    via1(cell, x_m4 + 0.995, y_dev - 0.505)
-    wire(cell, "Metal2", [(d_x, centres[5]), (d_x, y_dev - 0.505), (x_m4 + 0.995, y_dev - 0.505)], 0.29)
+    box(cell, "Metal1", x_m4 + 1.9, y_dev - 0.005, x_m1 + 0.23, y_dev + 0.305)
+    via1(cell, x_m4 + 2.1, y_dev + 0.15)
+    wire(cell, "Metal2", [(d_x, centres[5]), (d_x, rail_top + 0.55), (x_m4 + 2.1, rail_top + 0.55),
+                          (x_m4 + 2.1, y_dev + 0.15)], 0.29)
 
     # M1 gate on in, out to the right edge
     box(cell, "GatPoly", x_m1 + 0.34, y_m1 + 0.5, x_m1 + 0.64, y_m1 + 0.87)
@@ -194,30 +195,30 @@ def draw_numpix_amp(layout):
     via1(cell, x_m1 + 0.49, in_y)
     wire(cell, "Metal2", [(x_m1 + 0.49, in_y), (width - 0.1, in_y)], 0.2)
 
-    # s1 to M1's source, the well tie and the MIB drains
-    box(cell, "Metal1", x_m1 + 0.75, y_m1, width - 0.1, y_m1 + 0.5)
-    via1(cell, 10.45, y_m1 + 0.25)
-    wire(cell, "Metal2", [(10.45, row_a + 0.52), (10.45, y_m1 + 0.25)], 0.3)
+    # s1 from M1's source round to the well tie, and down to the MIB drains
+    box(cell, "Metal1", x_m1 + 0.75, y_m1, x_m1 + 1.15, y_m1 + 0.5)
+    box(cell, "Metal1", x_m1 + 0.9, y_m1, x_m1 + 1.15, y_m1 + 1.4)
+    via1(cell, x_m1 + 1.0, y_m1 + 0.25)
+    wire(cell, "Metal2", [(10.45, row_a + 0.52), (10.45, y_m1 + 0.25), (x_m1 + 1.0, y_m1 + 0.25)], 0.29)
 
-    # M8 sink on outa
-    x_m8, y_m8 = 2.2, y_dev + 0.6
+    # M8 sink on outa, level with M4's upper head
+    x_m8, y_m8 = 0.9, y_dev + 0.78
     device(cell, "nmos", 0.3, 4, x_m8, y_m8)
     box(cell, "Metal1", x_m8 + 0.07, rail_top + 0.3, x_m8 + 0.23, y_m8 + 0.3)
-    box(cell, "GatPoly", x_m8 + 2.19, y_m8 + 0.37, x_m8 + 2.49, y_m8 + 0.67)
-    box(cell, "Cont", x_m8 + 2.26, y_m8 + 0.44, x_m8 + 2.42, y_m8 + 0.60)
-    via1(cell, x_m8 + 2.34, y_m8 + 0.52)
-    wire(cell, "Metal2", [(0.145, y_m8 + 0.52), (x_m8 + 2.34, y_m8 + 0.52)], 0.29)
+    box(cell, "GatPoly", x_m8 + 2.19, y_m8 - 0.37, x_m8 + 2.49, y_m8 - 0.07)
+    box(cell, "Cont", x_m8 + 2.26, y_m8 - 0.30, x_m8 + 2.42, y_m8 - 0.14)
+    via1(cell, x_m8 + 2.34, y_m8 - 0.22)
+    wire(cell, "Metal2", [(0.145, y_m8 - 0.22), (x_m8 + 2.34, y_m8 - 0.22)], 0.29)
     outa_y = y_m8 + 0.15
-    box(cell, "Metal1", x_m8 + 4.45, outa_y - 0.15, x_m4 + 0.23, outa_y + 0.15)
+    box(cell, "Metal1", x_m8 + 4.45, outa_y - 0.08, x_m4 + 0.2, outa_y + 0.08)
     via1(cell, x_m8 + 4.53, outa_y)
-    top = y_dev + 2.31
     wire(cell, "Metal2", [(x_m8 + 4.53, outa_y), (x_m8 + 4.53, top - 0.145)], 0.29)
 
     # Ports and probed nets
     pin(cell, "Metal1", "vdd", 0, 0.24, 0.3, 0.54)
     pin(cell, "Metal1", "vss", 0, rail_bottom, 0.3, rail_bottom + 0.3)
     pin(cell, "Metal2", "vbp", 0, row_a + 0.375, 0.29, row_a + 0.665)
-    pin(cell, "Metal2", "vbn", 0, y_m8 + 0.375, 0.29, y_m8 + 0.665)
+    pin(cell, "Metal2", "vbn", 0, y_m8 - 0.365, 0.29, y_m8 - 0.075)
     pin(cell, "Metal2", "outa", x_m8 + 4.385, top - 0.29, x_m8 + 4.675, top)
     pin(cell, "Metal2", "in", width - 0.2, in_y - 0.1, width, in_y + 0.1)
     label(cell, "Metal2", "s1", 10.45, 5.0)

@@ -229,57 +229,60 @@ def draw_numpix_amp(layout):
 
 def draw_numpix_rst(layout):
     cell = layout.create_cell("numpix_rst")
-    in_y, top = 12.35, 12.81
+    in_y, top = 11.35, 11.94
 
-    # IRESET source: M5 and M6 upright in one column, vdd at the bottom, in at the top
-    x_p, y_m5 = 2.55, 0.31
-    y_m6 = y_m5 + 10.74 + 0.21
-    width = x_p + 1.25
+    # IRESET source: M5 upright from the vdd tie, M6 beside its upper end with the drain on in
+    x_p, y_m5 = 1.45, 0.31
+    x_m6, y_m6 = x_p + 0.69, in_y - 1.09
+    width = x_p + 1.42
     box(cell, "NWell", x_p - 0.31, 0, width, top)
     device(cell, "pmos", 0.15, 10, x_p, y_m5, upright=True)
-    device(cell, "pmos", 0.15, 0.5, x_p, y_m6, upright=True)
+    device(cell, "pmos", 0.15, 0.5, x_m6, y_m6, upright=True)
     tap(cell, x_p + 0.71, 0.24, x_p + 1.01, 0.69, substrate=False)
     box(cell, "Metal1", 0, 0.24, width, 0.54)
-    box(cell, "Metal1", x_p + 0.02, y_m5 + 10.51, x_p + 0.28, y_m6 + 0.23)
+    box(cell, "Metal1", x_p + 0.02, y_m5 + 10.51, x_m6 + 0.28, y_m5 + 10.67)
+    box(cell, "Metal1", x_m6 + 0.02, y_m6 + 0.07, x_m6 + 0.28, y_m5 + 10.67)
 
-    # Join both gates beside the p5 heads and take vrst down to the bottom edge
-    box(cell, "GatPoly", x_p + 0.37, y_m5 + 9.5, x_p + 0.57, y_m6 + 0.87)
+    # Join both gates round M6's source and take vrst down to the bottom edge
+    box(cell, "GatPoly", x_m6 + 0.37, y_m6 - 0.36, x_m6 + 0.57, y_m6 + 0.87)
+    box(cell, "GatPoly", x_p + 0.25, y_m6 - 0.36, x_m6 + 0.57, y_m6 - 0.16)
     box(cell, "GatPoly", x_p + 0.3, 1.45, x_p + 0.6, 1.75)
     box(cell, "Cont", x_p + 0.37, 1.52, x_p + 0.53, 1.68)
     via1(cell, x_p + 0.45, 1.6)
     wire(cell, "Metal2", [(x_p + 0.45, 1.6), (x_p + 0.45, 0.145)], 0.29)
 
-    # M7 upright beside the well, drain under the in line, source on outa
-    x_m7, y_m7 = 1.6, in_y - 1.59
+    # M7 upright between the cell edge and the well, drain under the in line, source on outa
+    x_m7, y_m7 = 0.5, in_y - 1.59
     device(cell, "nmos", 0.15, 1, x_m7, y_m7, upright=True)
-    tap(cell, 0.2, 9.35, 1.6, 9.65, substrate=True)
-    box(cell, "Metal1", 0, 9.35, 1.6, 9.65)
+    tap(cell, 0.2, 3.22, 0.85, 3.67, substrate=True)
+    box(cell, "Metal1", 0, 3.22, 0.85, 3.52)
 
     # M7 gate on vfb, down to the bottom edge
-    gate_y = y_m7 + 0.87
-    box(cell, "GatPoly", x_m7 - 0.295, gate_y - 0.15, x_m7, gate_y + 0.15)
-    box(cell, "Cont", x_m7 - 0.225, gate_y - 0.08, x_m7 - 0.065, gate_y + 0.08)
-    box(cell, "Metal1", x_m7 - 0.745, gate_y - 0.08, x_m7 - 0.015, gate_y + 0.08)
-    via1(cell, x_m7 - 0.6, gate_y)
-    wire(cell, "Metal2", [(x_m7 - 0.6, gate_y), (x_m7 - 0.6, 0.145)], 0.29)
+    gate_y = y_m7 + 0.6
+    box(cell, "GatPoly", x_m7 + 0.295, gate_y - 0.15, x_m7 + 0.595, gate_y + 0.15)
+    box(cell, "Cont", x_m7 + 0.365, gate_y - 0.08, x_m7 + 0.525, gate_y + 0.08)
+    box(cell, "Metal1", x_m7 + 0.315, gate_y - 0.08, x_m7 + 0.78, gate_y + 0.08)
+    box(cell, "Metal1", x_m7 + 0.545, gate_y - 0.41, x_m7 + 0.78, gate_y + 0.08)
+    via1(cell, x_m7 + 0.7, gate_y - 0.41)
+    wire(cell, "Metal2", [(x_m7 + 0.7, gate_y - 0.41), (x_m7 + 0.7, 0.145)], 0.29)
 
     # in straight from the left edge over M7's drain to M6's drain
     via1(cell, x_m7 + 0.15, in_y)
-    via1(cell, x_p + 0.15, in_y)
-    wire(cell, "Metal2", [(0.1, in_y), (x_p + 0.15, in_y)], 0.2)
+    via1(cell, x_m6 + 0.15, in_y)
+    wire(cell, "Metal2", [(0.1, in_y), (x_m6 + 0.15, in_y)], 0.2)
 
     # outa under in and parallel to it for the feedback capacitance, then up past in's end
-    outa_x, outa_y = x_p + 0.65, in_y - 0.55
+    outa_x, outa_y = width - 0.115, in_y - 0.7
     via1(cell, x_m7 + 0.15, y_m7 + 0.15)
     wire(cell, "Metal2", [(x_m7 + 0.15, y_m7 + 0.15), (x_m7 + 0.15, outa_y), (outa_x, outa_y), (outa_x, top - 0.1)], 0.2)
 
-    # Ports and probed nets
+    # Ports
     pin(cell, "Metal2", "in", 0, in_y - 0.1, 0.2, in_y + 0.1)
     pin(cell, "Metal2", "outa", outa_x - 0.1, top - 0.2, outa_x + 0.1, top)
-    pin(cell, "Metal2", "vfb", x_m7 - 0.745, 0, x_m7 - 0.455, 0.29)
+    pin(cell, "Metal2", "vfb", x_m7 + 0.555, 0, x_m7 + 0.845, 0.29)
     pin(cell, "Metal2", "vrst", x_p + 0.305, 0, x_p + 0.595, 0.29)
     pin(cell, "Metal1", "vdd", 0, 0.24, 0.3, 0.54)
-    pin(cell, "Metal1", "vss", 0, 9.35, 0.3, 9.65)
+    pin(cell, "Metal1", "vss", 0, 3.22, 0.3, 3.52)
     return cell
 
 

@@ -121,8 +121,8 @@ def draw_numpix_amp(layout):
     centres.append(centres[-1] + 0.9)
     lengths = [8, 8, 8, 8, 8, 9, 9]
     rail_top = centres[-1] + 0.515
-    tap(cell, 0.1, rail_bottom, width - 0.1, rail_bottom + 0.3, substrate=True)
-    tap(cell, 0.1, rail_top, width - 0.1, rail_top + 0.3, substrate=True)
+    tap(cell, 0.2, rail_bottom, width - 0.2, rail_bottom + 0.3, substrate=True)
+    tap(cell, 0.2, rail_top, width - 0.2, rail_top + 0.3, substrate=True)
     box(cell, "Metal1", 0, rail_bottom, width, rail_bottom + 0.3)
     box(cell, "Metal1", 0, rail_top, width, rail_top + 0.3)
     box(cell, "Metal1", 0, rail_bottom, 0.19, rail_top + 0.3)

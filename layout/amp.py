@@ -1,8 +1,11 @@
-# Pixel input cells: amplifier, reset and injection
+# Input amplifier, reset and injection cells
 
 import os
 
 import pya
+
+# Rows of in and the cell height, shared so that in joins straight across the amplifier and reset cells
+IN_Y, HEIGHT = 11.35, 11.94
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
@@ -93,7 +96,7 @@ def draw_numpix_amp(layout):
     cell = layout.create_cell("numpix_amp")
     width = 10.7
 
-    # MIB: two rows of four 0.2/2 um fingers, sharing one vbp poly bar
+    # Draw MIB as two rows of four 0.2/2 um fingers on one vbp poly bar
     row_a, row_b, head = 0.97, 1.71, 0.31
     box(cell, "NWell", 0, 0, width, 2.98)
     tap(cell, 0.24, 0.24, width - 0.24, 0.54, substrate=False)
@@ -115,7 +118,7 @@ def draw_numpix_amp(layout):
     wire(cell, "Metal2", [(0.145, row_a + 0.52), (head + 1.37, row_a + 0.52)], 0.29)
     wire(cell, "Metal2", [(head + 2.59, row_a + 0.52), (width - 0.25, row_a + 0.52)], 0.29)
 
-    # M3 and M2 stack: one row of same-orientation strips, sources on the left, dummies at both ends
+    # Place the M3 and M2 stack as one row of same-orientation strips with end dummies
     left, rail_bottom = 0.3, 3.22
     centres = [rail_bottom + 0.815 + 0.78 * strip for strip in range(6)]
     centres.append(centres[-1] + 0.9)
@@ -129,7 +132,7 @@ def draw_numpix_amp(layout):
     for centre, length in zip(centres, lengths):
         device(cell, "nmos", 0.15, length, left, centre - 0.15)
 
-    # Join the active gates into one s1 plate with its contact bar above M2
+    # Join the stack gates into one s1 plate, contacted above M2
     box(cell, "GatPoly", left + 0.37, centres[1] - 0.255, left + 8.37, centres[5] + 0.455)
     for x in (1.0, 3.0, 5.0, 7.0):
         box(cell, "Cont", left + x, centres[5] + 0.225, left + x + 0.16, centres[5] + 0.385)
@@ -154,14 +157,14 @@ def draw_numpix_amp(layout):
         box(cell, "Metal1", left + 0.07, c + 0.31, left + 0.23, c + 0.78)
         box(cell, "Metal1", left + 8.51, c, left + 8.67, c + 0.47)
     m_x, m_y = 5.9, centres[4] + 0.39
-    box(cell, "Metal1", m_x - 0.145, m_y - 0.145, m_x + 0.145, m_y + 0.145)
     via1(cell, m_x, m_y)
 
-    # s1 bar down to the MIB drains
+    # Drop the s1 bar to the MIB drains
     via1(cell, head + 2.59, bar)
     wire(cell, "Metal2", [(head + 2.59, row_a + 0.52), (head + 2.59, bar)], 0.29)
 
-    # Follower M1 and cascode M4 in their own s1 well, clear of the right edge
+    # Place M1 and M4 in their own s1 well. The well stops 0.66 um short of the right edge, so the
+    # reset cell's vdd well can sit 1.14 um inside its own edge and keep the 1.8 um between the wells.
     y_dev, x_m4 = rail_top + 0.85, 6.4
     x_m1 = x_m4 + 2.25
     y_m1 = y_dev + 0.1
@@ -171,7 +174,7 @@ def draw_numpix_amp(layout):
     device(cell, "pmos", 0.5, 0.3, x_m1, y_m1)
     tap(cell, x_m1 + 0.85, y_m1 + 0.98, x_m1 + 1.15, y_m1 + 1.4, substrate=False)
 
-    # M4 gate on m, contacted at its left end
+    # Contact M4's gate (m) at its left end
     gate_y = y_dev + 0.54
     box(cell, "GatPoly", x_m4 - 0.37, gate_y - 0.2, x_m4 - 0.07, gate_y + 0.2)
     box(cell, "Cont", x_m4 - 0.3, gate_y - 0.08, x_m4 - 0.14, gate_y + 0.08)
@@ -179,7 +182,7 @@ def draw_numpix_amp(layout):
     via1(cell, m_x, gate_y - 0.14)
     wire(cell, "Metal2", [(m_x, m_y), (m_x, gate_y - 0.14)], 0.29)
 
-    # d from M2's drain to M4's lower head and M1's left head
+    # Route d from M2's drain to M4's lower head and M1's left head
     d_x = left + 9.59
     via1(cell, d_x, centres[5])
     box(cell, "Metal1", x_m4 + 1.9, y_dev - 0.005, x_m1 + 0.23, y_dev + 0.305)
@@ -187,21 +190,23 @@ def draw_numpix_amp(layout):
     wire(cell, "Metal2", [(d_x, centres[5]), (d_x, rail_top + 0.55), (x_m4 + 2.1, rail_top + 0.55),
                           (x_m4 + 2.1, y_dev + 0.15)], 0.29)
 
-    # M1 gate on in, out to the right edge
+    # Take M1's gate (in) out to the right edge
     box(cell, "GatPoly", x_m1 + 0.34, y_m1 + 0.5, x_m1 + 0.64, y_m1 + 0.87)
     box(cell, "Cont", x_m1 + 0.41, y_m1 + 0.64, x_m1 + 0.57, y_m1 + 0.80)
     box(cell, "Metal1", x_m1 + 0.41, y_m1 + 0.59, x_m1 + 0.57, y_m1 + 1.0)
     in_y = y_m1 + 1.05
+    assert abs(in_y - IN_Y) < 1e-6 and abs(top - HEIGHT) < 1e-6
     via1(cell, x_m1 + 0.49, in_y)
     wire(cell, "Metal2", [(x_m1 + 0.49, in_y), (width - 0.1, in_y)], 0.2)
 
-    # s1 from M1's source round to the well tie, and down to the MIB drains
+    # Tie M1's source to the well tap and down the right side to the MIB drains
+    trunk_x = width - 0.25
     box(cell, "Metal1", x_m1 + 0.75, y_m1, x_m1 + 1.15, y_m1 + 0.5)
     box(cell, "Metal1", x_m1 + 0.9, y_m1, x_m1 + 1.15, y_m1 + 1.4)
     via1(cell, x_m1 + 1.0, y_m1 + 0.25)
-    wire(cell, "Metal2", [(10.45, row_a + 0.52), (10.45, y_m1 + 0.25), (x_m1 + 1.0, y_m1 + 0.25)], 0.29)
+    wire(cell, "Metal2", [(trunk_x, row_a + 0.52), (trunk_x, y_m1 + 0.25), (x_m1 + 1.0, y_m1 + 0.25)], 0.29)
 
-    # M8 sink on outa, level with M4's upper head
+    # Place M8 level with M4's upper head and join their drains (outa)
     x_m8, y_m8 = 0.9, y_dev + 0.78
     device(cell, "nmos", 0.3, 4, x_m8, y_m8)
     box(cell, "Metal1", x_m8 + 0.07, rail_top + 0.3, x_m8 + 0.23, y_m8 + 0.3)
@@ -221,7 +226,7 @@ def draw_numpix_amp(layout):
     pin(cell, "Metal2", "vbn", 0, y_m8 - 0.365, 0.29, y_m8 - 0.075)
     pin(cell, "Metal2", "outa", x_m8 + 4.385, top - 0.29, x_m8 + 4.675, top)
     pin(cell, "Metal2", "in", width - 0.2, in_y - 0.1, width, in_y + 0.1)
-    label(cell, "Metal2", "s1", 10.45, 5.0)
+    label(cell, "Metal2", "s1", trunk_x, 5.0)
     label(cell, "Metal2", "d", d_x, centres[6])
     label(cell, "Metal2", "m", m_x, centres[5])
     return cell
@@ -229,9 +234,9 @@ def draw_numpix_amp(layout):
 
 def draw_numpix_rst(layout):
     cell = layout.create_cell("numpix_rst")
-    in_y, top = 11.35, 11.94
+    in_y, top = IN_Y, HEIGHT
 
-    # IRESET source: M5 upright from the vdd tie, M6 beside its upper end with the drain on in
+    # Stand M5 up from the vdd tie and put M6 beside its upper end, drain on the in row
     x_p, y_m5 = 1.45, 0.31
     x_m6, y_m6 = x_p + 0.69, in_y - 1.09
     width = x_p + 1.42
@@ -251,13 +256,13 @@ def draw_numpix_rst(layout):
     via1(cell, x_p + 0.45, 1.6)
     wire(cell, "Metal2", [(x_p + 0.45, 1.6), (x_p + 0.45, 0.145)], 0.29)
 
-    # M7 upright between the cell edge and the well, drain under the in line, source on outa
+    # Stand M7 between the cell edge and the well, drain on the in row
     x_m7, y_m7 = 0.5, in_y - 1.59
     device(cell, "nmos", 0.15, 1, x_m7, y_m7, upright=True)
     tap(cell, 0.2, 3.22, 0.85, 3.67, substrate=True)
     box(cell, "Metal1", 0, 3.22, 0.85, 3.52)
 
-    # M7 gate on vfb, down to the bottom edge
+    # Take M7's gate (vfb) down to the bottom edge
     gate_y = y_m7 + 0.6
     box(cell, "GatPoly", x_m7 + 0.295, gate_y - 0.15, x_m7 + 0.595, gate_y + 0.15)
     box(cell, "Cont", x_m7 + 0.365, gate_y - 0.08, x_m7 + 0.525, gate_y + 0.08)
@@ -266,12 +271,13 @@ def draw_numpix_rst(layout):
     via1(cell, x_m7 + 0.7, gate_y - 0.41)
     wire(cell, "Metal2", [(x_m7 + 0.7, gate_y - 0.41), (x_m7 + 0.7, 0.145)], 0.29)
 
-    # in straight from the left edge over M7's drain to M6's drain
+    # Run in straight from the left edge over M7's drain to M6's drain
     via1(cell, x_m7 + 0.15, in_y)
     via1(cell, x_m6 + 0.15, in_y)
     wire(cell, "Metal2", [(0.1, in_y), (x_m6 + 0.15, in_y)], 0.2)
 
-    # outa under in and parallel to it for the feedback capacitance, then up past in's end
+    # Run outa 0.7 um under in and up past in's end. Magic extracts 0.25 fF between the two, which is
+    # the drawn form of the schematic's CF, so move this offset only with the extraction at hand.
     outa_x, outa_y = width - 0.115, in_y - 0.7
     via1(cell, x_m7 + 0.15, y_m7 + 0.15)
     wire(cell, "Metal2", [(x_m7 + 0.15, y_m7 + 0.15), (x_m7 + 0.15, outa_y), (outa_x, outa_y), (outa_x, top - 0.1)], 0.2)
@@ -289,7 +295,7 @@ def draw_numpix_rst(layout):
 def draw_numpix_inj(layout):
     cell = layout.create_cell("numpix_inj")
 
-    # Top plate (in) down to Metal2 at the bottom edge through a Metal5 island
+    # Bring the top plate (in) down to Metal2 at the bottom edge through a Metal5 island
     centre, island = 1.17, 0.63
     plate = island + 0.31 + 0.21
     box(cell, "TopMetal1", centre - 0.82, 0, centre + 0.82, plate + 1.805)
@@ -298,7 +304,7 @@ def draw_numpix_inj(layout):
     via_stack(cell, centre, island, 5)
     wire(cell, "Metal2", [(centre, island), (centre, 0.1)], 0.2)
 
-    # Capacitor, bottom plate on inj
+    # Place the capacitor with its bottom plate (Metal5) on inj
     capacitor = layout.create_cell("cmim", "SG13_dev", {"w": "1.14u", "l": "1.15u"})
     cell.insert(pya.DCellInstArray(capacitor.cell_index(), pya.DTrans(centre - 0.57, plate + 0.6)))
     via_stack(cell, 2.04, plate + 1.175, 5)
@@ -313,8 +319,8 @@ def write(cell, folder="build/gds"):
     os.makedirs(folder, exist_ok=True)
     path = os.path.join(folder, cell.name + ".gds")
     cell.write(path)
-    box_um = cell.dbbox()
-    print(f"{path}: {box_um.width():.2f} x {box_um.height():.2f} um, lower left {box_um.left:.2f} {box_um.bottom:.2f}")
+    extent = cell.dbbox()
+    print(f"{path}: {extent.width():.2f} x {extent.height():.2f} um, lower left {extent.left:.2f} {extent.bottom:.2f}")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,361 @@
+# Stage 2 and discriminator layout
+
+import os
+
+import pya
+
+LAYERS = {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
+    "m1": (8, 0), "m1pin": (8, 2), "m1text": (8, 25), "v1": (19, 0),
+    "m2": (10, 0), "m2pin": (10, 2), "m2text": (10, 25), "v2": (29, 0),
+    "m3": (30, 0), "v3": (49, 0), "m4": (50, 0), "v4": (66, 0), "m5": (67, 0),
+    "tv1": (125, 0), "tm1": (126, 0),
+}
+METALS = ["m1", "m2", "m3", "m4", "m5"]
+CUTS = ["v1", "v2", "v3", "v4"]
+
+
+def rect(cell, layer, x1, y1, x2, y2):
+    layout = cell.layout()
+    index = layout.layer(*LAYERS[layer])
+    cell.shapes(index).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+class Device:
+    """A kit PCell placed with its active area's lower left at (x, y)."""
+
+    def __init__(self, cell, kind, x, y, w, l, ng=1):
+        layout = cell.layout()
+        pcell = layout.create_cell(kind, "SG13_dev", {"w": f"{w:.3f}u", "l": f"{l:.3f}u", "ng": ng})
+        cell.insert(pya.DCellInstArray(pcell.cell_index(), pya.DTrans(x, y)))
+        shift = pya.DTrans(x, y)
+
+        def boxes(layer):
+            found = set()
+            for shape in pcell.shapes(layout.layer(*LAYERS[layer])).each():
+                box = shape.dbbox().transformed(shift)
+                found.add((box.left, box.bottom, box.right, box.top))
+            return sorted(pya.DBox(*b) for b in found)
+
+        self.stubs = sorted(boxes("m1"), key=lambda b: b.left)
+        self.gates = sorted(boxes("poly"), key=lambda b: b.left)
+        self.active = pcell.dbbox_per_layer(layout.layer(*LAYERS["activ"])).transformed(shift)
+
+
+def strips(cell, kind, x, y, w, l, count, ng=1, pitch=None):
+    """Rows of equal devices stacked upward so that their gates merge into one poly."""
+    pitch = pitch or w / ng + 0.21
+    return [Device(cell, kind, x, y + i * pitch, w, l, ng) for i in range(count)]
+
+
+def gate_contacts(cell, gate, y, up=True, limit=None, at=None):
+    """Contact a gate on its top (up) or bottom end with the contact's lower edge at y."""
+    if gate.width() >= 0.30:
+        count = int((gate.width() - 0.14 + 0.18) / 0.34 + 1e-6)
+        count = min(count, limit or count)
+        span = count * 0.34 - 0.18
+        left = (at if at is not None else gate.center().x) - span / 2
+        for i in range(count):
+            rect(cell, "cont", left + i * 0.34, y, left + i * 0.34 + 0.16, y + 0.16)
+        x1, x2 = (left - 0.07, left + span + 0.07) if limit else (gate.left, gate.right)
+        if up:
+            rect(cell, "poly", x1, gate.top, x2, y + 0.23)
+        else:
+            rect(cell, "poly", x1, y - 0.07, x2, gate.bottom)
+        return left - 0.05, left + span + 0.05
+    center = gate.center().x
+    rect(cell, "cont", center - 0.08, y, center + 0.08, y + 0.16)
+    rect(cell, "poly", center - 0.15, y - 0.07, center + 0.15, y + 0.23)
+    if up:
+        rect(cell, "poly", gate.left, gate.top, gate.right, y)
+    else:
+        rect(cell, "poly", gate.left, y + 0.16, gate.right, gate.bottom)
+    return center - 0.13, center + 0.13
+
+
+def via(cell, x, y, lower="m1", upper="m2", pad=0.31):
+    """Stack vias centred on (x, y) from one metal to another."""
+    first, last = METALS.index(lower), METALS.index(upper)
+    for level in range(first, last):
+        rect(cell, CUTS[level], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    for level in range(first, last + 1):
+        size = pad if level in (first, last) else max(pad, 0.38)
+        rect(cell, METALS[level], x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def hwire(cell, layer, x1, x2, y, width=0.2):
+    x1, x2 = min(x1, x2), max(x1, x2)
+    rect(cell, layer, x1 - width / 2, y - width / 2, x2 + width / 2, y + width / 2)
+
+
+def vwire(cell, layer, x, y1, y2, width=0.2):
+    y1, y2 = min(y1, y2), max(y1, y2)
+    rect(cell, layer, x - width / 2, y1 - width / 2, x + width / 2, y2 + width / 2)
+
+
+def ptap(cell, x1, y1, x2, y2):
+    tap(cell, x1, y1, x2, y2)
+    rect(cell, "psd", x1 - 0.03, y1 - 0.03, x2 + 0.03, y2 + 0.03)
+
+
+def tap(cell, x1, y1, x2, y2):
+    """Contacted active strip along its longer side; wells and implants are drawn by the caller."""
+    rect(cell, "activ", x1, y1, x2, y2)
+    rect(cell, "m1", x1, y1, x2, y2)
+    horizontal = x2 - x1 >= y2 - y1
+    length = (x2 - x1) if horizontal else (y2 - y1)
+    count = int((length - 0.14 + 0.18) / 0.34 + 1e-6)
+    start = ((x1 if horizontal else y1) + (length - (count * 0.34 - 0.18)) / 2)
+    for i in range(count):
+        along = start + i * 0.34
+        if horizontal:
+            cy = (y1 + y2) / 2
+            rect(cell, "cont", along, cy - 0.08, along + 0.16, cy + 0.08)
+        else:
+            cx = (x1 + x2) / 2
+            rect(cell, "cont", cx - 0.08, along, cx + 0.08, along + 0.16)
+
+
+def port(cell, layer, name, x1, y1, x2, y2):
+    """Label a port on a pin shape that the wire under it already covers."""
+    rect(cell, layer + "pin", x1, y1, x2, y2)
+    layout = cell.layout()
+    text = pya.DText(name, pya.DTrans((x1 + x2) / 2, (y1 + y2) / 2))
+    text.size = 0.1
+    cell.shapes(layout.layer(*LAYERS[layer + "pin"])).insert(text)
+
+
+def label(cell, layer, name, x, y):
+    layout = cell.layout()
+    text = pya.DText(name, pya.DTrans(x, y))
+    text.size = 0.1
+    cell.shapes(layout.layer(*LAYERS[layer + "text"])).insert(text)
+
+
+def join(cell, lower, upper, layer="m1"):
+    """Join two stubs in one column with a bar the width of the lower one."""
+    rect(cell, layer, lower.left, lower.bottom, lower.right, upper.top)
+
+
+def extend(cell, stub, y):
+    """Stretch a stub vertically to y."""
+    rect(cell, "m1", stub.left, min(stub.bottom, y), stub.right, max(stub.top, y))
+
+
+def draw_numpix_gain2(layout):
+    cell = layout.create_cell("numpix_gain2")
+    width = 12.8
+
+    # substrate rail
+    ptap(cell, 0.3, 0.15, width - 0.3, 0.45)
+    rect(cell, "m1", 0, 0.15, width, 0.45)
+
+    # restorer bias sink, four 8 um units in series
+    mis = strips(cell, "nmos", 0.5, 0.82, 0.5, 8.0, 4)
+    extend(cell, mis[0].stubs[0], 0.3)
+    join(cell, mis[0].stubs[1], mis[1].stubs[1])
+    join(cell, mis[1].stubs[0], mis[2].stubs[0])
+    join(cell, mis[2].stubs[1], mis[3].stubs[1])
+
+    # rest-current sink, four 2 um units in series
+    m17 = strips(cell, "nmos", mis[0].active.right + 0.36, 0.82, 0.5, 2.0, 4)
+    extend(cell, m17[0].stubs[1], 0.3)
+    join(cell, m17[0].stubs[0], m17[1].stubs[0])
+    join(cell, m17[1].stubs[1], m17[2].stubs[1])
+    join(cell, m17[2].stubs[0], m17[3].stubs[0])
+
+    # current limit, six 0.5 um fingers stacked over the sinks
+    bar = mis[-1].active.top + 0.18
+    mlim = strips(cell, "nmos", 7.04, bar + 0.34, 0.5, 4.0, 6)
+    join(cell, mlim[0].stubs[0], mlim[-1].stubs[0])
+    join(cell, mlim[0].stubs[1], mlim[-1].stubs[1])
+
+    # vdb gate line shared by the three stacks
+    left, _ = gate_contacts(cell, mis[-1].gates[0], bar)
+    _, right = gate_contacts(cell, m17[-1].gates[0], bar)
+    rect(cell, "m1", left, bar, right, bar + 0.16)
+    via(cell, 4.0, bar + 0.08)
+    rect(cell, "m2", 3.9, 0, 4.1, bar + 0.08)
+    port(cell, "m2", "vdb", 3.9, 0, 4.1, 0.3)
+
+    # sink returns to vss on metal 2
+    vss_x = mlim[0].stubs[1].center().x
+    via(cell, vss_x, mlim[0].active.center().y)
+    via(cell, vss_x, 0.3)
+    vwire(cell, "m2", vss_x, 0.3, mlim[0].active.center().y)
+
+    # inverter load, restorer string with its replica, input device
+    row = bar + 0.83
+    m21 = Device(cell, "nmos", 0.5, row, 0.3, 0.13)
+    restorer = Device(cell, "nmos", 1.52, row, 1.05, 0.13, ng=7)
+    m12 = Device(cell, "nmos", 6.02, row, 0.3, 0.13)
+
+    # M21 diode and its source
+    top = row + 0.3 + 0.18
+    pad_left, _ = gate_contacts(cell, m21.gates[0], top)
+    rect(cell, "m1", pad_left, top, m21.stubs[1].right, top + 0.16)
+    source = m21.stubs[0]
+    rect(cell, "m1", 0.1, source.bottom, source.right, source.top)
+    rect(cell, "m1", 0.1, 0.15, 0.3, source.top)
+
+    # restorer gates on gr, diffusions gr w2 gr w2 r3 r2 r1 x from the left
+    top = restorer.stubs[0].top + 0.18
+    for gate in restorer.gates:
+        _, pad_right = gate_contacts(cell, gate, top)
+    rect(cell, "m1", restorer.stubs[0].left, top, pad_right, top + 0.16)
+    extend(cell, restorer.stubs[2], top + 0.16)
+    for stub in restorer.stubs[4:7]:
+        rect(cell, "m1", stub.center().x - 0.18, row, stub.center().x + 0.18, stub.top)
+
+    # w2 and x below the row
+    low = row - 0.34
+    extend(cell, m21.stubs[1], low)
+    extend(cell, restorer.stubs[1], low)
+    extend(cell, restorer.stubs[3], low)
+    rect(cell, "m1", m21.stubs[1].left, low, restorer.stubs[3].right, low + 0.16)
+    extend(cell, restorer.stubs[7], low)
+    _, pad_right = gate_contacts(cell, m12.gates[0], low, up=False)
+    rect(cell, "m1", restorer.stubs[7].left, low, pad_right, low + 0.16)
+    label(cell, "m1", "x", restorer.stubs[7].right + 0.1, low + 0.08)
+
+    # coupling capacitor over the input, x plate up through a via stack
+    plate_x, plate_y = 5.9, low + 0.16 - 0.155
+    via(cell, plate_x, plate_y, "m1", "m5")
+    rect(cell, "m5", plate_x - 0.31, plate_y - 0.31, plate_x + 0.31, plate_y + 0.31)
+    rect(cell, "tv1", plate_x - 0.21, plate_y - 0.21, plate_x + 0.21, plate_y + 0.21)
+    mim_y = plate_y + 0.31 + 0.24 + 0.6
+    cap = layout.create_cell("cmim", "SG13_dev", {"w": "1.14u", "l": "1.15u"})
+    cell.insert(pya.DCellInstArray(cap.cell_index(), pya.DTrans(plate_x - 0.57, mim_y)))
+    rect(cell, "tm1", plate_x - 0.82, plate_y - 0.63, plate_x + 0.82, mim_y + 1.205)
+
+    # outa from the bottom plate down to the lower edge
+    outa_x, outa_y = 4.95, mim_y + 1.0
+    via(cell, outa_x, outa_y, "m2", "m5")
+    rect(cell, "m2", outa_x - 0.1, 0, outa_x + 0.1, outa_y)
+    port(cell, "m2", "outa", outa_x - 0.1, 0, outa_x + 0.1, 0.3)
+
+    # s12 across to the current limit
+    source = m12.stubs[0]
+    via(cell, source.center().x, row + 0.27)
+    via(cell, mlim[0].stubs[0].center().x, row + 0.27)
+    hwire(cell, "m2", source.center().x, mlim[0].stubs[0].center().x, row + 0.27)
+
+    # pMOS well
+    well = mlim[-1].active.top + 0.31
+    p1 = well + 0.35
+    p2, tap_y = p1 + 1.0, p1 + 2.0
+    p3 = tap_y + 0.65
+    rect(cell, "nwell", 0, well, width, p3 + 1.35)
+
+    # restorer bias output MPR, gr on the left and vdd on the right
+    mpr = Device(cell, "pmos", 1.52, p1, 0.15, 10.0)
+    gr = restorer.stubs[0]
+    rect(cell, "m1", gr.left, gr.top, gr.right, mpr.stubs[0].top)
+    contact_y = mpr.stubs[0].bottom - 0.34
+    pd_gate = mpr.gates[0].left + 0.25
+    gate_contacts(cell, mpr.gates[0], contact_y, up=False, limit=1, at=pd_gate)
+    via(cell, pd_gate, contact_y + 0.08)
+
+    # pd line up the left side
+    pd = mis[-1].stubs[0]
+    via(cell, pd.center().x, pd.top - 0.22)
+    vwire(cell, "m2", pd.center().x, pd.top - 0.22, p3 + 1.26)
+    hwire(cell, "m2", pd.center().x, pd_gate, contact_y + 0.08)
+
+    # inverter floor and inverter, sharing w2
+    pair = Device(cell, "pmos", 2.2, p2, 0.3, 1.0, ng=2)
+    floor_gate, inverter_gate = pair.gates
+    rect(cell, "poly", floor_gate.left, mpr.gates[0].top - 0.1, floor_gate.right, floor_gate.bottom)
+    w2_y = p2 - 0.52
+    extend(cell, m21.stubs[1], w2_y + 0.16)
+    extend(cell, pair.stubs[1], w2_y)
+    rect(cell, "m1", m21.stubs[1].left, w2_y, pair.stubs[1].right, w2_y + 0.16)
+    contact_y = pair.stubs[0].bottom - 0.34
+    gate_contacts(cell, inverter_gate, contact_y, up=False, limit=1)
+    inverter_x = inverter_gate.center().x
+    via(cell, inverter_x, contact_y + 0.08)
+
+    # matched pair M13 and M16, dummies at both ends
+    island2 = Device(cell, "pmos", width - 0.35 - 3.06, p2, 1.0, 1.0, ng=2)
+    island1 = Device(cell, "pmos", island2.active.left - 0.21 - 2.26, p2, 0.6, 0.6, ng=2)
+    contact_y = p2 - 0.34
+    gate_contacts(cell, island1.gates[1], contact_y, up=False, limit=1)
+    _, outb_right = gate_contacts(cell, island2.gates[0], contact_y, up=False, limit=1)
+    outb = m12.stubs[1]
+    rect(cell, "m1", outb.left, outb.bottom, outb.right, contact_y + 0.16)
+    rect(cell, "m1", outb.left, contact_y, outb_right, contact_y + 0.16)
+    extend(cell, island1.stubs[2], contact_y)
+    outb_x = island2.gates[0].center().x
+    via(cell, outb_x, contact_y + 0.08)
+    rect(cell, "m2", outb_x, contact_y - 0.02, width, contact_y + 0.18)
+    port(cell, "m2", "outb", width - 0.3, contact_y - 0.02, width, contact_y + 0.18)
+
+    # w from the sink to M16 and the inverter gate
+    w = m17[-1].stubs[1]
+    drain = island2.stubs[0]
+    via(cell, w.center().x, w.top - 0.22)
+    vwire(cell, "m2", w.center().x, w.top - 0.22, well - 0.1)
+    hwire(cell, "m2", drain.center().x, w.center().x, well - 0.1)
+    via(cell, drain.center().x, drain.center().y)
+    vwire(cell, "m2", drain.center().x, well - 0.1, drain.center().y)
+    hwire(cell, "m2", inverter_x, drain.center().x, contact_y + 0.08 - 0.0)
+
+    # well tie and vdd line
+    tap(cell, 0.5, tap_y, width - 0.5, tap_y + 0.3)
+    rect(cell, "m1", 0, tap_y, width, tap_y + 0.3)
+    port(cell, "m1", "vdd", width - 0.3, tap_y, width, tap_y + 0.3)
+    port(cell, "m1", "vss", width - 0.3, 0.15, width, 0.45)
+    for stub in (pair.stubs[0], island1.stubs[0], island1.stubs[1], island2.stubs[1], island2.stubs[2]):
+        extend(cell, stub, tap_y)
+    corner = island2.stubs[2]
+    rect(cell, "m1", min(mpr.stubs[1].left, corner.left), mpr.stubs[1].bottom,
+         max(mpr.stubs[1].right, corner.right), tap_y)
+    for island, index in ((island1, 0), (island2, 1)):
+        top = island.active.top + 0.18
+        gate_contacts(cell, island.gates[index], top)
+        rect(cell, "m1", island.stubs[index].left, top, island.stubs[index + 1].right, tap_y)
+
+    # implant over each pMOS row
+    rect(cell, "psd", mpr.active.left - 0.18, p1 - 0.3, island2.active.right + 0.18, island2.active.top + 0.3)
+
+    # n20 from the inverter up to the current limit M20L
+    source = pair.stubs[2]
+    n20_y = p2 + 0.4
+    extend(cell, source, n20_y + 0.155)
+    via(cell, source.center().x, n20_y)
+
+    # MPD diode and M20L on one pd gate line
+    mpd = Device(cell, "pmos", 0.5, p3, 3.0, 0.5, ng=4)
+    m20l = Device(cell, "pmos", 4.53, p3, 8.0, 0.5, ng=8)
+    top = m20l.active.top + 0.18
+    pads = [gate_contacts(cell, gate, top) for gate in mpd.gates + m20l.gates]
+    rect(cell, "m1", 0.5, top, pads[-1][1], top + 0.16)
+    via(cell, pd.center().x, top + 0.08)
+    for stub in mpd.stubs[1::2]:
+        extend(cell, stub, top + 0.16)
+    for stub in mpd.stubs[0::2] + m20l.stubs[0::2]:
+        extend(cell, stub, tap_y + 0.3)
+    for stub in m20l.stubs[1::2]:
+        via(cell, stub.center().x, p3 + 0.4)
+    vwire(cell, "m2", source.center().x, n20_y, p3 + 0.4)
+    hwire(cell, "m2", source.center().x, m20l.stubs[-2].center().x, p3 + 0.4, width=0.32)
+
+    return cell
+
+
+def draw_numpix_disc(layout):
+    cell = layout.create_cell("numpix_disc")
+    return cell
+
+
+if __name__ == "__main__":
+    for draw in (draw_numpix_gain2, draw_numpix_disc):
+        layout = pya.Layout()
+        layout.technology_name = "sg13g2"
+        layout.dbu = 0.001
+        top = draw(layout)
+        os.makedirs("build/gds", exist_ok=True)
+        path = f"build/gds/{top.name}.gds"
+        layout.write(path)
+        box = top.dbbox()
+        print(f"wrote {path}: {box.width():.2f} x {box.height():.2f} um")

@@ -345,6 +345,83 @@ def draw_numpix_gain2(layout):
 
 def draw_numpix_disc(layout):
     cell = layout.create_cell("numpix_disc")
+    width = 10.7
+
+    # substrate rail
+    ptap(cell, 0.3, 0.15, width - 0.3, 0.45)
+    rect(cell, "m1", 0, 0.15, width, 0.45)
+
+    # threshold sinks M15b, M15a and hysteresis M15H, 8 um units on one vdb gate
+    sinks = strips(cell, "nmos", 0.5, 0.82, 0.5, 8.0, 5)
+    extend(cell, sinks[0].stubs[0], 0.3)
+    join(cell, sinks[0].stubs[0], sinks[1].stubs[0])
+    join(cell, sinks[2].stubs[0], sinks[4].stubs[0])
+    join(cell, sinks[0].stubs[1], sinks[2].stubs[1])
+    join(cell, sinks[3].stubs[1], sinks[4].stubs[1])
+
+    # vdb contacts kept clear of the outd column
+    bar = sinks[-1].active.top + 0.18
+    left, right = gate_contacts(cell, sinks[-1].gates[0], bar, limit=20)
+    rect(cell, "m1", left, bar, right, bar + 0.16)
+    via(cell, 4.5, bar + 0.08)
+    rect(cell, "m2", 4.4, 0, 4.6, bar + 0.08)
+    port(cell, "m2", "vdb", 4.4, 0, 4.6, 0.3)
+
+    # hysteresis switch beside the nh column
+    nh = sinks[4].stubs[1]
+    switch = Device(cell, "nmos", sinks[0].active.right + 0.36, sinks[3].active.top - 0.3, 0.15, 0.13)
+    rect(cell, "m1", nh.left, switch.stubs[0].bottom, switch.stubs[0].right, switch.stubs[0].top)
+    extend(cell, switch.stubs[1], 0.3)
+    top = switch.stubs[0].top + 0.18
+    gate_contacts(cell, switch.gates[0], top)
+    hitb_x, hitb_y = switch.gates[0].center().x, top + 0.47
+    rect(cell, "m1", hitb_x - 0.13, top, hitb_x + 0.13, hitb_y)
+    via(cell, hitb_x, hitb_y)
+    rect(cell, "m2", hitb_x, hitb_y - 0.1, width, hitb_y + 0.1)
+    port(cell, "m2", "hitb", width - 0.3, hitb_y - 0.1, width, hitb_y + 0.1)
+
+    # pMOS row: dummy, M14, dummy
+    well = sinks[-1].active.top + 0.34
+    row = well + 1.0
+    mirror = Device(cell, "pmos", 0.5, row, 1.0, 1.0, ng=2)
+    dummy = Device(cell, "pmos", mirror.active.right + 0.21, row, 0.5, 1.0)
+    tap_y = row + 1.1
+    rect(cell, "nwell", 0, well, width, tap_y + 0.54)
+    rect(cell, "psd", mirror.active.left - 0.18, row - 0.3, dummy.active.right + 0.18, mirror.active.top + 0.3)
+
+    # outb from the left edge to the M14 gate
+    contact_y = row - 0.34
+    gate_contacts(cell, mirror.gates[1], contact_y, up=False, limit=1)
+    outb_x = mirror.gates[1].center().x
+    via(cell, outb_x, contact_y + 0.08)
+    rect(cell, "m2", 0, contact_y - 0.02, outb_x, contact_y + 0.18)
+    port(cell, "m2", "outb", 0, contact_y - 0.02, 0.3, contact_y + 0.18)
+
+    # outd from the sink column to the M14 drain and the right edge
+    outd = sinks[4].stubs[0]
+    drain = mirror.stubs[2]
+    outd_y = bar + 0.34
+    extend(cell, outd, outd_y + 0.16)
+    extend(cell, drain, outd_y)
+    rect(cell, "m1", outd.left, outd_y, drain.right, outd_y + 0.16)
+    outd_y = drain.center().y
+    via(cell, drain.center().x, outd_y)
+    rect(cell, "m2", drain.center().x, outd_y - 0.1, width, outd_y + 0.1)
+    port(cell, "m2", "outd", width - 0.3, outd_y - 0.1, width, outd_y + 0.1)
+
+    # well tie and vdd
+    tap(cell, 0.5, tap_y, width - 0.5, tap_y + 0.3)
+    rect(cell, "m1", 0, tap_y, width, tap_y + 0.3)
+    port(cell, "m1", "vdd", width - 0.3, tap_y, width, tap_y + 0.3)
+    port(cell, "m1", "vss", width - 0.3, 0.15, width, 0.45)
+    for stub in (mirror.stubs[0], mirror.stubs[1], dummy.stubs[0], dummy.stubs[1]):
+        extend(cell, stub, tap_y)
+    top = row + 0.5 + 0.18
+    gate_contacts(cell, mirror.gates[0], top)
+    rect(cell, "m1", mirror.stubs[0].left, top, mirror.stubs[1].right, tap_y)
+    gate_contacts(cell, dummy.gates[0], top)
+    rect(cell, "m1", dummy.stubs[0].left, top, dummy.stubs[1].right, tap_y)
+
     return cell
 
 

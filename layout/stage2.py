@@ -152,10 +152,10 @@ def draw_numpix_gain2(layout):
 
     # restorer bias sink, four 8 um units in series
     mis = strips(cell, "nmos", 0.5, 0.82, 0.5, 8.0, 4)
-    extend(cell, mis[0].stubs[0], 0.3)
-    join(cell, mis[0].stubs[1], mis[1].stubs[1])
-    join(cell, mis[1].stubs[0], mis[2].stubs[0])
-    join(cell, mis[2].stubs[1], mis[3].stubs[1])
+    extend(cell, mis[0].stubs[1], 0.3)
+    join(cell, mis[0].stubs[0], mis[1].stubs[0])
+    join(cell, mis[1].stubs[1], mis[2].stubs[1])
+    join(cell, mis[2].stubs[0], mis[3].stubs[0])
 
     # rest-current sink, four 2 um units in series
     m17 = strips(cell, "nmos", mis[0].active.right + 0.36, 0.82, 0.5, 2.0, 4)
@@ -194,6 +194,7 @@ def draw_numpix_gain2(layout):
     top = row + 0.3 + 0.18
     pad_left, _ = gate_contacts(cell, m21.gates[0], top)
     rect(cell, "m1", pad_left, top, m21.stubs[1].right, top + 0.16)
+    extend(cell, m21.stubs[1], top + 0.16)
     source = m21.stubs[0]
     rect(cell, "m1", 0.1, source.bottom, source.right, source.top)
     rect(cell, "m1", 0.1, 0.15, 0.3, source.top)
@@ -203,6 +204,7 @@ def draw_numpix_gain2(layout):
     for gate in restorer.gates:
         _, pad_right = gate_contacts(cell, gate, top)
     rect(cell, "m1", restorer.stubs[0].left, top, pad_right, top + 0.16)
+    extend(cell, restorer.stubs[0], top + 0.16)
     extend(cell, restorer.stubs[2], top + 0.16)
     for stub in restorer.stubs[4:7]:
         rect(cell, "m1", stub.center().x - 0.18, row, stub.center().x + 0.18, stub.top)
@@ -240,105 +242,119 @@ def draw_numpix_gain2(layout):
     via(cell, mlim[0].stubs[0].center().x, row + 0.27)
     hwire(cell, "m2", source.center().x, mlim[0].stubs[0].center().x, row + 0.27)
 
-    # pMOS well
+    # n-well pocket over the restorer, joined to the main well above the current limit
     well = mlim[-1].active.top + 0.31
     p1 = well + 0.35
-    p2, tap_y = p1 + 1.0, p1 + 2.0
-    p3 = tap_y + 0.65
-    rect(cell, "nwell", 0, well, width, p3 + 1.35)
+    rect(cell, "nwell", 0, row + 0.61, 6.73, well)
+    matched, pair_y = row + 1.32, row + 2.54
 
-    # restorer bias output MPR, gr on the left and vdd on the right
-    mpr = Device(cell, "pmos", 1.52, p1, 0.15, 10.0)
-    gr = restorer.stubs[0]
-    rect(cell, "m1", gr.left, gr.top, gr.right, mpr.stubs[0].top)
-    contact_y = mpr.stubs[0].bottom - 0.34
-    pd_gate = mpr.gates[0].left + 0.25
-    gate_contacts(cell, mpr.gates[0], contact_y, up=False, limit=1, at=pd_gate)
-    via(cell, pd_gate, contact_y + 0.08)
+    # matched row: dummy, M13, M16, dummy, all conducting left to right
+    island1 = Device(cell, "pmos", 0.35, matched, 0.6, 0.6, ng=2)
+    m16 = Device(cell, "pmos", island1.active.right + 0.21, matched, 0.5, 1.0)
+    dummy = Device(cell, "pmos", m16.active.right + 0.21, matched, 0.5, 1.0)
 
-    # pd line up the left side
-    pd = mis[-1].stubs[0]
-    via(cell, pd.center().x, pd.top - 0.22)
-    vwire(cell, "m2", pd.center().x, pd.top - 0.22, p3 + 1.26)
-    hwire(cell, "m2", pd.center().x, pd_gate, contact_y + 0.08)
-
-    # inverter floor and inverter, sharing w2
-    pair = Device(cell, "pmos", 2.2, p2, 0.3, 1.0, ng=2)
-    floor_gate, inverter_gate = pair.gates
-    rect(cell, "poly", floor_gate.left, mpr.gates[0].top - 0.1, floor_gate.right, floor_gate.bottom)
-    w2_y = p2 - 0.52
-    extend(cell, m21.stubs[1], w2_y + 0.16)
-    extend(cell, pair.stubs[1], w2_y)
-    rect(cell, "m1", m21.stubs[1].left, w2_y, pair.stubs[1].right, w2_y + 0.16)
-    contact_y = pair.stubs[0].bottom - 0.34
-    gate_contacts(cell, inverter_gate, contact_y, up=False, limit=1)
-    inverter_x = inverter_gate.center().x
-    via(cell, inverter_x, contact_y + 0.08)
-
-    # matched pair M13 and M16, dummies at both ends
-    island2 = Device(cell, "pmos", width - 0.35 - 3.06, p2, 1.0, 1.0, ng=2)
-    island1 = Device(cell, "pmos", island2.active.left - 0.21 - 2.26, p2, 0.6, 0.6, ng=2)
-    contact_y = p2 - 0.34
+    # outb bar under the row, port on the left edge
+    contact_y = matched - 0.34
     gate_contacts(cell, island1.gates[1], contact_y, up=False, limit=1)
-    _, outb_right = gate_contacts(cell, island2.gates[0], contact_y, up=False, limit=1)
+    _, outb_right = gate_contacts(cell, m16.gates[0], contact_y, up=False, limit=1)
     outb = m12.stubs[1]
     rect(cell, "m1", outb.left, outb.bottom, outb.right, contact_y + 0.16)
-    rect(cell, "m1", outb.left, contact_y, outb_right, contact_y + 0.16)
+    rect(cell, "m1", 0.145, contact_y, outb.right, contact_y + 0.16)
     extend(cell, island1.stubs[2], contact_y)
-    outb_x = island2.gates[0].center().x
-    via(cell, outb_x, contact_y + 0.08)
-    rect(cell, "m2", outb_x, contact_y - 0.02, width, contact_y + 0.18)
-    port(cell, "m2", "outb", width - 0.3, contact_y - 0.02, width, contact_y + 0.18)
+    via(cell, 0.3, contact_y - 0.08)
+    rect(cell, "m2", 0, contact_y - 0.235, 0.5, contact_y + 0.075)
+    port(cell, "m2", "outb", 0, contact_y - 0.18, 0.3, contact_y + 0.02)
 
-    # w from the sink to M16 and the inverter gate
+    # vdd bar over the row with the dummy gates
+    vdd_y = m16.active.top + 0.18
+    for device, index in ((island1, 0), (dummy, 0)):
+        gate_contacts(cell, device.gates[index], vdd_y)
+    rect(cell, "m1", island1.stubs[0].left, vdd_y, dummy.stubs[1].right, vdd_y + 0.16)
+    for stub in (island1.stubs[0], island1.stubs[1], m16.stubs[0], dummy.stubs[0], dummy.stubs[1]):
+        extend(cell, stub, vdd_y + 0.16)
+
+    # inverter floor and inverter, sharing w2
+    pair = Device(cell, "pmos", 2.2, pair_y, 0.3, 1.0, ng=2)
+    floor_gate, inverter_gate = pair.gates
+    extend(cell, pair.stubs[0], vdd_y)
+    w2_y = pair.stubs[1].top + 0.29
+    w2 = m21.stubs[1]
+    via(cell, w2.center().x, row + 0.49)
+    vwire(cell, "m2", w2.center().x, row + 0.49, w2_y + 0.08)
+    via(cell, w2.center().x, w2_y + 0.08)
+    extend(cell, pair.stubs[1], w2_y + 0.16)
+    rect(cell, "m1", w2.center().x - 0.155, w2_y, pair.stubs[1].right, w2_y + 0.16)
+
+    # restorer bias output MPR, gr on the left and vdd on the right
+    gr_x = restorer.stubs[0].center().x + 0.03
+    mpr = Device(cell, "pmos", gr_x - 0.15, p1, 0.15, 10.0)
+    via(cell, gr_x, row + 0.54)
+    vwire(cell, "m2", gr_x, row + 0.54, mpr.stubs[0].center().y)
+    via(cell, mpr.stubs[0].center().x, mpr.stubs[0].center().y)
+    rect(cell, "poly", floor_gate.left, floor_gate.top - 0.05, floor_gate.right, mpr.gates[0].bottom + 0.05)
+
+    # pd up the right of the sinks to MPR, MPD and M20L
+    pd = mis[-1].stubs[1]
+    pd_x = pd.center().x
+    via(cell, pd_x, pd.center().y)
+    contact_y = mpr.stubs[0].top + 0.18
+    gate_contacts(cell, mpr.gates[0], contact_y, limit=1, at=pd_x)
+    via(cell, pd_x, contact_y + 0.08)
+
+    # w from the sink over the current limit to M16 and the inverter gate
     w = m17[-1].stubs[1]
-    drain = island2.stubs[0]
-    via(cell, w.center().x, w.top - 0.22)
-    vwire(cell, "m2", w.center().x, w.top - 0.22, well - 0.1)
-    hwire(cell, "m2", drain.center().x, w.center().x, well - 0.1)
+    w_y = mlim[-1].active.top + 0.26
+    via(cell, w.center().x, w.center().y)
+    vwire(cell, "m2", w.center().x, w.center().y, w_y)
+    via(cell, w.center().x, w_y)
+    drain = m16.stubs[1]
+    hwire(cell, "m1", drain.center().x, w.center().x, w_y, width=0.16)
+    via(cell, drain.center().x, w_y)
     via(cell, drain.center().x, drain.center().y)
-    vwire(cell, "m2", drain.center().x, well - 0.1, drain.center().y)
-    hwire(cell, "m2", inverter_x, drain.center().x, contact_y + 0.08 - 0.0)
+    vwire(cell, "m2", drain.center().x, drain.center().y, w_y)
+    top = pair.stubs[0].top + 0.18
+    gate_contacts(cell, inverter_gate, top, limit=1)
+    via(cell, drain.center().x, top + 0.08)
+    rect(cell, "m1", drain.center().x, top, inverter_gate.center().x + 0.13, top + 0.16)
 
     # well tie and vdd line
+    tap_y = contact_y + 0.44
+    p3 = tap_y + 0.65
+    rect(cell, "nwell", 0, well, width, p3 + 1.35)
     tap(cell, 0.5, tap_y, width - 0.5, tap_y + 0.3)
     rect(cell, "m1", 0, tap_y, width, tap_y + 0.3)
     port(cell, "m1", "vdd", width - 0.3, tap_y, width, tap_y + 0.3)
     port(cell, "m1", "vss", width - 0.3, 0.15, width, 0.45)
-    for stub in (pair.stubs[0], island1.stubs[0], island1.stubs[1], island2.stubs[1], island2.stubs[2]):
-        extend(cell, stub, tap_y)
-    corner = island2.stubs[2]
-    rect(cell, "m1", min(mpr.stubs[1].left, corner.left), mpr.stubs[1].bottom,
-         max(mpr.stubs[1].right, corner.right), tap_y)
-    for island, index in ((island1, 0), (island2, 1)):
-        top = island.active.top + 0.18
-        gate_contacts(cell, island.gates[index], top)
-        rect(cell, "m1", island.stubs[index].left, top, island.stubs[index + 1].right, tap_y)
+    extend(cell, mpr.stubs[1], tap_y)
+    riser = 6.1
+    via(cell, riser, vdd_y + 0.08)
+    via(cell, riser, tap_y + 0.15)
+    vwire(cell, "m2", riser, vdd_y + 0.08, tap_y + 0.15)
 
-    # implant over each pMOS row
-    rect(cell, "psd", mpr.active.left - 0.18, p1 - 0.3, island2.active.right + 0.18, island2.active.top + 0.3)
+    # implant over the pocket and over MPR
+    rect(cell, "psd", 0.17, matched - 0.3, 6.57, pair_y + 0.6)
 
-    # n20 from the inverter up to the current limit M20L
-    source = pair.stubs[2]
-    n20_y = p2 + 0.4
-    extend(cell, source, n20_y + 0.155)
-    via(cell, source.center().x, n20_y)
-
-    # MPD diode and M20L on one pd gate line
-    mpd = Device(cell, "pmos", 0.5, p3, 3.0, 0.5, ng=4)
-    m20l = Device(cell, "pmos", 4.53, p3, 8.0, 0.5, ng=8)
+    # M20L and MPD on one pd gate line
+    m20l = Device(cell, "pmos", 0.5, p3, 8.0, 0.5, ng=8)
+    mpd = Device(cell, "pmos", m20l.active.right + 0.21, p3, 3.0, 0.5, ng=4)
     top = m20l.active.top + 0.18
-    pads = [gate_contacts(cell, gate, top) for gate in mpd.gates + m20l.gates]
-    rect(cell, "m1", 0.5, top, pads[-1][1], top + 0.16)
-    via(cell, pd.center().x, top + 0.08)
+    pads = [gate_contacts(cell, gate, top) for gate in m20l.gates + mpd.gates]
+    rect(cell, "m1", pads[0][0], top, pads[-1][1], top + 0.16)
+    via(cell, pd_x, top + 0.08)
+    vwire(cell, "m2", pd_x, pd.center().y, top + 0.08)
     for stub in mpd.stubs[1::2]:
         extend(cell, stub, top + 0.16)
-    for stub in mpd.stubs[0::2] + m20l.stubs[0::2]:
+    for stub in m20l.stubs[0::2] + mpd.stubs[0::2]:
         extend(cell, stub, tap_y + 0.3)
+
+    # n20 from the inverter up to M20L
+    source = pair.stubs[2]
+    n20_y = pair.stubs[2].center().y + 0.1
+    via(cell, source.center().x, n20_y)
     for stub in m20l.stubs[1::2]:
         via(cell, stub.center().x, p3 + 0.4)
     vwire(cell, "m2", source.center().x, n20_y, p3 + 0.4)
-    hwire(cell, "m2", source.center().x, m20l.stubs[-2].center().x, p3 + 0.4, width=0.32)
+    hwire(cell, "m2", m20l.stubs[1].center().x, m20l.stubs[-2].center().x, p3 + 0.4, width=0.32)
 
     return cell
 

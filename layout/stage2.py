@@ -12,6 +12,7 @@ LAYERS = {
     "tv1": (125, 0), "tm1": (126, 0),
 }
 METALS = ["m1", "m2", "m3", "m4", "m5"]
+MATCHED_Y = 5.78
 CUTS = ["v1", "v2", "v3", "v4"]
 
 
@@ -246,7 +247,7 @@ def draw_numpix_gain2(layout):
     well = mlim[-1].active.top + 0.31
     p1 = well + 0.35
     rect(cell, "nwell", 0, row + 0.61, 6.73, well)
-    matched, pair_y = row + 1.32, row + 2.54
+    matched, pair_y = MATCHED_Y, row + 2.54
 
     # matched row: dummy, M13, M16, dummy, all conducting left to right
     island1 = Device(cell, "pmos", 0.35, matched, 0.6, 0.6, ng=2)
@@ -361,7 +362,7 @@ def draw_numpix_gain2(layout):
 
 def draw_numpix_disc(layout):
     cell = layout.create_cell("numpix_disc")
-    width = 10.7
+    width = 9.5
 
     # substrate rail
     ptap(cell, 0.3, 0.15, width - 0.3, 0.45)
@@ -369,13 +370,13 @@ def draw_numpix_disc(layout):
 
     # threshold sinks M15b, M15a and hysteresis M15H, 8 um units on one vdb gate
     sinks = strips(cell, "nmos", 0.5, 0.82, 0.5, 8.0, 5)
-    extend(cell, sinks[0].stubs[0], 0.3)
-    join(cell, sinks[0].stubs[0], sinks[1].stubs[0])
-    join(cell, sinks[2].stubs[0], sinks[4].stubs[0])
-    join(cell, sinks[0].stubs[1], sinks[2].stubs[1])
-    join(cell, sinks[3].stubs[1], sinks[4].stubs[1])
+    extend(cell, sinks[0].stubs[1], 0.3)
+    join(cell, sinks[0].stubs[1], sinks[1].stubs[1])
+    join(cell, sinks[2].stubs[1], sinks[4].stubs[1])
+    join(cell, sinks[0].stubs[0], sinks[2].stubs[0])
+    join(cell, sinks[3].stubs[0], sinks[4].stubs[0])
 
-    # vdb contacts kept clear of the outd column
+    # vdb contacts kept clear of the nh and outd columns
     bar = sinks[-1].active.top + 0.18
     left, right = gate_contacts(cell, sinks[-1].gates[0], bar, limit=20)
     rect(cell, "m1", left, bar, right, bar + 0.16)
@@ -383,51 +384,52 @@ def draw_numpix_disc(layout):
     rect(cell, "m2", 4.4, 0, 4.6, bar + 0.08)
     port(cell, "m2", "vdb", 4.4, 0, 4.6, 0.3)
 
-    # hysteresis switch beside the nh column
-    nh = sinks[4].stubs[1]
-    switch = Device(cell, "nmos", sinks[0].active.right + 0.36, sinks[3].active.top - 0.3, 0.15, 0.13)
-    rect(cell, "m1", nh.left, switch.stubs[0].bottom, switch.stubs[0].right, switch.stubs[0].top)
-    extend(cell, switch.stubs[1], 0.3)
+    # hysteresis switch over the nh column
+    nh = sinks[4].stubs[0]
+    switch = Device(cell, "nmos", 0.5, bar + 0.56, 0.15, 0.13)
+    extend(cell, nh, switch.stubs[0].top)
+    vss = switch.stubs[1]
+    rect(cell, "m1", vss.left, 0.3, vss.right, vss.top)
     top = switch.stubs[0].top + 0.18
     gate_contacts(cell, switch.gates[0], top)
-    hitb_x, hitb_y = switch.gates[0].center().x, top + 0.47
+    hitb_x, hitb_y = switch.gates[0].center().x, top + 0.16
     rect(cell, "m1", hitb_x - 0.13, top, hitb_x + 0.13, hitb_y)
     via(cell, hitb_x, hitb_y)
-    rect(cell, "m2", hitb_x, hitb_y - 0.1, width, hitb_y + 0.1)
-    port(cell, "m2", "hitb", width - 0.3, hitb_y - 0.1, width, hitb_y + 0.1)
+    rect(cell, "m2", 0, hitb_y - 0.1, hitb_x, hitb_y + 0.1)
+    port(cell, "m2", "hitb", 0, hitb_y - 0.1, 0.3, hitb_y + 0.1)
 
-    # pMOS row: dummy, M14, dummy
-    well = sinks[-1].active.top + 0.34
-    row = well + 1.0
-    mirror = Device(cell, "pmos", 0.5, row, 1.0, 1.0, ng=2)
-    dummy = Device(cell, "pmos", mirror.active.right + 0.21, row, 0.5, 1.0)
-    tap_y = row + 1.1
-    rect(cell, "nwell", 0, well, width, tap_y + 0.54)
+    # pMOS row on the right edge at the height of the stage 2 matched row: M14, then a dummy
+    row = MATCHED_Y
+    dummy = Device(cell, "pmos", width - 0.35 - 1.68, row, 0.5, 1.0)
+    mirror = Device(cell, "pmos", dummy.active.left - 0.21 - 3.06, row, 1.0, 1.0, ng=2)
+    well = mirror.active.left - 0.35
+    tap_y = row + 1.0
+    rect(cell, "nwell", well, sinks[-1].active.top + 0.34, width, tap_y + 0.54)
     rect(cell, "psd", mirror.active.left - 0.18, row - 0.3, dummy.active.right + 0.18, mirror.active.top + 0.3)
 
-    # outb from the left edge to the M14 gate
+    # outb from the right edge to the M14 gate, level with the stage 2 port
     contact_y = row - 0.34
     gate_contacts(cell, mirror.gates[1], contact_y, up=False, limit=1)
     outb_x = mirror.gates[1].center().x
     via(cell, outb_x, contact_y + 0.08)
-    rect(cell, "m2", 0, contact_y - 0.02, outb_x, contact_y + 0.18)
-    port(cell, "m2", "outb", 0, contact_y - 0.02, 0.3, contact_y + 0.18)
+    rect(cell, "m2", outb_x - 0.155, row - 0.575, width, row - 0.265)
+    port(cell, "m2", "outb", width - 0.3, row - 0.575, width, row - 0.265)
 
-    # outd from the sink column to the M14 drain and the right edge
-    outd = sinks[4].stubs[0]
+    # outd from the sink column to the M14 drain and the left edge
+    outd = sinks[4].stubs[1]
     drain = mirror.stubs[2]
     outd_y = bar + 0.34
     extend(cell, outd, outd_y + 0.16)
     extend(cell, drain, outd_y)
-    rect(cell, "m1", outd.left, outd_y, drain.right, outd_y + 0.16)
-    outd_y = drain.center().y
-    via(cell, drain.center().x, outd_y)
-    rect(cell, "m2", drain.center().x, outd_y - 0.1, width, outd_y + 0.1)
-    port(cell, "m2", "outd", width - 0.3, outd_y - 0.1, width, outd_y + 0.1)
+    rect(cell, "m1", drain.left, outd_y, outd.right, outd_y + 0.16)
+    extend(cell, drain, row + 0.73)
+    via(cell, drain.center().x, row + 0.575)
+    rect(cell, "m2", 0, row + 0.475, drain.center().x, row + 0.675)
+    port(cell, "m2", "outd", 0, row + 0.475, 0.3, row + 0.675)
 
     # well tie and vdd
-    tap(cell, 0.5, tap_y, width - 0.5, tap_y + 0.3)
-    rect(cell, "m1", 0, tap_y, width, tap_y + 0.3)
+    tap(cell, well + 0.24, tap_y, width - 0.5, tap_y + 0.3)
+    rect(cell, "m1", well + 0.24, tap_y, width, tap_y + 0.3)
     port(cell, "m1", "vdd", width - 0.3, tap_y, width, tap_y + 0.3)
     port(cell, "m1", "vss", width - 0.3, 0.15, width, 0.45)
     for stub in (mirror.stubs[0], mirror.stubs[1], dummy.stubs[0], dummy.stubs[1]):

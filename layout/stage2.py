@@ -145,7 +145,7 @@ def extend(cell, stub, y):
 
 def draw_numpix_gain2(layout):
     cell = layout.create_cell("numpix_gain2")
-    width = 12.8
+    width = 12.45
 
     # substrate rail
     ptap(cell, 0.3, 0.15, width - 0.3, 0.45)
@@ -288,10 +288,14 @@ def draw_numpix_gain2(layout):
 
     # restorer bias output MPR, gr on the left and vdd on the right
     gr_x = restorer.stubs[0].center().x + 0.03
-    mpr = Device(cell, "pmos", gr_x - 0.15, p1, 0.15, 10.0)
+    mpr = Device(cell, "pmos", 0.5, p1, 0.15, 10.0)
+    gr_y = well - 0.05
+    drain = mpr.stubs[0].center()
     via(cell, gr_x, row + 0.54)
-    vwire(cell, "m2", gr_x, row + 0.54, mpr.stubs[0].center().y)
-    via(cell, mpr.stubs[0].center().x, mpr.stubs[0].center().y)
+    vwire(cell, "m2", gr_x, row + 0.54, gr_y)
+    hwire(cell, "m2", drain.x, gr_x, gr_y)
+    vwire(cell, "m2", drain.x, gr_y, drain.y)
+    via(cell, drain.x, drain.y)
     rect(cell, "poly", floor_gate.left, floor_gate.top - 0.05, floor_gate.right, mpr.gates[0].bottom + 0.05)
 
     # pd up the right of the sinks to MPR, MPD and M20L

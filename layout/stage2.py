@@ -12,8 +12,11 @@ LAYERS = {
     "tv1": (125, 0), "tm1": (126, 0),
 }
 METALS = ["m1", "m2", "m3", "m4", "m5"]
-MATCHED_Y = 5.78
 CUTS = ["v1", "v2", "v3", "v4"]
+
+# The M13/M16 row of stage 2 and the M14 row of the discriminator sit at this height, so the
+# two cells abut with their outb ports and rails in line.
+MATCHED_Y = 5.78
 
 
 def rect(cell, layer, x1, y1, x2, y2):
@@ -43,9 +46,9 @@ class Device:
         self.active = pcell.dbbox_per_layer(layout.layer(*LAYERS["activ"])).transformed(shift)
 
 
-def strips(cell, kind, x, y, w, l, count, ng=1, pitch=None):
+def strips(cell, kind, x, y, w, l, count, ng=1):
     """Rows of equal devices stacked upward so that their gates merge into one poly."""
-    pitch = pitch or w / ng + 0.21
+    pitch = w / ng + 0.21
     return [Device(cell, kind, x, y + i * pitch, w, l, ng) for i in range(count)]
 
 
@@ -75,7 +78,7 @@ def gate_contacts(cell, gate, y, up=True, limit=None, at=None):
 
 
 def via(cell, x, y, lower="m1", upper="m2", pad=0.31):
-    """Stack vias centred on (x, y) from one metal to another."""
+    """Stack vias centered on (x, y) from one metal to another."""
     first, last = METALS.index(lower), METALS.index(upper)
     for level in range(first, last):
         rect(cell, CUTS[level], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
@@ -133,9 +136,9 @@ def label(cell, layer, name, x, y):
     cell.shapes(layout.layer(*LAYERS[layer + "text"])).insert(text)
 
 
-def join(cell, lower, upper, layer="m1"):
+def join(cell, lower, upper):
     """Join two stubs in one column with a bar the width of the lower one."""
-    rect(cell, layer, lower.left, lower.bottom, lower.right, upper.top)
+    rect(cell, "m1", lower.left, lower.bottom, lower.right, upper.top)
 
 
 def extend(cell, stub, y):
@@ -147,31 +150,31 @@ def draw_numpix_gain2(layout):
     cell = layout.create_cell("numpix_gain2")
     width = 12.45
 
-    # substrate rail
+    # lay the substrate rail
     ptap(cell, 0.3, 0.15, width - 0.3, 0.45)
     rect(cell, "m1", 0, 0.15, width, 0.45)
 
-    # restorer bias sink, four 8 um units in series
+    # stack the restorer bias sink MIS
     mis = strips(cell, "nmos", 0.5, 0.82, 0.5, 8.0, 4)
     extend(cell, mis[0].stubs[1], 0.3)
     join(cell, mis[0].stubs[0], mis[1].stubs[0])
     join(cell, mis[1].stubs[1], mis[2].stubs[1])
     join(cell, mis[2].stubs[0], mis[3].stubs[0])
 
-    # rest-current sink, four 2 um units in series
+    # stack the rest-current sink M17
     m17 = strips(cell, "nmos", mis[0].active.right + 0.36, 0.82, 0.5, 2.0, 4)
     extend(cell, m17[0].stubs[1], 0.3)
     join(cell, m17[0].stubs[0], m17[1].stubs[0])
     join(cell, m17[1].stubs[1], m17[2].stubs[1])
     join(cell, m17[2].stubs[0], m17[3].stubs[0])
 
-    # current limit, six 0.5 um fingers stacked over the sinks
+    # stack the current limit over the sinks
     bar = mis[-1].active.top + 0.18
     mlim = strips(cell, "nmos", 7.04, bar + 0.34, 0.5, 4.0, 6)
     join(cell, mlim[0].stubs[0], mlim[-1].stubs[0])
     join(cell, mlim[0].stubs[1], mlim[-1].stubs[1])
 
-    # vdb gate line shared by the three stacks
+    # contact the shared vdb gate line
     left, _ = gate_contacts(cell, mis[-1].gates[0], bar)
     _, right = gate_contacts(cell, m17[-1].gates[0], bar)
     rect(cell, "m1", left, bar, right, bar + 0.16)
@@ -179,19 +182,19 @@ def draw_numpix_gain2(layout):
     rect(cell, "m2", 3.9, 0, 4.1, bar + 0.08)
     port(cell, "m2", "vdb", 3.9, 0, 4.1, 0.3)
 
-    # sink returns to vss on metal 2
+    # return MLIM to vss on metal 2
     vss_x = mlim[0].stubs[1].center().x
     via(cell, vss_x, mlim[0].active.center().y)
     via(cell, vss_x, 0.3)
     vwire(cell, "m2", vss_x, 0.3, mlim[0].active.center().y)
 
-    # inverter load, restorer string with its replica, input device
+    # place M21, the restorer string and M12
     row = bar + 0.83
     m21 = Device(cell, "nmos", 0.5, row, 0.3, 0.13)
     restorer = Device(cell, "nmos", 1.52, row, 1.05, 0.13, ng=7)
     m12 = Device(cell, "nmos", 6.02, row, 0.3, 0.13)
 
-    # M21 diode and its source
+    # wire the M21 diode
     top = row + 0.3 + 0.18
     pad_left, _ = gate_contacts(cell, m21.gates[0], top)
     rect(cell, "m1", pad_left, top, m21.stubs[1].right, top + 0.16)
@@ -200,7 +203,8 @@ def draw_numpix_gain2(layout):
     rect(cell, "m1", 0.1, source.bottom, source.right, source.top)
     rect(cell, "m1", 0.1, 0.15, 0.3, source.top)
 
-    # restorer gates on gr, diffusions gr w2 gr w2 r3 r2 r1 x from the left
+    # tie the restorer gates to gr
+    # Diffusions from the left are gr w2 gr w2 r3 r2 r1 x. The floating ones are widened for M1.d.
     top = restorer.stubs[0].top + 0.18
     for gate in restorer.gates:
         _, pad_right = gate_contacts(cell, gate, top)
@@ -210,7 +214,7 @@ def draw_numpix_gain2(layout):
     for stub in restorer.stubs[4:7]:
         rect(cell, "m1", stub.center().x - 0.18, row, stub.center().x + 0.18, stub.top)
 
-    # w2 and x below the row
+    # run w2 and x under the row
     low = row - 0.34
     extend(cell, m21.stubs[1], low)
     extend(cell, restorer.stubs[1], low)
@@ -221,7 +225,8 @@ def draw_numpix_gain2(layout):
     rect(cell, "m1", restorer.stubs[7].left, low, pad_right, low + 0.16)
     label(cell, "m1", "x", restorer.stubs[7].right + 0.1, low + 0.08)
 
-    # coupling capacitor over the input, x plate up through a via stack
+    # stack the coupling capacitor over the input
+    # TopMetal1 is widened to 1.64 um (TM1.a) where it leaves the MIM for the x via stack.
     plate_x, plate_y = 5.9, low + 0.16 - 0.155
     via(cell, plate_x, plate_y, "m1", "m5")
     rect(cell, "m5", plate_x - 0.31, plate_y - 0.31, plate_x + 0.31, plate_y + 0.31)
@@ -231,30 +236,31 @@ def draw_numpix_gain2(layout):
     cell.insert(pya.DCellInstArray(cap.cell_index(), pya.DTrans(plate_x - 0.57, mim_y)))
     rect(cell, "tm1", plate_x - 0.82, plate_y - 0.63, plate_x + 0.82, mim_y + 1.205)
 
-    # outa from the bottom plate down to the lower edge
+    # bring outa down to the lower edge
     outa_x, outa_y = 4.95, mim_y + 1.0
     via(cell, outa_x, outa_y, "m2", "m5")
     rect(cell, "m2", outa_x - 0.1, 0, outa_x + 0.1, outa_y)
     port(cell, "m2", "outa", outa_x - 0.1, 0, outa_x + 0.1, 0.3)
 
-    # s12 across to the current limit
+    # hop s12 over outb to the current limit
     source = m12.stubs[0]
     via(cell, source.center().x, row + 0.27)
     via(cell, mlim[0].stubs[0].center().x, row + 0.27)
     hwire(cell, "m2", source.center().x, mlim[0].stubs[0].center().x, row + 0.27)
 
-    # n-well pocket over the restorer, joined to the main well above the current limit
+    # open an n-well pocket over the restorer
     well = mlim[-1].active.top + 0.31
     p1 = well + 0.35
     rect(cell, "nwell", 0, row + 0.61, 6.73, well)
     matched, pair_y = MATCHED_Y, row + 2.54
 
-    # matched row: dummy, M13, M16, dummy, all conducting left to right
+    # place the matched row: dummy, M13, M16, dummy
+    # M13 and M16 conduct left to right, as M14 does in the discriminator.
     island1 = Device(cell, "pmos", 0.35, matched, 0.6, 0.6, ng=2)
     m16 = Device(cell, "pmos", island1.active.right + 0.21, matched, 0.5, 1.0)
     dummy = Device(cell, "pmos", m16.active.right + 0.21, matched, 0.5, 1.0)
 
-    # outb bar under the row, port on the left edge
+    # join outb under the row
     contact_y = matched - 0.34
     gate_contacts(cell, island1.gates[1], contact_y, up=False, limit=1)
     _, outb_right = gate_contacts(cell, m16.gates[0], contact_y, up=False, limit=1)
@@ -266,7 +272,7 @@ def draw_numpix_gain2(layout):
     rect(cell, "m2", 0, contact_y - 0.235, 0.5, contact_y + 0.075)
     port(cell, "m2", "outb", 0, contact_y - 0.18, 0.3, contact_y + 0.02)
 
-    # vdd bar over the row with the dummy gates
+    # tie the dummies and sources to vdd
     vdd_y = m16.active.top + 0.18
     for device, index in ((island1, 0), (dummy, 0)):
         gate_contacts(cell, device.gates[index], vdd_y)
@@ -274,7 +280,7 @@ def draw_numpix_gain2(layout):
     for stub in (island1.stubs[0], island1.stubs[1], m16.stubs[0], dummy.stubs[0], dummy.stubs[1]):
         extend(cell, stub, vdd_y + 0.16)
 
-    # inverter floor and inverter, sharing w2
+    # place M20F and M20 on a shared w2 drain
     pair = Device(cell, "pmos", 2.2, pair_y, 0.3, 1.0, ng=2)
     floor_gate, inverter_gate = pair.gates
     extend(cell, pair.stubs[0], vdd_y)
@@ -286,7 +292,8 @@ def draw_numpix_gain2(layout):
     extend(cell, pair.stubs[1], w2_y + 0.16)
     rect(cell, "m1", w2.center().x - 0.155, w2_y, pair.stubs[1].right, w2_y + 0.16)
 
-    # restorer bias output MPR, gr on the left and vdd on the right
+    # place MPR and bring gr up to it
+    # M20F's gate poly runs up into MPR's, which carries pd.
     gr_x = restorer.stubs[0].center().x + 0.03
     mpr = Device(cell, "pmos", 0.5, p1, 0.15, 10.0)
     gr_y = well - 0.05
@@ -298,7 +305,7 @@ def draw_numpix_gain2(layout):
     via(cell, drain.x, drain.y)
     rect(cell, "poly", floor_gate.left, floor_gate.top - 0.05, floor_gate.right, mpr.gates[0].bottom + 0.05)
 
-    # pd up the right of the sinks to MPR, MPD and M20L
+    # run pd up from MIS
     pd = mis[-1].stubs[1]
     pd_x = pd.center().x
     via(cell, pd_x, pd.center().y)
@@ -306,7 +313,7 @@ def draw_numpix_gain2(layout):
     gate_contacts(cell, mpr.gates[0], contact_y, limit=1, at=pd_x)
     via(cell, pd_x, contact_y + 0.08)
 
-    # w from the sink over the current limit to M16 and the inverter gate
+    # route w over the current limit
     w = m17[-1].stubs[1]
     w_y = mlim[-1].active.top + 0.26
     via(cell, w.center().x, w.center().y)
@@ -322,7 +329,7 @@ def draw_numpix_gain2(layout):
     via(cell, drain.center().x, top + 0.08)
     rect(cell, "m1", drain.center().x, top, inverter_gate.center().x + 0.13, top + 0.16)
 
-    # well tie and vdd line
+    # lay the well tie and the vdd line
     tap_y = contact_y + 0.44
     p3 = tap_y + 0.65
     rect(cell, "nwell", 0, well, width, p3 + 1.35)
@@ -336,10 +343,10 @@ def draw_numpix_gain2(layout):
     via(cell, riser, tap_y + 0.15)
     vwire(cell, "m2", riser, vdd_y + 0.08, tap_y + 0.15)
 
-    # implant over the pocket and over MPR
+    # cover the pocket with one implant
     rect(cell, "psd", 0.17, matched - 0.3, 6.57, pair_y + 0.6)
 
-    # M20L and MPD on one pd gate line
+    # place M20L and MPD on one pd gate line
     m20l = Device(cell, "pmos", 0.5, p3, 8.0, 0.5, ng=8)
     mpd = Device(cell, "pmos", m20l.active.right + 0.21, p3, 3.0, 0.5, ng=4)
     top = m20l.active.top + 0.18
@@ -352,7 +359,7 @@ def draw_numpix_gain2(layout):
     for stub in m20l.stubs[0::2] + mpd.stubs[0::2]:
         extend(cell, stub, tap_y + 0.3)
 
-    # n20 from the inverter up to M20L
+    # join n20
     source = pair.stubs[2]
     n20_y = pair.stubs[2].center().y + 0.1
     via(cell, source.center().x, n20_y)
@@ -368,11 +375,12 @@ def draw_numpix_disc(layout):
     cell = layout.create_cell("numpix_disc")
     width = 9.5
 
-    # substrate rail
+    # lay the substrate rail
     ptap(cell, 0.3, 0.15, width - 0.3, 0.45)
     rect(cell, "m1", 0, 0.15, width, 0.45)
 
-    # threshold sinks M15b, M15a and hysteresis M15H, 8 um units on one vdb gate
+    # stack M15b, M15a and M15H on one vdb gate
+    # Strips from the bottom: M15b twice (n15, vss), M15a (n15, outd), M15H twice (nh, outd).
     sinks = strips(cell, "nmos", 0.5, 0.82, 0.5, 8.0, 5)
     extend(cell, sinks[0].stubs[1], 0.3)
     join(cell, sinks[0].stubs[1], sinks[1].stubs[1])
@@ -380,7 +388,7 @@ def draw_numpix_disc(layout):
     join(cell, sinks[0].stubs[0], sinks[2].stubs[0])
     join(cell, sinks[3].stubs[0], sinks[4].stubs[0])
 
-    # vdb contacts kept clear of the nh and outd columns
+    # contact vdb clear of the nh and outd columns
     bar = sinks[-1].active.top + 0.18
     left, right = gate_contacts(cell, sinks[-1].gates[0], bar, limit=20)
     rect(cell, "m1", left, bar, right, bar + 0.16)
@@ -388,7 +396,7 @@ def draw_numpix_disc(layout):
     rect(cell, "m2", 4.4, 0, 4.6, bar + 0.08)
     port(cell, "m2", "vdb", 4.4, 0, 4.6, 0.3)
 
-    # hysteresis switch over the nh column
+    # place the hysteresis switch over nh
     nh = sinks[4].stubs[0]
     switch = Device(cell, "nmos", 0.5, bar + 0.56, 0.15, 0.13)
     extend(cell, nh, switch.stubs[0].top)
@@ -402,7 +410,7 @@ def draw_numpix_disc(layout):
     rect(cell, "m2", 0, hitb_y - 0.1, hitb_x, hitb_y + 0.1)
     port(cell, "m2", "hitb", 0, hitb_y - 0.1, 0.3, hitb_y + 0.1)
 
-    # pMOS row on the right edge at the height of the stage 2 matched row: M14, then a dummy
+    # place M14 between dummies on the edge facing stage 2
     row = MATCHED_Y
     dummy = Device(cell, "pmos", width - 0.35 - 1.68, row, 0.5, 1.0)
     mirror = Device(cell, "pmos", dummy.active.left - 0.21 - 3.06, row, 1.0, 1.0, ng=2)
@@ -411,7 +419,7 @@ def draw_numpix_disc(layout):
     rect(cell, "nwell", well, sinks[-1].active.top + 0.34, width, tap_y + 0.54)
     rect(cell, "psd", mirror.active.left - 0.18, row - 0.3, dummy.active.right + 0.18, mirror.active.top + 0.3)
 
-    # outb from the right edge to the M14 gate, level with the stage 2 port
+    # bring outb in level with the stage 2 port
     contact_y = row - 0.34
     gate_contacts(cell, mirror.gates[1], contact_y, up=False, limit=1)
     outb_x = mirror.gates[1].center().x
@@ -419,7 +427,7 @@ def draw_numpix_disc(layout):
     rect(cell, "m2", outb_x - 0.155, row - 0.575, width, row - 0.265)
     port(cell, "m2", "outb", width - 0.3, row - 0.575, width, row - 0.265)
 
-    # outd from the sink column to the M14 drain and the left edge
+    # join outd and take it to the left edge
     outd = sinks[4].stubs[1]
     drain = mirror.stubs[2]
     outd_y = bar + 0.34
@@ -431,7 +439,7 @@ def draw_numpix_disc(layout):
     rect(cell, "m2", 0, row + 0.475, drain.center().x, row + 0.675)
     port(cell, "m2", "outd", 0, row + 0.475, 0.3, row + 0.675)
 
-    # well tie and vdd
+    # lay the well tie and tie the dummies to vdd
     tap(cell, well + 0.24, tap_y, width - 0.5, tap_y + 0.3)
     rect(cell, "m1", well + 0.24, tap_y, width, tap_y + 0.3)
     port(cell, "m1", "vdd", width - 0.3, tap_y, width, tap_y + 0.3)

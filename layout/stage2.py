@@ -204,11 +204,14 @@ def draw_numpix_gain2(layout):
     rect(cell, "m1", 0.1, 0.15, 0.3, source.top)
 
     # tie the restorer gates to gr
-    # Diffusions from the left are gr w2 gr w2 r3 r2 r1 x. The floating ones are widened for M1.d.
+    # Diffusions from the left are gr w2 gr w2 r3 r2 r1 x. The gates are joined by a poly comb
+    # and gr's metal stops at the second gate, to keep it short alongside outb.
+    # The floating diffusions are widened for M1.d.
     top = restorer.stubs[0].top + 0.18
-    for gate in restorer.gates:
-        _, pad_right = gate_contacts(cell, gate, top)
-    rect(cell, "m1", restorer.stubs[0].left, top, pad_right, top + 0.16)
+    for gate in restorer.gates[:2]:
+        gate_contacts(cell, gate, top)
+    rect(cell, "poly", restorer.gates[0].left, row + 0.37, restorer.gates[-1].right, row + 0.57)
+    rect(cell, "m1", restorer.stubs[0].left, top, restorer.stubs[2].right, top + 0.16)
     extend(cell, restorer.stubs[0], top + 0.16)
     extend(cell, restorer.stubs[2], top + 0.16)
     for stub in restorer.stubs[4:7]:

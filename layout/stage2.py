@@ -253,34 +253,34 @@ def draw_numpix_gain2(layout):
 
     # open an n-well pocket over the restorer
     well = mlim[-1].active.top + 0.31
-    p1 = well + 0.35
+    mpr_y = well + 0.35
     rect(cell, "nwell", 0, row + 0.61, 6.73, well)
     matched, pair_y = MATCHED_Y, row + 2.54
 
     # place the matched row: dummy, M13, M16, dummy
     # M13 and M16 conduct left to right, as M14 does in the discriminator.
-    island1 = Device(cell, "pmos", 0.35, matched, 0.6, 0.6, ng=2)
-    m16 = Device(cell, "pmos", island1.active.right + 0.21, matched, 0.5, 1.0)
+    m13 = Device(cell, "pmos", 0.35, matched, 0.6, 0.6, ng=2)
+    m16 = Device(cell, "pmos", m13.active.right + 0.21, matched, 0.5, 1.0)
     dummy = Device(cell, "pmos", m16.active.right + 0.21, matched, 0.5, 1.0)
 
     # join outb under the row
     contact_y = matched - 0.34
-    gate_contacts(cell, island1.gates[1], contact_y, up=False, limit=1)
+    gate_contacts(cell, m13.gates[1], contact_y, up=False, limit=1)
     _, outb_right = gate_contacts(cell, m16.gates[0], contact_y, up=False, limit=1)
     outb = m12.stubs[1]
     rect(cell, "m1", outb.left, outb.bottom, outb.right, contact_y + 0.16)
     rect(cell, "m1", 0.145, contact_y, outb.right, contact_y + 0.16)
-    extend(cell, island1.stubs[2], contact_y)
+    extend(cell, m13.stubs[2], contact_y)
     via(cell, 0.3, contact_y - 0.08)
     rect(cell, "m2", 0, contact_y - 0.235, 0.5, contact_y + 0.075)
     port(cell, "m2", "outb", 0, contact_y - 0.18, 0.3, contact_y + 0.02)
 
     # tie the dummies and sources to vdd
     vdd_y = m16.active.top + 0.18
-    for device, index in ((island1, 0), (dummy, 0)):
-        gate_contacts(cell, device.gates[index], vdd_y)
-    rect(cell, "m1", island1.stubs[0].left, vdd_y, dummy.stubs[1].right, vdd_y + 0.16)
-    for stub in (island1.stubs[0], island1.stubs[1], m16.stubs[0], dummy.stubs[0], dummy.stubs[1]):
+    for device in (m13, dummy):
+        gate_contacts(cell, device.gates[0], vdd_y)
+    rect(cell, "m1", m13.stubs[0].left, vdd_y, dummy.stubs[1].right, vdd_y + 0.16)
+    for stub in (m13.stubs[0], m13.stubs[1], m16.stubs[0], dummy.stubs[0], dummy.stubs[1]):
         extend(cell, stub, vdd_y + 0.16)
 
     # place M20F and M20 on a shared w2 drain
@@ -298,7 +298,7 @@ def draw_numpix_gain2(layout):
     # place MPR and bring gr up to it
     # M20F's gate poly runs up into MPR's, which carries pd.
     gr_x = restorer.stubs[0].center().x + 0.03
-    mpr = Device(cell, "pmos", 0.5, p1, 0.15, 10.0)
+    mpr = Device(cell, "pmos", 0.5, mpr_y, 0.15, 10.0)
     gr_y = well - 0.05
     drain = mpr.stubs[0].center()
     via(cell, gr_x, row + 0.54)
@@ -334,8 +334,8 @@ def draw_numpix_gain2(layout):
 
     # lay the well tie and the vdd line
     tap_y = contact_y + 0.44
-    p3 = tap_y + 0.65
-    rect(cell, "nwell", 0, well, width, p3 + 1.35)
+    limit_y = tap_y + 0.65
+    rect(cell, "nwell", 0, well, width, limit_y + 1.35)
     tap(cell, 0.5, tap_y, width - 0.5, tap_y + 0.3)
     rect(cell, "m1", 0, tap_y, width, tap_y + 0.3)
     port(cell, "m1", "vdd", width - 0.3, tap_y, width, tap_y + 0.3)
@@ -350,8 +350,8 @@ def draw_numpix_gain2(layout):
     rect(cell, "psd", 0.17, matched - 0.3, 6.57, pair_y + 0.6)
 
     # place M20L and MPD on one pd gate line
-    m20l = Device(cell, "pmos", 0.5, p3, 8.0, 0.5, ng=8)
-    mpd = Device(cell, "pmos", m20l.active.right + 0.21, p3, 3.0, 0.5, ng=4)
+    m20l = Device(cell, "pmos", 0.5, limit_y, 8.0, 0.5, ng=8)
+    mpd = Device(cell, "pmos", m20l.active.right + 0.21, limit_y, 3.0, 0.5, ng=4)
     top = m20l.active.top + 0.18
     pads = [gate_contacts(cell, gate, top) for gate in m20l.gates + mpd.gates]
     rect(cell, "m1", pads[0][0], top, pads[-1][1], top + 0.16)
@@ -367,9 +367,9 @@ def draw_numpix_gain2(layout):
     n20_y = pair.stubs[2].center().y + 0.1
     via(cell, source.center().x, n20_y)
     for stub in m20l.stubs[1::2]:
-        via(cell, stub.center().x, p3 + 0.4)
-    vwire(cell, "m2", source.center().x, n20_y, p3 + 0.4)
-    hwire(cell, "m2", m20l.stubs[1].center().x, m20l.stubs[-2].center().x, p3 + 0.4, width=0.32)
+        via(cell, stub.center().x, limit_y + 0.4)
+    vwire(cell, "m2", source.center().x, n20_y, limit_y + 0.4)
+    hwire(cell, "m2", m20l.stubs[1].center().x, m20l.stubs[-2].center().x, limit_y + 0.4, width=0.32)
 
     return cell
 
@@ -416,23 +416,23 @@ def draw_numpix_disc(layout):
     # place M14 between dummies on the edge facing stage 2
     row = MATCHED_Y
     dummy = Device(cell, "pmos", width - 0.35 - 1.68, row, 0.5, 1.0)
-    mirror = Device(cell, "pmos", dummy.active.left - 0.21 - 3.06, row, 1.0, 1.0, ng=2)
-    well = mirror.active.left - 0.35
+    m14 = Device(cell, "pmos", dummy.active.left - 0.21 - 3.06, row, 1.0, 1.0, ng=2)
+    well = m14.active.left - 0.35
     tap_y = row + 1.0
     rect(cell, "nwell", well, sinks[-1].active.top + 0.34, width, tap_y + 0.54)
-    rect(cell, "psd", mirror.active.left - 0.18, row - 0.3, dummy.active.right + 0.18, mirror.active.top + 0.3)
+    rect(cell, "psd", m14.active.left - 0.18, row - 0.3, dummy.active.right + 0.18, m14.active.top + 0.3)
 
     # bring outb in level with the stage 2 port
     contact_y = row - 0.34
-    gate_contacts(cell, mirror.gates[1], contact_y, up=False, limit=1)
-    outb_x = mirror.gates[1].center().x
+    gate_contacts(cell, m14.gates[1], contact_y, up=False, limit=1)
+    outb_x = m14.gates[1].center().x
     via(cell, outb_x, contact_y + 0.08)
     rect(cell, "m2", outb_x - 0.155, row - 0.575, width, row - 0.265)
     port(cell, "m2", "outb", width - 0.3, row - 0.575, width, row - 0.265)
 
     # join outd and take it to the left edge
     outd = sinks[4].stubs[1]
-    drain = mirror.stubs[2]
+    drain = m14.stubs[2]
     outd_y = bar + 0.34
     extend(cell, outd, outd_y + 0.16)
     extend(cell, drain, outd_y)
@@ -447,11 +447,11 @@ def draw_numpix_disc(layout):
     rect(cell, "m1", well + 0.24, tap_y, width, tap_y + 0.3)
     port(cell, "m1", "vdd", width - 0.3, tap_y, width, tap_y + 0.3)
     port(cell, "m1", "vss", width - 0.3, 0.15, width, 0.45)
-    for stub in (mirror.stubs[0], mirror.stubs[1], dummy.stubs[0], dummy.stubs[1]):
+    for stub in (m14.stubs[0], m14.stubs[1], dummy.stubs[0], dummy.stubs[1]):
         extend(cell, stub, tap_y)
     top = row + 0.5 + 0.18
-    gate_contacts(cell, mirror.gates[0], top)
-    rect(cell, "m1", mirror.stubs[0].left, top, mirror.stubs[1].right, tap_y)
+    gate_contacts(cell, m14.gates[0], top)
+    rect(cell, "m1", m14.stubs[0].left, top, m14.stubs[1].right, tap_y)
     gate_contacts(cell, dummy.gates[0], top)
     rect(cell, "m1", dummy.stubs[0].left, top, dummy.stubs[1].right, tap_y)
 

@@ -444,7 +444,7 @@ def draw_numpix_disc(layout):
 
     # lay the well tie and tie the dummies to vdd
     tap(cell, well + 0.24, tap_y, width - 0.5, tap_y + 0.3)
-    rect(cell, "m1", well + 0.24, tap_y, width, tap_y + 0.3)
+    rect(cell, "m1", 0, tap_y, width, tap_y + 0.3)
     port(cell, "m1", "vdd", width - 0.3, tap_y, width, tap_y + 0.3)
     port(cell, "m1", "vss", width - 0.3, 0.15, width, 0.45)
     for stub in (m14.stubs[0], m14.stubs[1], dummy.stubs[0], dummy.stubs[1]):

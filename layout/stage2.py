@@ -206,7 +206,7 @@ def draw_numpix_gain2(layout):
     # tie the restorer gates to gr
     # Diffusions from the left are gr w2 gr w2 r3 r2 r1 x. The gates are joined by a poly comb
     # and gr's metal stops at the second gate, to keep it short alongside outb.
-    # The floating diffusions are widened for M1.d.
+    # The inner diffusions r3, r2 and r1 carry no wire, so their metal is widened for M1.d.
     top = restorer.stubs[0].top + 0.18
     for gate in restorer.gates[:2]:
         gate_contacts(cell, gate, top)

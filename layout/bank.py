@@ -1,0 +1,622 @@
+# Mirror bank layout
+
+import os
+import pya
+
+LAYERS = {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "via1": (19, 0),
+    "m2": (10, 0), "psd": (14, 0), "nwell": (31, 0), "m1text": (8, 25), "m2text": (10, 25),
+}
+
+PITCH = 0.6
+DUMMY_PITCH = 0.75
+
+
+class Device:
+    """A placed PCell with its pads (Metal1, left to right) and gates (GatPoly) in cell units."""
+
+    def __init__(self, pads, gates, active):
+        self.pads = pads
+        self.gates = gates
+        self.active = active
+
+
+class Bank:
+    def __init__(self, layout, name):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+        self.index = {key: layout.layer(*value) for key, value in LAYERS.items()}
+        self.masters = {}
+
+    def rect(self, layer, x0, y0, x1, y1):
+        self.cell.shapes(self.index[layer]).insert(
+            pya.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+    def square(self, layer, x, y, size):
+        self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def device(self, kind, w, l, x, y, ng=1):
+        key = (kind, w, l, ng)
+        if key not in self.masters:
+            self.masters[key] = self.layout.create_cell(
+                kind, "SG13_dev", {"w": f"{w}u", "l": f"{l}u", "ng": ng})
+        master = self.masters[key]
+        self.cell.insert(pya.DCellInstArray(master.cell_index(), pya.DTrans(x, y)))
+        shift = pya.DVector(x, y)
+
+        def boxes(layer):
+            found = {(s.dbox.left, s.dbox.bottom, s.dbox.right, s.dbox.top)
+                     for s in master.shapes(self.layout.layer(*LAYERS[layer])).each()}
+            return sorted(pya.DBox(*b).moved(shift) for b in found)
+
+        pads = sorted(boxes("m1"), key=lambda b: b.left)
+        gates = sorted(boxes("poly"), key=lambda b: b.left)
+        active = pya.DBox()
+        for b in boxes("activ"):
+            active += b
+
+        # contact the pads of a finger narrower than the kit's contact rule allows
+        if not boxes("cont"):
+            for pad in pads:
+                self.square("cont", pad.center().x, pad.bottom + 0.135, 0.16)
+                self.square("m1", pad.center().x, pad.bottom + 0.135, 0.26)
+        return Device(pads, gates, active)
+
+    def via(self, x, y):
+        self.square("via1", x, y, 0.19)
+        self.rect("m1", x - 0.145, y - 0.165, x + 0.145, y + 0.165)
+        self.square("m2", x, y, 0.29)
+
+    def poly_contact(self, x, y):
+        self.square("cont", x, y, 0.16)
+        self.square("poly", x, y, 0.30)
+        self.square("m1", x, y, 0.26)
+
+    def wire(self, layer, points, width=None):
+        width = width or (0.16 if layer == "m1" else 0.2)
+        half = width / 2
+        for (x0, y0), (x1, y1) in zip(points, points[1:]):
+            self.rect(layer, min(x0, x1) - half, min(y0, y1) - half,
+                      max(x0, x1) + half, max(y0, y1) + half)
+
+    def stub(self, x0, y, x1):
+        self.wire("m1", [(x0, y), (x1, y)], 0.26)
+
+    def join(self, pads):
+        """Join pads of one net that sit in one column."""
+        self.rect("m1", pads[0].left, pads[0].bottom, pads[-1].right, pads[-1].top)
+
+    def label(self, layer, text, x, y):
+        self.cell.shapes(self.index[layer + "text"]).insert(pya.DText(text, x, y))
+
+    def ptap(self, x0, y0, x1, y1):
+        self.rect("activ", x0, y0, x1, y1)
+        self.rect("psd", x0 - 0.03, y0 - 0.03, x1 + 0.03, y1 + 0.03)
+        self.rect("m1", x0, y0, x1, y1)
+        self.contacts(x0, y0, x1, y1)
+
+    def ntap(self, x0, y0, x1, y1):
+        self.rect("activ", x0, y0, x1, y1)
+        self.rect("m1", x0, y0, x1, y1)
+        self.contacts(x0, y0, x1, y1)
+
+    def contacts(self, x0, y0, x1, y1):
+        # fill a tap with a contact array at 0.36 um pitch, centred
+        nx = max(1, int((x1 - x0 - 0.14 + 0.2) / 0.36))
+        ny = max(1, int((y1 - y0 - 0.14 + 0.2) / 0.36))
+        cx = (x0 + x1) / 2 - (nx - 1) * 0.18
+        cy = (y0 + y1) / 2 - (ny - 1) * 0.18
+        for i in range(nx):
+            for j in range(ny):
+                self.square("cont", cx + 0.36 * i, cy + 0.36 * j, 0.16)
+
+    def stack(self, kind, w, l, x, y, count, dummies=True, pieces=None):
+        """Stripes on one shared gate column, with an optional dummy stripe at each end.
+
+        pieces lists the lengths of devices abutted along each stripe (a self-cascode);
+        each piece has its own gate column.
+        """
+        pieces = pieces or [l]
+        pitch = max(PITCH, w + 0.45)
+        gap = max(DUMMY_PITCH, w + 0.6)
+        rows = []
+        level = y + (gap if dummies else 0)
+        for _ in range(count):
+            rows.append(self.stripe(kind, w, pieces, x, level))
+            level += pitch
+        for column in range(len(pieces)):
+            gates = [row[column].gates[0] for row in rows]
+            self.rect("poly", gates[0].left, gates[0].bottom, gates[-1].right, gates[-1].top)
+        bottom = top = None
+        if dummies:
+            bottom = self.dummy(kind, w, pieces, x, y, -1)
+            top = self.dummy(kind, w, pieces, x, level - pitch + gap, 1)
+        return rows, bottom, top
+
+    def stripe(self, kind, w, pieces, x, y):
+        row = []
+        for length in pieces:
+            device = self.device(kind, w, length, x, y)
+            row.append(device)
+            x = device.pads[-1].left - (device.pads[0].left - x)
+        return row
+
+    def dummy(self, kind, w, pieces, x, y, side):
+        """A stripe whose gates and pads are tied together on a bar outside the stack."""
+        row = self.stripe(kind, w, pieces, x, y)
+        channel = row[0].gates[0]
+        bottom_edge = channel.bottom + 0.18
+        top_edge = channel.top - 0.18
+        if side < 0:
+            centre = bottom_edge - 0.22
+        else:
+            centre = top_edge + 0.22
+        for device in row:
+            gate = device.gates[0]
+            if side < 0:
+                self.rect("poly", gate.left, centre - 0.15, gate.right, gate.bottom)
+            else:
+                self.rect("poly", gate.left, gate.top, gate.right, centre + 0.15)
+            self.poly_contact(gate.center().x, centre)
+        left = row[0].pads[0]
+        right = row[-1].pads[-1]
+        self.rect("m1", left.left, centre - 0.13, right.right, centre + 0.13)
+        for device in row:
+            for pad in device.pads:
+                self.rect("m1", pad.left, centre, pad.right, pad.center().y)
+        return row, centre
+
+
+
+    def riser(self, x, y0, y1):
+        """An M2 run between two vias."""
+        self.via(x, y0)
+        self.via(x, y1)
+        self.wire("m2", [(x, y0), (x, y1)])
+
+    def gate_below(self, device, x):
+        """Join the gates under the device and contact them at x."""
+        centre = device.active.bottom - 0.22
+        gates = device.gates
+        self.rect("poly", gates[0].left, centre - 0.15, gates[-1].right, max(gates[0].bottom, centre + 0.15))
+        self.poly_contact(x, centre)
+        return centre
+
+    def gate_above(self, device, x, lift=0.0):
+        """Join the gates over the device and contact them at x."""
+        centre = device.active.top + 0.22 + lift
+        gates = device.gates
+        self.rect("poly", gates[0].left, min(gates[0].top, centre - 0.15), gates[-1].right, centre + 0.15)
+        self.poly_contact(x, centre)
+        return centre
+
+    def between(self, rows, k, x, column=0):
+        """Contact a shared gate column between stripes k and k + 1."""
+        lower = rows[k][column].gates[0]
+        upper = rows[k + 1][column].gates[0]
+        centre = (lower.top - 0.18 + upper.bottom + 0.18) / 2
+        self.poly_contact(x, centre)
+        return centre
+
+    def pselect(self, x0, y0, x1, y1):
+        self.rect("psd", x0, y0, x1, y1)
+
+
+def pad(device, index):
+    box = device.pads[index]
+    return box.center().x, box.center().y
+
+
+def draw_numpix_bias(layout):
+    bank = Bank(layout, "numpix_bias")
+    nmos, pmos = "nmos", "pmos"
+    left_bus, right_bus = 0.7, 44.1
+    well = 23.5
+
+    # threshold reference diode along the bottom edge
+    db = bank.device(nmos, 1, 8, 2.0, 0.6, ng=2)
+
+    # reset mirror: dummy, NO1, NO2, NI1, NO3, NI2, NO4, NO5, dummy on one gate_r column
+    reset, reset_low, reset_high = bank.stack(nmos, 0.15, 40, 2.0, 2.0, 7)
+    no1, no2, ni1, no3, ni2, no4, no5 = (row[0] for row in reset)
+
+    # vb follower tail, MVS2 under MVS
+    tail, _, _ = bank.stack(nmos, 0.15, 40, 2.0, 8.0, 2, dummies=False)
+    mvs2, mvs = (row[0] for row in tail)
+
+    # reset follower row: MNF3..MNF1, MNL, MNS sharing MNL's source, MCI
+    row3 = 10.7
+    nf = bank.stripe(nmos, 0.15, [0.13, 0.13, 0.13], 2.0, row3)
+    nl = bank.device(nmos, 1.5, 2, 4.6, row3)
+    ns = bank.device(nmos, 0.15, 20, nl.pads[1].left - 0.07, row3)
+    ci = bank.device(nmos, 7.5, 1, 28.3, row3, ng=5)
+
+    # M7 copies with MCY beside the top stripe
+    m7, m7_low, m7_high = bank.stack(nmos, 0.15, 1, 38.4, 10.9, 10)
+    cy = bank.device(nmos, 0.15, 1, 40.5, m7[-1][0].active.bottom)
+
+    # capacitors, IBIASN diode, its mirror pair and the vb follower
+    row4 = 15.1
+    cr = bank.device(nmos, 2, 4, 2.0, row4, ng=2)
+    gn = bank.device(nmos, 1.5, 4, 11.6, row4)
+    nb, nb_low, nb_high = bank.stack(nmos, 0.3, 4, 16.8, row4 - 0.4, 2)
+    cn = bank.device(nmos, 2, 3, 22.1, row4, ng=2)
+    vbf = bank.device(nmos, 1.8, 1, 29.7, row4, ng=2)
+
+    # vbn filter and the vfb amplifier load
+    rn, _, _ = bank.stack(nmos, 0.15, 4, 2.0, 19.1, 2, dummies=False, pieces=[4] * 5)
+    od, od_low, od_high = bank.stack(nmos, 0.15, 10, 25.5, 18.9, 2)
+
+    # pMOS row: vbp filter, IBIAS mirror, amplifier input pair between dummies
+    row_p = well + 1.3
+    rp, _, _ = bank.stack(pmos, 0.15, 2, 2.0, row_p, 2, dummies=False, pieces=[2] * 5)
+    gp = bank.device(pmos, 1.5, 2, 15.2, row_p)
+    pb = bank.device(pmos, 0.175, 2, 18.3, row_p)
+    pair_low = bank.device(pmos, 0.3, 2, 29.0, row_p)
+    moa, mob = bank.stripe(pmos, 0.3, [2, 2], 32.0, row_p)
+    pair_high = bank.device(pmos, 0.3, 2, 37.4, row_p)
+    bank.pselect(15.0, row_p - 0.2, 21.3, gp.active.top + 0.2)
+
+    # M5 and M6 copies as self-cascode stripes, vrst follower and clamp, vbp capacitor
+    m56, m56_low, m56_high = bank.stack(pmos, 0.15, 10, 2.0, well + 2.9, 10, pieces=[10, 0.5])
+    ls = bank.device(pmos, 0.15, 10, 15.0, well + 3.4)
+    cl = bank.device(pmos, 0.3, 10, 15.0, well + 4.8)
+    cp = bank.device(pmos, 3, 3, 26.0, well + 3.1, ng=2)
+
+    # vrst load MLB under the amplifier tail MOT on one bias_p column
+    load, _, _ = bank.stack(pmos, 0.15, 40, 2.0, well + 10.7, 2, dummies=False)
+    mlb, mot = (row[0] for row in load)
+
+    # substrate ties under the vss buses, n-well with its vdd ties
+    bank.ptap(0.4, 0.3, 1.0, well - 0.6)
+    bank.ptap(43.8, 0.3, 44.4, well - 0.6)
+    top = load[-1][0].active.top
+    bank.rect("nwell", 0.0, well, 44.8, top + 0.8)
+    supply = well + 0.45
+    bank.ntap(0.4, well + 0.25, 44.4, well + 0.65)
+    bank.ntap(0.4, well + 0.65, 1.0, top + 0.4)
+    bank.ntap(43.8, well + 0.65, 44.4, top + 0.4)
+    bank.pselect(1.3, row_p - 0.25, 43.3, top + 0.3)
+
+    # vss: dummies, sources and the rails
+    for _, level in (reset_low, reset_high):
+        bank.stub(left_bus, level, right_bus)
+    for device in (no1, mvs2):
+        x, y = pad(device, 0)
+        bank.stub(left_bus, y, x)
+    for device in (ni1, ni2):
+        x, y = pad(device, 1)
+        bank.stub(x, y, right_bus)
+    x, y = pad(db, 0)
+    bank.stub(left_bus, y, x)
+    bank.rect("m1", db.pads[2].left, db.pads[2].top, db.pads[2].right, reset_low[1])
+    vss_low = 9.95
+    bank.wire("m1", [(left_bus, vss_low), (right_bus, vss_low)], 0.3)
+    shared = nl.pads[1]
+    bank.rect("m1", shared.left, vss_low, shared.right, shared.bottom)
+    centre = bank.gate_below(nl, nl.gates[0].center().x)
+    bank.wire("m1", [(nl.gates[0].center().x, centre), (nl.gates[0].center().x, vss_low)])
+    for _, level in (m7_low, m7_high):
+        bank.stub(38.5, level, right_bus)
+    vss_high = nb_high[1]
+    bank.wire("m1", [(left_bus, vss_high), (36.0, vss_high)], 0.26)
+    for box in cr.pads + cn.pads:
+        bank.rect("m1", box.left, box.top, box.right, vss_high)
+    x, y = pad(cr, 0)
+    bank.stub(left_bus, y, x)
+    bank.rect("m1", nb_low[0][0].pads[0].left, nb_low[1], nb_high[0][0].pads[0].right, vss_high)
+    bank.rect("m1", od_low[0][0].pads[0].left, od_low[1], od_high[0][0].pads[0].right, od_high[1])
+    vss_column = 25.62
+    bank.riser(vss_column, vss_high, pad(od[0][0], 0)[1])
+    bank.riser(vss_column, od_high[1], pad(ls, 1)[1])
+
+    # series nodes of the filters and the follower chain
+    for stripes in (rn, rp):
+        bank.join([stripes[0][0].pads[0], stripes[1][0].pads[0]])
+        for row in stripes:
+            for device in row[1:]:
+                x, y = pad(device, 0)
+                bank.rect("m1", x - 0.18, y - 0.13, x + 0.18, y + 0.13)
+    for device in nf[1:]:
+        x, y = pad(device, 0)
+        bank.rect("m1", x - 0.18, y - 0.13, x + 0.18, y + 0.13)
+    bank.join([mvs2.pads[1], mvs.pads[1]])
+
+    # reset string nodes
+    bank.join([no1.pads[1], no2.pads[1]])
+    bank.join([no4.pads[0], no5.pads[0]])
+    for first, second, side in ((no2, no3, 0), (no3, no4, 1)):
+        x, y0 = pad(first, side)
+        _, y1 = pad(second, side)
+        bank.riser(x, y0, y1)
+
+    # xi from the input units to MCI's sources
+    xi_column, xi_track = 1.55, 9.35
+    for device in (ni1, ni2):
+        x, y = pad(device, 0)
+        bank.stub(xi_column, y, x)
+    bank.riser(xi_column, pad(ni2, 0)[1], pad(ni1, 0)[1])
+    bank.riser(xi_column, pad(ni1, 0)[1], xi_track)
+    bank.stub(xi_column, xi_track, pad(ci, 4)[0])
+    for index in (0, 2, 4):
+        x, _ = pad(ci, index)
+        bank.riser(x, xi_track, row3 + 0.25)
+
+    # gate_r from the reset column to MNF1, MNL and MNS
+    gate_level = bank.between(reset, 3, 4.3)
+    bank.poly_contact(26.6, gate_level)
+    link = pad(nf[2], 1)[1]
+    bank.stub(pad(nf[2], 1)[0], link, pad(nl, 0)[0])
+    bank.riser(4.3, gate_level, link)
+    centre = bank.gate_below(ns, 26.6)
+    bank.riser(26.6, gate_level, centre)
+    right = ns.pads[1]
+    bank.rect("m1", 26.47, centre - 0.13, right.right, centre + 0.13)
+    bank.rect("m1", right.left, centre, right.right, right.bottom)
+
+    # obr from NO5 up the right edge, into the M7 sources
+    obr_column = 42.59
+    x, y = pad(no5, 1)
+    track_1 = 22.05
+    bank.riser(obr_column, y, track_1)
+    x7, y7 = pad(m7[0][0], 0)
+    bank.via(x7, y7)
+    bank.via(obr_column, y7)
+    bank.wire("m2", [(obr_column, y7), (x7, y7)])
+    bank.join([m7[0][0].pads[0], m7[-1][0].pads[0]])
+    bank.join([m7[0][0].pads[1], m7[-1][0].pads[1]])
+
+    # y7 to MCY
+    x, y = pad(m7[-1][0], 1)
+    bank.stub(x, y, pad(cy, 0)[0])
+
+    # K1 channel tracks
+    rst_track, bias_track, vb_track = 13.0, 13.5, 14.0
+
+    # iref_rst: MNF gates, MCI drains, MCR gate
+    centre = bank.gate_above(nf[0], nf[1].gates[0].center().x, lift=0.15)
+    nf[0].gates = [nf[0].gates[0], nf[2].gates[0]]
+    bank.rect("poly", nf[0].gates[0].left, nf[0].gates[0].top, nf[2].gates[0].right, centre + 0.15)
+    x_rst = nf[1].gates[0].center().x
+    bank.riser(x_rst, centre, rst_track)
+    comb = row3 + 1.25
+    for index in (1, 3, 5):
+        bank.via(pad(ci, index)[0], comb)
+    bank.wire("m2", [(pad(ci, 1)[0], comb), (pad(ci, 5)[0], comb)])
+    bank.riser(pad(ci, 1)[0], comb, rst_track)
+    centre = bank.gate_below(cr, cr.gates[0].center().x)
+    bank.riser(cr.gates[0].center().x, rst_track, centre)
+    bank.stub(x_rst, rst_track, pad(ci, 1)[0])
+
+    # bias_n: tail gate, MGN source, NB diode and NB2 gate, MVB gate, MRN1 source
+    x_bias = 6.5
+    centre = bank.between(tail, 0, x_bias)
+    bank.riser(x_bias, centre, bias_track)
+    bank.riser(pad(gn, 0)[0], bias_track, row4 + 0.2)
+    x, y = pad(nb[0][0], 1)
+    bank.riser(x, bias_track, y)
+    centre = bank.between(nb, 0, nb[0][0].gates[0].center().x)
+    bank.riser(nb[0][0].gates[0].center().x, bias_track, centre)
+    x_gate = vbf.gates[0].center().x
+    centre = bank.gate_below(vbf, x_gate)
+    bank.riser(x_gate, bias_track, centre)
+    x, y = pad(rn[0][-1], 1)
+    bank.riser(x, bias_track, y)
+    bank.stub(x_bias, bias_track, x_gate)
+
+    # vb: tail drain to MVB source and MOA gate
+    x, y = pad(mvs, 0)
+    bank.riser(x, y, vb_track)
+    x_vb = pad(vbf, 1)[0]
+    bank.stub(x, vb_track, x_vb)
+    bank.riser(x_vb, vb_track, row4 + 0.3)
+    bank.riser(x_vb, row4 + 0.3, track_1)
+    x_moa = moa.gates[0].center().x
+    bank.stub(x_vb, track_1, x_moa)
+    centre = bank.gate_below(moa, x_moa)
+    bank.riser(x_moa, track_1, centre)
+
+    # vdd: MNF3 and MVB drains up into the well
+    x, y = pad(nf[0], 0)
+    bank.stub(1.55, y, x)
+    bank.riser(1.55, y, supply)
+    level = vbf.active.top + 0.35
+    bank.stub(pad(vbf, 0)[0], level, pad(vbf, 2)[0])
+    for index in (0, 2):
+        box = vbf.pads[index]
+        bank.rect("m1", box.left, box.top, box.right, level)
+    bank.riser(pad(vbf, 0)[0], level, supply)
+
+    # vfb: MCI gates, M7 gates, MOD drain, MOB drain
+    x_ci = 35.95
+    centre = bank.gate_above(ci, x_ci)
+    bank.rect("poly", ci.gates[-1].right - 0.1, centre - 0.15, x_ci, centre + 0.15)
+    vfb_level = bank.between(m7, 2, m7[0][0].gates[0].center().x)
+    bank.via(x_ci, centre)
+    bank.via(m7[0][0].gates[0].center().x, vfb_level)
+    bank.wire("m2", [(x_ci, centre), (x_ci, vfb_level), (m7[0][0].gates[0].center().x, vfb_level)])
+    x_vfb = pad(mob, 1)[0]
+    x, y = pad(od[1][0], 1)
+    bank.stub(x, y, x_vfb)
+    bank.via(x_vfb, vfb_level)
+    bank.riser(x_vfb, y, pad(mob, 1)[1])
+    bank.wire("m2", [(x_ci, vfb_level), (x_vfb, vfb_level), (x_vfb, y)])
+    bank.via(x_vfb, y)
+
+    # da: MOC diode to MOA drain
+    x_da = pad(moa, 0)[0]
+    centre = bank.between(od, 0, x_da)
+    x, y = pad(od[0][0], 1)
+    bank.via(x, y)
+    bank.via(x_da, centre)
+    bank.wire("m2", [(x, y), (x, centre), (x_da, centre)], 0.29)
+    bank.wire("m2", [(x_da, centre), (x_da, pad(moa, 0)[1])])
+    bank.via(x_da, pad(moa, 0)[1])
+
+    # obr to MOB gate
+    x_mob = mob.gates[0].center().x
+    bank.stub(x_mob, track_1, obr_column)
+    centre = bank.gate_below(mob, x_mob)
+    bank.riser(x_mob, track_1, centre)
+
+    # iref_bias: MGN diode, MRN gates, MCY gate
+    bias_ref = 18.3
+    x, y = pad(gn, 1)
+    centre = bank.gate_above(gn, gn.gates[0].center().x)
+    bank.rect("m1", gn.gates[0].center().x, centre - 0.13, gn.pads[1].right, centre + 0.13)
+    bank.rect("m1", gn.pads[1].left, gn.pads[1].top, gn.pads[1].right, centre)
+    bank.riser(x, y + 0.4, bias_ref)
+    x_rn = rn[0][1].gates[0].center().x
+    base = rn[0][0].active.bottom - 0.145
+    bank.rect("poly", rn[0][0].gates[0].left, base - 0.15, rn[0][-1].gates[0].right, rn[0][0].gates[0].bottom)
+    bank.poly_contact(x_rn, base)
+    bank.riser(x_rn, bias_ref, base)
+    centre = bank.gate_below(cy, cy.gates[0].center().x)
+    x_turn = 37.5
+    bank.via(cy.gates[0].center().x, centre)
+    bank.via(x_turn, bias_ref)
+    bank.wire("m2", [(cy.gates[0].center().x, centre), (x_turn, centre), (x_turn, bias_ref)])
+    bank.stub(x_rn, bias_ref, x_turn)
+
+    # vbn: MRN10 drain to MCN gate
+    x, y = pad(rn[1][-1], 1)
+    x_vbn = 24.9
+    bank.stub(x, y, x_vbn)
+    centre = bank.gate_below(cn, x_vbn)
+    bank.riser(x_vbn, centre, y)
+
+    # gate_p: NB2 drain to MGP diode and MRP gates
+    x, y = pad(nb[1][0], 1)
+    bank.riser(x, y, track_1)
+    x_gp = pad(gp, 1)[0]
+    bank.riser(x_gp, track_1, gp.active.bottom + 0.5)
+    centre = bank.gate_below(gp, gp.gates[0].center().x)
+    bank.rect("m1", gp.gates[0].center().x, centre - 0.13, gp.pads[1].right, centre + 0.13)
+    bank.rect("m1", gp.pads[1].left, centre, gp.pads[1].right, gp.pads[1].bottom)
+    x_rp = rp[0][3].gates[0].center().x
+    base = rp[0][0].active.bottom - 0.145
+    bank.rect("poly", rp[0][0].gates[0].left, base - 0.15, rp[0][-1].gates[0].right, rp[0][0].gates[0].bottom)
+    bank.poly_contact(x_rp, base)
+    bank.riser(x_rp, track_1, base)
+    bank.stub(x_rp, track_1, x)
+
+    # yr: MCY drain to M6 drains, MLS gate and MCL source
+    track_3 = 23.05
+    x, y = pad(cy, 1)
+    bank.stub(x, y, 43.4)
+    bank.riser(43.4, y, track_3)
+    x_m6 = pad(m56[0][1], 1)[0]
+    bank.stub(x_m6, track_3, 43.4)
+    bank.riser(x_m6, track_3, pad(m56[0][1], 1)[1])
+    bank.join([m56[0][1].pads[1], m56[-1][1].pads[1]])
+    x_ls = 24.3
+    centre = bank.gate_above(ls, x_ls)
+    bank.riser(x_ls, track_3, centre)
+    x, y = pad(cl, 1)
+    bank.via(x, y)
+    bank.wire("m2", [(x_ls, centre), (x_ls, y), (x, y)])
+
+    # M5 and M6 columns
+    bank.join([m56[0][0].pads[0], m56[-1][0].pads[0]])
+    bank.join([m56[0][0].pads[1], m56[-1][0].pads[1]])
+    for _, level in (m56_low, m56_high):
+        bank.stub(left_bus, level, 2.2)
+    x, y = pad(m56[4][0], 0)
+    bank.stub(left_bus, y, x)
+
+    # vrst: M5 and M6 gates, MCL diode, MLS source, MLB drain
+    x5 = m56[0][0].gates[0].center().x
+    x6 = m56[0][1].gates[0].center().x
+    vrst_level = bank.between(m56, 4, x5)
+    bank.between(m56, 4, x6, column=1)
+    x_cl = pad(cl, 0)[0]
+    bank.rect("m1", ls.pads[0].left, ls.pads[0].bottom, ls.pads[0].right, vrst_level)
+    centre = bank.gate_above(cl, 16.0)
+    bank.rect("m1", ls.pads[0].left, centre - 0.13, 16.0, centre + 0.13)
+    x, y = pad(mlb, 0)
+    for point in (x5, x6, x_cl):
+        bank.via(point, vrst_level)
+    bank.via(x, y)
+    bank.wire("m2", [(x, y), (x, vrst_level), (x_cl, vrst_level)])
+
+    # vbp: MRP10 drain to MCP gate
+    track_2 = 22.55
+    x, y = pad(rp[1][-1], 1)
+    x_cp = cp.gates[0].center().x
+    bank.riser(x, y, track_2)
+    bank.stub(x, track_2, x_cp)
+    centre = bank.gate_below(cp, x_cp)
+    bank.riser(x_cp, track_2, centre)
+    level = cp.active.top + 0.25
+    bank.stub(pad(cp, 0)[0], level, pad(cp, 2)[0])
+    for box in cp.pads:
+        bank.rect("m1", box.left, box.top, box.right, level)
+    bank.riser(pad(cp, 0)[0], level, supply)
+
+    # bias_p: MRP1 source, MGP source, MPB diode, load gates
+    x, y = pad(rp[0][-1], 1)
+    bank.stub(x, y, pad(gp, 0)[0])
+    x_pb = pad(pb, 0)[0]
+    bank.via(pad(gp, 0)[0], gp.active.top - 0.4)
+    bank.wire("m2", [(pad(gp, 0)[0], gp.active.top - 0.4), (x_pb, gp.active.top - 0.4)])
+    centre = bank.between(load, 0, x_pb)
+    bank.riser(x_pb, pad(pb, 0)[1], centre)
+    centre = bank.gate_above(pb, pb.gates[0].center().x)
+    bank.rect("m1", pb.pads[0].left - 0.065, pb.pads[0].bottom, pb.gates[0].center().x + 0.13, centre + 0.13)
+    box = pb.pads[1]
+    bank.rect("m1", box.left, supply, box.right, box.bottom)
+
+    # ot: pair tail node to MOT drain
+    x, y = pad(moa, 1)
+    x_ot, y_ot = pad(mot, 1)
+    turn = load[0][0].active.bottom - 0.5
+    bank.via(x, y)
+    bank.via(x_ot, y_ot)
+    bank.wire("m2", [(x, y), (x, turn), (x_ot, turn), (x_ot, y_ot)])
+
+    # load supply pads and pair dummies
+    x, y = pad(mot, 0)
+    bank.stub(left_bus, y, x)
+    x, y = pad(mlb, 1)
+    bank.stub(x, y, right_bus)
+    for device in (pair_low, pair_high):
+        centre = bank.gate_below(device, device.gates[0].center().x)
+        for box in device.pads:
+            bank.rect("m1", box.left, supply, box.right, box.bottom)
+        bank.rect("m1", device.pads[0].left, centre - 0.13, device.pads[1].right, centre + 0.13)
+
+    # iref_db diode and its port at the bottom edge
+    x, y = pad(db, 1)
+    centre = bank.gate_below(db, x)
+    bank.rect("m1", db.pads[1].left, centre, db.pads[1].right, db.pads[1].bottom)
+    bank.via(x, y + 0.1)
+    bank.wire("m2", [(x, y + 0.1), (x, 0.0)])
+
+    # port labels
+    bank.label("m2", "iref_db", x, 0.1)
+    bank.label("m1", "iref_bias", 20.0, bias_ref)
+    bank.label("m1", "iref_rst", 10.0, rst_track)
+    bank.label("m1", "vdd", 22.0, supply)
+    bank.label("m1", "vss", left_bus, 5.0)
+    bank.label("m1", "vbp", 20.0, track_2)
+    bank.label("m2", "vbn", x_vbn, 17.0)
+    bank.label("m2", "vfb", x_vfb, 16.0)
+    bank.label("m2", "vrst", pad(mlb, 0)[0], 31.5)
+
+    return bank.cell
+
+
+def main():
+    layout = pya.Layout()
+    layout.technology_name = "sg13g2"
+    layout.dbu = 0.001
+    cell = draw_numpix_bias(layout)
+    os.makedirs("build/gds", exist_ok=True)
+    path = f"build/gds/{cell.name}.gds"
+    layout.write(path)
+    box = cell.dbbox()
+    print(f"wrote {path}, {box.width():.2f} x {box.height():.2f} um")
+
+
+if __name__ == "__main__":
+    main()

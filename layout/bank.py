@@ -9,7 +9,8 @@ LAYERS = {
 }
 
 PITCH = 0.6
-DUMMY_PITCH = 0.75
+TIGHT_PITCH = 0.51
+DUMMY_PITCH = 0.7
 
 
 class Device:
@@ -110,27 +111,27 @@ class Bank:
             for j in range(ny):
                 self.square("cont", cx + 0.36 * i, cy + 0.36 * j, 0.16)
 
-    def stack(self, kind, w, l, x, y, count, dummies=True, pieces=None):
+    def stack(self, kind, w, l, x, y, count, contact=None, dummies=True, pieces=None):
         """Stripes on one shared gate column, with an optional dummy stripe at each end.
 
-        pieces lists the lengths of devices abutted along each stripe (a self-cascode);
-        each piece has its own gate column.
+        The gap after stripe number contact is widened for a gate contact. pieces lists
+        the lengths of devices abutted along each stripe (a self-cascode); each piece has
+        its own gate column.
         """
         pieces = pieces or [l]
-        pitch = max(PITCH, w + 0.45)
-        gap = max(DUMMY_PITCH, w + 0.6)
+        gap = max(DUMMY_PITCH, w + 0.55)
         rows = []
         level = y + (gap if dummies else 0)
-        for _ in range(count):
+        for k in range(count):
             rows.append(self.stripe(kind, w, pieces, x, level))
-            level += pitch
+            level += max(PITCH, w + 0.45) if k == contact else TIGHT_PITCH
         for column in range(len(pieces)):
             gates = [row[column].gates[0] for row in rows]
             self.rect("poly", gates[0].left, gates[0].bottom, gates[-1].right, gates[-1].top)
         bottom = top = None
         if dummies:
             bottom = self.dummy(kind, w, pieces, x, y, -1)
-            top = self.dummy(kind, w, pieces, x, level - pitch + gap, 1)
+            top = self.dummy(kind, w, pieces, x, rows[-1][0].active.bottom + gap, 1)
         return rows, bottom, top
 
     def stripe(self, kind, w, pieces, x, y):
@@ -211,41 +212,41 @@ def draw_numpix_bias(layout):
     bank = Bank(layout, "numpix_bias")
     nmos, pmos = "nmos", "pmos"
     left_bus, right_bus = 0.7, 44.1
-    well = 23.5
+    well = 22.95
 
     # threshold reference diode along the bottom edge
     db = bank.device(nmos, 1, 8, 2.0, 0.6, ng=2)
 
     # reset mirror: dummy, NO1, NO2, NI1, NO3, NI2, NO4, NO5, dummy on one gate_r column
-    reset, reset_low, reset_high = bank.stack(nmos, 0.15, 40, 2.0, 2.0, 7)
+    reset, reset_low, reset_high = bank.stack(nmos, 0.15, 40, 2.0, 2.0, 7, contact=3)
     no1, no2, ni1, no3, ni2, no4, no5 = (row[0] for row in reset)
 
     # vb follower tail, MVS2 under MVS
-    tail, _, _ = bank.stack(nmos, 0.15, 40, 2.0, 8.0, 2, dummies=False)
+    tail, _, _ = bank.stack(nmos, 0.15, 40, 2.0, 7.45, 2, contact=0, dummies=False)
     mvs2, mvs = (row[0] for row in tail)
 
     # reset follower row: MNF3..MNF1, MNL, MNS sharing MNL's source, MCI
-    row3 = 10.7
+    row3 = 10.15
     nf = bank.stripe(nmos, 0.15, [0.13, 0.13, 0.13], 2.0, row3)
     nl = bank.device(nmos, 1.5, 2, 4.6, row3)
     ns = bank.device(nmos, 0.15, 20, nl.pads[1].left - 0.07, row3)
     ci = bank.device(nmos, 7.5, 1, 28.3, row3, ng=5)
 
     # M7 copies with MCY beside the top stripe
-    m7, m7_low, m7_high = bank.stack(nmos, 0.15, 1, 38.4, 10.9, 10)
+    m7, m7_low, m7_high = bank.stack(nmos, 0.15, 1, 38.4, 10.35, 10, contact=2)
     cy = bank.device(nmos, 0.15, 1, 40.5, m7[-1][0].active.bottom)
 
     # capacitors, IBIASN diode, its mirror pair and the vb follower
-    row4 = 15.1
+    row4 = 14.55
     cr = bank.device(nmos, 2, 4, 2.0, row4, ng=2)
     gn = bank.device(nmos, 1.5, 4, 11.6, row4)
-    nb, nb_low, nb_high = bank.stack(nmos, 0.3, 4, 16.8, row4 - 0.4, 2)
+    nb, nb_low, nb_high = bank.stack(nmos, 0.3, 4, 16.8, row4 - 0.4, 2, contact=0)
     cn = bank.device(nmos, 2, 3, 22.1, row4, ng=2)
     vbf = bank.device(nmos, 1.8, 1, 29.7, row4, ng=2)
 
     # vbn filter and the vfb amplifier load
-    rn, _, _ = bank.stack(nmos, 0.15, 4, 2.0, 19.1, 2, dummies=False, pieces=[4] * 5)
-    od, od_low, od_high = bank.stack(nmos, 0.15, 10, 25.5, 18.9, 2)
+    rn, _, _ = bank.stack(nmos, 0.15, 4, 2.0, 18.55, 2, dummies=False, pieces=[4] * 5)
+    od, od_low, od_high = bank.stack(nmos, 0.15, 10, 25.5, 18.35, 2, contact=0)
 
     # pMOS row: vbp filter, IBIAS mirror, amplifier input pair between dummies
     row_p = well + 1.3
@@ -258,13 +259,13 @@ def draw_numpix_bias(layout):
     bank.pselect(15.0, row_p - 0.2, 21.3, gp.active.top + 0.2)
 
     # M5 and M6 copies as self-cascode stripes, vrst follower and clamp, vbp capacitor
-    m56, m56_low, m56_high = bank.stack(pmos, 0.15, 10, 2.0, well + 2.9, 10, pieces=[10, 0.5])
+    m56, m56_low, m56_high = bank.stack(pmos, 0.15, 10, 2.0, well + 2.9, 10, contact=4, pieces=[10, 0.5])
     ls = bank.device(pmos, 0.15, 10, 15.0, well + 3.4)
     cl = bank.device(pmos, 0.3, 10, 15.0, well + 4.8)
     cp = bank.device(pmos, 3, 3, 26.0, well + 3.1, ng=2)
 
     # vrst load MLB under the amplifier tail MOT on one bias_p column
-    load, _, _ = bank.stack(pmos, 0.15, 40, 2.0, well + 10.7, 2, dummies=False)
+    load, _, _ = bank.stack(pmos, 0.15, 40, 2.0, well + 10.0, 2, contact=0, dummies=False)
     mlb, mot = (row[0] for row in load)
 
     # substrate ties under the vss buses, n-well with its vdd ties
@@ -290,7 +291,7 @@ def draw_numpix_bias(layout):
     x, y = pad(db, 0)
     bank.stub(left_bus, y, x)
     bank.rect("m1", db.pads[2].left, db.pads[2].top, db.pads[2].right, reset_low[1])
-    vss_low = 9.95
+    vss_low = 9.4
     bank.wire("m1", [(left_bus, vss_low), (right_bus, vss_low)], 0.3)
     shared = nl.pads[1]
     bank.rect("m1", shared.left, vss_low, shared.right, shared.bottom)
@@ -331,7 +332,7 @@ def draw_numpix_bias(layout):
         bank.riser(x, y0, y1)
 
     # xi from the input units to MCI's sources
-    xi_column, xi_track = 1.55, 9.35
+    xi_column, xi_track = 1.55, 8.8
     for device in (ni1, ni2):
         x, y = pad(device, 0)
         bank.stub(xi_column, y, x)
@@ -357,7 +358,7 @@ def draw_numpix_bias(layout):
     # obr from NO5 up the right edge, into the M7 sources
     obr_column = 42.59
     x, y = pad(no5, 1)
-    track_1 = 22.05
+    track_1 = 21.5
     bank.riser(obr_column, y, track_1)
     x7, y7 = pad(m7[0][0], 0)
     bank.via(x7, y7)
@@ -371,7 +372,7 @@ def draw_numpix_bias(layout):
     bank.stub(x, y, pad(cy, 0)[0])
 
     # K1 channel tracks
-    rst_track, bias_track, vb_track = 13.0, 13.5, 14.0
+    rst_track, bias_track, vb_track = 12.45, 12.95, 13.45
 
     # iref_rst: MNF gates, MCI drains, MCR gate
     centre = bank.gate_above(nf[0], nf[1].gates[0].center().x, lift=0.15)
@@ -460,7 +461,7 @@ def draw_numpix_bias(layout):
     bank.riser(x_mob, track_1, centre)
 
     # iref_bias: MGN diode, MRN gates, MCY gate
-    bias_ref = 18.3
+    bias_ref = 17.75
     x, y = pad(gn, 1)
     centre = bank.gate_above(gn, gn.gates[0].center().x)
     bank.rect("m1", gn.gates[0].center().x, centre - 0.13, gn.pads[1].right, centre + 0.13)
@@ -501,7 +502,7 @@ def draw_numpix_bias(layout):
     bank.stub(x_rp, track_1, x)
 
     # yr: MCY drain to M6 drains, MLS gate and MCL source
-    track_3 = 23.05
+    track_3 = 22.5
     x, y = pad(cy, 1)
     bank.stub(x, y, 43.4)
     bank.riser(43.4, y, track_3)
@@ -540,7 +541,7 @@ def draw_numpix_bias(layout):
     bank.wire("m2", [(x, y), (x, vrst_level), (x_cl, vrst_level)])
 
     # vbp: MRP10 drain to MCP gate
-    track_2 = 22.55
+    track_2 = 22
     x, y = pad(rp[1][-1], 1)
     x_cp = cp.gates[0].center().x
     bank.riser(x, y, track_2)
@@ -599,9 +600,9 @@ def draw_numpix_bias(layout):
     bank.label("m1", "vdd", 22.0, supply)
     bank.label("m1", "vss", left_bus, 5.0)
     bank.label("m1", "vbp", 20.0, track_2)
-    bank.label("m2", "vbn", x_vbn, 17.0)
-    bank.label("m2", "vfb", x_vfb, 16.0)
-    bank.label("m2", "vrst", pad(mlb, 0)[0], 31.5)
+    bank.label("m2", "vbn", x_vbn, 16.5)
+    bank.label("m2", "vfb", x_vfb, 15.5)
+    bank.label("m2", "vrst", pad(mlb, 0)[0], vrst_level + 0.5)
 
     return bank.cell
 

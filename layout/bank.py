@@ -483,8 +483,8 @@ def draw_numpix_bias(layout):
     x, y = pad(rn[1][-1], 1)
     x_vbn = 24.9
     bank.stub(x, y, x_vbn)
-    centre = bank.gate_below(cn, x_vbn)
-    bank.riser(x_vbn, centre, y)
+    centre_vbn = bank.gate_below(cn, x_vbn)
+    bank.riser(x_vbn, centre_vbn, y)
 
     # gate_p: NB2 drain to MGP diode and MRP gates
     x, y = pad(nb[1][0], 1)
@@ -591,18 +591,35 @@ def draw_numpix_bias(layout):
     centre = bank.gate_below(db, x)
     bank.rect("m1", db.pads[1].left, centre, db.pads[1].right, db.pads[1].bottom)
     bank.via(x, y + 0.1)
-    bank.wire("m2", [(x, y + 0.1), (x, 0.0)])
+    bank.wire("m2", [(x, y + 0.1), (x, 0.1)])
 
-    # port labels
+    # bring the signal ports to the bottom and top edges on metal 2
+    edge = top + 0.8
     bank.label("m2", "iref_db", x, 0.1)
-    bank.label("m1", "iref_bias", 20.0, bias_ref)
-    bank.label("m1", "iref_rst", 10.0, rst_track)
-    bank.label("m1", "vdd", 22.0, supply)
-    bank.label("m1", "vss", left_bus, 5.0)
-    bank.label("m1", "vbp", 20.0, track_2)
-    bank.label("m2", "vbn", x_vbn, 16.5)
-    bank.label("m2", "vfb", x_vfb, 15.5)
-    bank.label("m2", "vrst", pad(mlb, 0)[0], vrst_level + 0.5)
+    for name, column, level in (("iref_rst", 8.0, rst_track), ("iref_bias", 20.0, bias_ref)):
+        bank.via(column, level)
+        bank.wire("m2", [(column, level), (column, 0.1)])
+        bank.label("m2", name, column, 0.1)
+    bank.wire("m2", [(x_vbn, centre_vbn), (x_vbn, 0.1)])
+    bank.label("m2", "vbn", x_vbn, 0.1)
+    bank.wire("m2", [(x_vfb, vfb_level), (x_vfb, 0.1)])
+    bank.label("m2", "vfb", x_vfb, 0.1)
+    bank.via(20.0, track_2)
+    bank.wire("m2", [(20.0, track_2), (20.0, edge - 0.1)])
+    bank.label("m2", "vbp", 20.0, edge - 0.1)
+    x, y = pad(mlb, 0)
+    bank.wire("m2", [(x, y), (x, edge - 0.1)])
+    bank.label("m2", "vrst", x, edge - 0.1)
+
+    # strap the side ties on metal 2
+    for column in (left_bus, right_bus):
+        for low, high, name in ((0.3, well - 0.6, "vss"), (well + 0.65, top + 0.4, "vdd")):
+            bank.rect("m2", column - 0.3, low, column + 0.3, high)
+            level = low + 0.3
+            while level < high - 0.2:
+                bank.square("via1", column, level, 0.19)
+                level += 1.0
+            bank.label("m2", name, column, low + 0.2)
 
     return bank.cell
 
@@ -616,7 +633,7 @@ def main():
     path = f"build/gds/{cell.name}.gds"
     layout.write(path)
     box = cell.dbbox()
-    print(f"wrote {path}, {box.width():.2f} x {box.height():.2f} um")
+    print(f"wrote {path}, {box.width():.2f} x {box.height():.2f} um from ({box.left:.2f}, {box.bottom:.2f})")
 
 
 if __name__ == "__main__":

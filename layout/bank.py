@@ -248,24 +248,26 @@ def draw_numpix_bias(layout):
     rn, _, _ = bank.stack(nmos, 0.15, 4, 2.0, 18.55, 2, dummies=False, pieces=[4] * 5)
     od, od_low, od_high = bank.stack(nmos, 0.15, 10, 25.5, 18.35, 2, contact=0)
 
-    # pMOS row: vbp filter, IBIAS mirror, amplifier input pair between dummies
-    row_p = well + 1.3
-    rp, _, _ = bank.stack(pmos, 0.15, 2, 2.0, row_p, 2, dummies=False, pieces=[2] * 5)
-    gp = bank.device(pmos, 1.5, 2, 15.2, row_p)
-    pb = bank.device(pmos, 0.175, 2, 18.3, row_p)
-    pair_low = bank.device(pmos, 0.3, 2, 29.0, row_p)
-    moa, mob = bank.stripe(pmos, 0.3, [2, 2], 32.0, row_p)
-    pair_high = bank.device(pmos, 0.3, 2, 37.4, row_p)
-    bank.pselect(15.0, row_p - 0.2, 21.3, gp.active.top + 0.2)
+    # place the vbp filter and the amplifier input pair between dummies
+    row_a = well + 1.3
+    rp, _, _ = bank.stack(pmos, 0.15, 2, 14.6, row_a, 2, dummies=False, pieces=[2] * 5)
+    pair_low = bank.device(pmos, 0.3, 2, 29.0, row_a)
+    moa, mob = bank.stripe(pmos, 0.3, [2, 2], 32.0, row_a)
+    pair_high = bank.device(pmos, 0.3, 2, 37.4, row_a)
 
-    # M5 and M6 copies as self-cascode stripes, vrst follower and clamp, vbp capacitor
-    m56, m56_low, m56_high = bank.stack(pmos, 0.15, 10, 2.0, well + 2.9, 10, contact=4, pieces=[10, 0.5])
-    ls = bank.device(pmos, 0.15, 10, 15.0, well + 3.4)
-    cl = bank.device(pmos, 0.3, 10, 15.0, well + 4.8)
-    cp = bank.device(pmos, 3, 3, 26.0, well + 3.1, ng=2)
+    # place the IBIAS pMOS mirror, the vbp capacitor, the vrst follower and its clamp
+    row_b = well + 2.8
+    gp = bank.device(pmos, 1.5, 2, 14.6, row_b)
+    pb = bank.device(pmos, 0.175, 2, 17.7, row_b)
+    cp = bank.device(pmos, 3, 3, 21.0, row_b, ng=2)
+    ls = bank.device(pmos, 0.15, 10, 29.0, row_b)
+    cl = bank.device(pmos, 0.3, 10, 29.0, well + 4.0)
 
-    # vrst load MLB under the amplifier tail MOT on one bias_p column
-    load, _, _ = bank.stack(pmos, 0.15, 40, 2.0, well + 10.0, 2, contact=0, dummies=False)
+    # stack M5 and M6 as self-cascode stripes beside them
+    m56, m56_low, m56_high = bank.stack(pmos, 0.15, 10, 2.0, well + 1.2, 10, contact=4, pieces=[10, 0.5])
+
+    # stack MLB under MOT on one bias_p column
+    load, _, _ = bank.stack(pmos, 0.15, 40, 2.0, well + 8.3, 2, contact=0, dummies=False)
     mlb, mot = (row[0] for row in load)
 
     # substrate ties under the vss buses, n-well with its vdd ties
@@ -277,7 +279,7 @@ def draw_numpix_bias(layout):
     bank.ntap(0.4, well + 0.25, 44.4, well + 0.65)
     bank.ntap(0.4, well + 0.65, 1.0, top + 0.4)
     bank.ntap(43.8, well + 0.65, 44.4, top + 0.4)
-    bank.pselect(1.3, row_p - 0.25, 43.3, top + 0.3)
+    bank.pselect(1.3, well + 0.96, 43.3, top + 0.3)
 
     # vss: dummies, sources and the rails
     for _, level in (reset_low, reset_high):
@@ -309,11 +311,11 @@ def draw_numpix_bias(layout):
     bank.rect("m1", od_low[0][0].pads[0].left, od_low[1], od_high[0][0].pads[0].right, od_high[1])
     vss_column = 25.62
     bank.riser(vss_column, vss_high, pad(od[0][0], 0)[1])
-    bank.riser(vss_column, od_high[1], pad(ls, 1)[1])
 
     # series nodes of the filters and the follower chain
+    bank.join([rn[0][0].pads[0], rn[1][0].pads[0]])
+    bank.join([rp[0][-1].pads[1], rp[1][-1].pads[1]])
     for stripes in (rn, rp):
-        bank.join([stripes[0][0].pads[0], stripes[1][0].pads[0]])
         for row in stripes:
             for device in row[1:]:
                 x, y = pad(device, 0)
@@ -486,7 +488,7 @@ def draw_numpix_bias(layout):
     centre_vbn = bank.gate_below(cn, x_vbn)
     bank.riser(x_vbn, centre_vbn, y)
 
-    # gate_p: NB2 drain to MGP diode and MRP gates
+    # route gate_p to the MGP diode and the MRP gates
     x, y = pad(nb[1][0], 1)
     bank.riser(x, y, track_1)
     x_gp = pad(gp, 1)[0]
@@ -494,14 +496,14 @@ def draw_numpix_bias(layout):
     centre = bank.gate_below(gp, gp.gates[0].center().x)
     bank.rect("m1", gp.gates[0].center().x, centre - 0.13, gp.pads[1].right, centre + 0.13)
     bank.rect("m1", gp.pads[1].left, centre, gp.pads[1].right, gp.pads[1].bottom)
-    x_rp = rp[0][3].gates[0].center().x
+    x_rp = rp[0][1].gates[0].center().x
     base = rp[0][0].active.bottom - 0.145
     bank.rect("poly", rp[0][0].gates[0].left, base - 0.15, rp[0][-1].gates[0].right, rp[0][0].gates[0].bottom)
     bank.poly_contact(x_rp, base)
     bank.riser(x_rp, track_1, base)
-    bank.stub(x_rp, track_1, x)
+    bank.stub(x_gp, track_1, x)
 
-    # yr: MCY drain to M6 drains, MLS gate and MCL source
+    # route yr to the M6 drains, the MLS gate and the MCL source
     track_3 = 22.5
     x, y = pad(cy, 1)
     bank.stub(x, y, 43.4)
@@ -510,14 +512,19 @@ def draw_numpix_bias(layout):
     bank.stub(x_m6, track_3, 43.4)
     bank.riser(x_m6, track_3, pad(m56[0][1], 1)[1])
     bank.join([m56[0][1].pads[1], m56[-1][1].pads[1]])
-    x_ls = 24.3
+    x_ls = 38.6
     centre = bank.gate_above(ls, x_ls)
     bank.riser(x_ls, track_3, centre)
     x, y = pad(cl, 1)
     bank.via(x, y)
     bank.wire("m2", [(x_ls, centre), (x_ls, y), (x, y)])
 
-    # M5 and M6 columns
+    # take vss to the MLS drain from the top M7 dummy
+    x, y = pad(ls, 1)
+    bank.stub(x, y, 41.0)
+    bank.riser(41.0, m7_high[1], y)
+
+    # join the M5 and M6 columns, tie their sources and dummies to vdd
     bank.join([m56[0][0].pads[0], m56[-1][0].pads[0]])
     bank.join([m56[0][0].pads[1], m56[-1][0].pads[1]])
     for _, level in (m56_low, m56_high):
@@ -525,41 +532,50 @@ def draw_numpix_bias(layout):
     x, y = pad(m56[4][0], 0)
     bank.stub(left_bus, y, x)
 
-    # vrst: M5 and M6 gates, MCL diode, MLS source, MLB drain
+    # route vrst: M5 and M6 gates, MLB drain, MCL diode and MLS source
     x5 = m56[0][0].gates[0].center().x
     x6 = m56[0][1].gates[0].center().x
     vrst_level = bank.between(m56, 4, x5)
     bank.between(m56, 4, x6, column=1)
-    x_cl = pad(cl, 0)[0]
-    bank.rect("m1", ls.pads[0].left, ls.pads[0].bottom, ls.pads[0].right, vrst_level)
-    centre = bank.gate_above(cl, 16.0)
-    bank.rect("m1", ls.pads[0].left, centre - 0.13, 16.0, centre + 0.13)
-    x, y = pad(mlb, 0)
-    for point in (x5, x6, x_cl):
+    for point in (x5, x6):
         bank.via(point, vrst_level)
+    x_up, vrst_track = 14.25, well + 6.0
+    x, y = pad(mlb, 0)
     bank.via(x, y)
-    bank.wire("m2", [(x, y), (x, vrst_level), (x_cl, vrst_level)])
+    bank.wire("m2", [(x, y), (x, vrst_level), (x_up, vrst_level), (x_up, vrst_track)])
+    x_cl = pad(cl, 0)[0]
+    centre = bank.gate_above(cl, 30.0)
+    bank.rect("m1", cl.pads[0].left, centre - 0.13, 30.0, centre + 0.13)
+    bank.rect("m1", ls.pads[0].left, ls.pads[0].bottom, cl.pads[0].right, centre)
+    bank.via(x_up, vrst_track)
+    bank.stub(x_up, vrst_track, x_cl)
+    bank.riser(x_cl, vrst_track, centre)
 
-    # vbp: MRP10 drain to MCP gate
+    # route vbp from MRP10 to the MCP gate
     track_2 = 22
-    x, y = pad(rp[1][-1], 1)
-    x_cp = cp.gates[0].center().x
-    bank.riser(x, y, track_2)
-    bank.stub(x, track_2, x_cp)
+    x, y = pad(rp[1][0], 0)
+    x_vbp = 14.1
+    bank.stub(x_vbp, y, x)
+    bank.riser(x_vbp, y, track_2)
+    x_cp = cp.gates[1].center().x + 1.2
+    bank.stub(x_vbp, track_2, x_cp)
     centre = bank.gate_below(cp, x_cp)
     bank.riser(x_cp, track_2, centre)
+
+    # tie the MCP plates to vdd
     level = cp.active.top + 0.25
     bank.stub(pad(cp, 0)[0], level, pad(cp, 2)[0])
     for box in cp.pads:
         bank.rect("m1", box.left, box.top, box.right, level)
     bank.riser(pad(cp, 0)[0], level, supply)
 
-    # bias_p: MRP1 source, MGP source, MPB diode, load gates
-    x, y = pad(rp[0][-1], 1)
-    bank.stub(x, y, pad(gp, 0)[0])
+    # route bias_p from MRP1 and MGP to the MPB diode and the load gates
+    x, y = pad(rp[0][0], 0)
     x_pb = pad(pb, 0)[0]
-    bank.via(pad(gp, 0)[0], gp.active.top - 0.4)
-    bank.wire("m2", [(pad(gp, 0)[0], gp.active.top - 0.4), (x_pb, gp.active.top - 0.4)])
+    level = gp.active.top - 0.3
+    bank.riser(x, y, level)
+    bank.via(x_pb, pad(pb, 0)[1])
+    bank.wire("m2", [(x, level), (x_pb, level)])
     centre = bank.between(load, 0, x_pb)
     bank.riser(x_pb, pad(pb, 0)[1], centre)
     centre = bank.gate_above(pb, pb.gates[0].center().x)

@@ -8,14 +8,13 @@ LAYERS = {
     "m2": (10, 0), "psd": (14, 0), "nwell": (31, 0), "m1text": (8, 25), "m2text": (10, 25),
 }
 
-PITCH = 0.6
+CONTACT_PITCH = 0.6
 TIGHT_PITCH = 0.51
 DUMMY_PITCH = 0.7
 
 
+# placed PCell with its Metal1 pads and GatPoly gates, left to right, in cell units
 class Device:
-    """A placed PCell with its pads (Metal1, left to right) and gates (GatPoly) in cell units."""
-
     def __init__(self, pads, gates, active):
         self.pads = pads
         self.gates = gates
@@ -84,7 +83,6 @@ class Bank:
         self.wire("m1", [(x0, y), (x1, y)], 0.26)
 
     def join(self, pads):
-        """Join pads of one net that sit in one column."""
         self.rect("m1", pads[0].left, pads[0].bottom, pads[-1].right, pads[-1].top)
 
     def label(self, layer, text, x, y):
@@ -112,19 +110,15 @@ class Bank:
                 self.square("cont", cx + 0.36 * i, cy + 0.36 * j, 0.16)
 
     def stack(self, kind, w, l, x, y, count, contact=None, dummies=True, pieces=None):
-        """Stripes on one shared gate column, with an optional dummy stripe at each end.
-
-        The gap after stripe number contact is widened for a gate contact. pieces lists
-        the lengths of devices abutted along each stripe (a self-cascode); each piece has
-        its own gate column.
-        """
+        # The gap above stripe number contact is widened to take a gate contact. pieces
+        # lists the lengths abutted along each stripe (a self-cascode), one gate column each.
         pieces = pieces or [l]
         gap = max(DUMMY_PITCH, w + 0.55)
         rows = []
         level = y + (gap if dummies else 0)
         for k in range(count):
             rows.append(self.stripe(kind, w, pieces, x, level))
-            level += max(PITCH, w + 0.45) if k == contact else TIGHT_PITCH
+            level += max(CONTACT_PITCH, w + 0.45) if k == contact else TIGHT_PITCH
         for column in range(len(pieces)):
             gates = [row[column].gates[0] for row in rows]
             self.rect("poly", gates[0].left, gates[0].bottom, gates[-1].right, gates[-1].top)
@@ -143,7 +137,7 @@ class Bank:
         return row
 
     def dummy(self, kind, w, pieces, x, y, side):
-        """A stripe whose gates and pads are tied together on a bar outside the stack."""
+        # tie gates and pads on a bar outside the stack
         row = self.stripe(kind, w, pieces, x, y)
         channel = row[0].gates[0]
         bottom_edge = channel.bottom + 0.18
@@ -168,31 +162,26 @@ class Bank:
         return row, centre
 
 
-
     def riser(self, x, y0, y1):
-        """An M2 run between two vias."""
         self.via(x, y0)
         self.via(x, y1)
         self.wire("m2", [(x, y0), (x, y1)])
 
     def gate_below(self, device, x):
-        """Join the gates under the device and contact them at x."""
         centre = device.active.bottom - 0.22
         gates = device.gates
         self.rect("poly", gates[0].left, centre - 0.15, gates[-1].right, max(gates[0].bottom, centre + 0.15))
         self.poly_contact(x, centre)
         return centre
 
-    def gate_above(self, device, x, lift=0.0):
-        """Join the gates over the device and contact them at x."""
-        centre = device.active.top + 0.22 + lift
+    def gate_above(self, device, x):
+        centre = device.active.top + 0.22
         gates = device.gates
         self.rect("poly", gates[0].left, min(gates[0].top, centre - 0.15), gates[-1].right, centre + 0.15)
         self.poly_contact(x, centre)
         return centre
 
     def between(self, rows, k, x, column=0):
-        """Contact a shared gate column between stripes k and k + 1."""
         lower = rows[k][column].gates[0]
         upper = rows[k + 1][column].gates[0]
         centre = (lower.top - 0.18 + upper.bottom + 0.18) / 2
@@ -214,29 +203,29 @@ def draw_numpix_bias(layout):
     left_bus, right_bus = 0.7, 44.1
     well = 22.95
 
-    # threshold reference diode along the bottom edge
+    # place the threshold reference diode along the bottom edge
     db = bank.device(nmos, 1, 8, 2.0, 0.6, ng=2)
 
-    # reset mirror: dummy, NO1, NO2, NI1, NO3, NI2, NO4, NO5, dummy on one gate_r column
+    # stack the reset mirror on one gate_r column: dummy, NO1, NO2, NI1, NO3, NI2, NO4, NO5, dummy
     reset, reset_low, reset_high = bank.stack(nmos, 0.15, 40, 2.0, 2.0, 7, contact=3)
     no1, no2, ni1, no3, ni2, no4, no5 = (row[0] for row in reset)
 
-    # vb follower tail, MVS2 under MVS
+    # stack the vb follower tail, MVS2 under MVS
     tail, _, _ = bank.stack(nmos, 0.15, 40, 2.0, 7.45, 2, contact=0, dummies=False)
     mvs2, mvs = (row[0] for row in tail)
 
-    # reset follower row: MNF3..MNF1, MNL, MNS sharing MNL's source, MCI
+    # place the reset follower row, MNS sharing the source of MNL
     row3 = 10.15
     nf = bank.stripe(nmos, 0.15, [0.13, 0.13, 0.13], 2.0, row3)
     nl = bank.device(nmos, 1.5, 2, 4.6, row3)
     ns = bank.device(nmos, 0.15, 20, nl.pads[1].left - 0.07, row3)
     ci = bank.device(nmos, 7.5, 1, 28.3, row3, ng=5)
 
-    # M7 copies with MCY beside the top stripe
+    # stack the M7 copies, MCY beside the top stripe
     m7, m7_low, m7_high = bank.stack(nmos, 0.15, 1, 38.4, 10.35, 10, contact=2)
     cy = bank.device(nmos, 0.15, 1, 40.5, m7[-1][0].active.bottom)
 
-    # capacitors, IBIASN diode, its mirror pair and the vb follower
+    # place the capacitors, the IBIASN diode, its mirror pair and MVB
     row4 = 14.55
     cr = bank.device(nmos, 2, 4, 2.0, row4, ng=2)
     gn = bank.device(nmos, 1.5, 4, 11.6, row4)
@@ -244,7 +233,7 @@ def draw_numpix_bias(layout):
     cn = bank.device(nmos, 2, 3, 22.1, row4, ng=2)
     vbf = bank.device(nmos, 1.8, 1, 29.7, row4, ng=2)
 
-    # vbn filter and the vfb amplifier load
+    # place the vbn filter and the vfb amplifier load
     rn, _, _ = bank.stack(nmos, 0.15, 4, 2.0, 18.55, 2, dummies=False, pieces=[4] * 5)
     od, od_low, od_high = bank.stack(nmos, 0.15, 10, 25.5, 18.35, 2, contact=0)
 
@@ -270,7 +259,7 @@ def draw_numpix_bias(layout):
     load, _, _ = bank.stack(pmos, 0.15, 40, 2.0, well + 8.3, 2, contact=0, dummies=False)
     mlb, mot = (row[0] for row in load)
 
-    # substrate ties under the vss buses, n-well with its vdd ties
+    # tie the substrate under the vss buses and the n-well to vdd
     bank.ptap(0.4, 0.3, 1.0, well - 0.6)
     bank.ptap(43.8, 0.3, 44.4, well - 0.6)
     top = load[-1][0].active.top
@@ -281,7 +270,7 @@ def draw_numpix_bias(layout):
     bank.ntap(43.8, well + 0.65, 44.4, top + 0.4)
     bank.pselect(1.3, well + 0.96, 43.3, top + 0.3)
 
-    # vss: dummies, sources and the rails
+    # connect vss
     for _, level in (reset_low, reset_high):
         bank.stub(left_bus, level, right_bus)
     for device in (no1, mvs2):
@@ -312,7 +301,7 @@ def draw_numpix_bias(layout):
     vss_column = 25.62
     bank.riser(vss_column, vss_high, pad(od[0][0], 0)[1])
 
-    # series nodes of the filters and the follower chain
+    # widen the series nodes to the minimum metal area
     bank.join([rn[0][0].pads[0], rn[1][0].pads[0]])
     bank.join([rp[0][-1].pads[1], rp[1][-1].pads[1]])
     for stripes in (rn, rp):
@@ -325,7 +314,7 @@ def draw_numpix_bias(layout):
         bank.rect("m1", x - 0.18, y - 0.13, x + 0.18, y + 0.13)
     bank.join([mvs2.pads[1], mvs.pads[1]])
 
-    # reset string nodes
+    # connect the reset string nodes
     bank.join([no1.pads[1], no2.pads[1]])
     bank.join([no4.pads[0], no5.pads[0]])
     for first, second, side in ((no2, no3, 0), (no3, no4, 1)):
@@ -333,7 +322,7 @@ def draw_numpix_bias(layout):
         _, y1 = pad(second, side)
         bank.riser(x, y0, y1)
 
-    # xi from the input units to MCI's sources
+    # route xi to the MCI sources
     xi_column, xi_track = 1.55, 8.8
     for device in (ni1, ni2):
         x, y = pad(device, 0)
@@ -345,7 +334,7 @@ def draw_numpix_bias(layout):
         x, _ = pad(ci, index)
         bank.riser(x, xi_track, row3 + 0.25)
 
-    # gate_r from the reset column to MNF1, MNL and MNS
+    # route gate_r to MNF1, MNL and MNS
     gate_level = bank.between(reset, 3, 4.3)
     bank.poly_contact(26.6, gate_level)
     link = pad(nf[2], 1)[1]
@@ -357,7 +346,7 @@ def draw_numpix_bias(layout):
     bank.rect("m1", 26.47, centre - 0.13, right.right, centre + 0.13)
     bank.rect("m1", right.left, centre, right.right, right.bottom)
 
-    # obr from NO5 up the right edge, into the M7 sources
+    # route obr up the right edge to the M7 sources
     obr_column = 42.59
     x, y = pad(no5, 1)
     track_1 = 21.5
@@ -369,18 +358,18 @@ def draw_numpix_bias(layout):
     bank.join([m7[0][0].pads[0], m7[-1][0].pads[0]])
     bank.join([m7[0][0].pads[1], m7[-1][0].pads[1]])
 
-    # y7 to MCY
+    # connect y7 to MCY
     x, y = pad(m7[-1][0], 1)
     bank.stub(x, y, pad(cy, 0)[0])
 
-    # K1 channel tracks
     rst_track, bias_track, vb_track = 12.45, 12.95, 13.45
 
-    # iref_rst: MNF gates, MCI drains, MCR gate
-    centre = bank.gate_above(nf[0], nf[1].gates[0].center().x, lift=0.15)
-    nf[0].gates = [nf[0].gates[0], nf[2].gates[0]]
-    bank.rect("poly", nf[0].gates[0].left, nf[0].gates[0].top, nf[2].gates[0].right, centre + 0.15)
+    # route iref_rst: MNF gates, MCI drains, MCR gate
+    # Lift the MNF gate contact clear of the widened series pads.
     x_rst = nf[1].gates[0].center().x
+    centre = nf[0].active.top + 0.37
+    bank.rect("poly", nf[0].gates[0].left, nf[0].gates[0].top, nf[2].gates[0].right, centre + 0.15)
+    bank.poly_contact(x_rst, centre)
     bank.riser(x_rst, centre, rst_track)
     comb = row3 + 1.25
     for index in (1, 3, 5):
@@ -391,7 +380,7 @@ def draw_numpix_bias(layout):
     bank.riser(cr.gates[0].center().x, rst_track, centre)
     bank.stub(x_rst, rst_track, pad(ci, 1)[0])
 
-    # bias_n: tail gate, MGN source, NB diode and NB2 gate, MVB gate, MRN1 source
+    # route bias_n: tail gates, MGN source, NB diode, NB2 gate, MVB gate, MRN1 source
     x_bias = 6.5
     centre = bank.between(tail, 0, x_bias)
     bank.riser(x_bias, centre, bias_track)
@@ -407,7 +396,7 @@ def draw_numpix_bias(layout):
     bank.riser(x, bias_track, y)
     bank.stub(x_bias, bias_track, x_gate)
 
-    # vb: tail drain to MVB source and MOA gate
+    # route vb to the MVB source and the MOA gate
     x, y = pad(mvs, 0)
     bank.riser(x, y, vb_track)
     x_vb = pad(vbf, 1)[0]
@@ -419,7 +408,7 @@ def draw_numpix_bias(layout):
     centre = bank.gate_below(moa, x_moa)
     bank.riser(x_moa, track_1, centre)
 
-    # vdd: MNF3 and MVB drains up into the well
+    # take the MNF3 and MVB drains up to vdd
     x, y = pad(nf[0], 0)
     bank.stub(1.55, y, x)
     bank.riser(1.55, y, supply)
@@ -430,7 +419,7 @@ def draw_numpix_bias(layout):
         bank.rect("m1", box.left, box.top, box.right, level)
     bank.riser(pad(vbf, 0)[0], level, supply)
 
-    # vfb: MCI gates, M7 gates, MOD drain, MOB drain
+    # route vfb: MCI gates, M7 gates, MOD drain, MOB drain
     x_ci = 35.95
     centre = bank.gate_above(ci, x_ci)
     bank.rect("poly", ci.gates[-1].right - 0.1, centre - 0.15, x_ci, centre + 0.15)
@@ -446,7 +435,7 @@ def draw_numpix_bias(layout):
     bank.wire("m2", [(x_ci, vfb_level), (x_vfb, vfb_level), (x_vfb, y)])
     bank.via(x_vfb, y)
 
-    # da: MOC diode to MOA drain
+    # route da from the MOC diode to the MOA drain
     x_da = pad(moa, 0)[0]
     centre = bank.between(od, 0, x_da)
     x, y = pad(od[0][0], 1)
@@ -456,13 +445,13 @@ def draw_numpix_bias(layout):
     bank.wire("m2", [(x_da, centre), (x_da, pad(moa, 0)[1])])
     bank.via(x_da, pad(moa, 0)[1])
 
-    # obr to MOB gate
+    # route obr to the MOB gate
     x_mob = mob.gates[0].center().x
     bank.stub(x_mob, track_1, obr_column)
     centre = bank.gate_below(mob, x_mob)
     bank.riser(x_mob, track_1, centre)
 
-    # iref_bias: MGN diode, MRN gates, MCY gate
+    # route iref_bias: MGN diode, MRN gates, MCY gate
     bias_ref = 17.75
     x, y = pad(gn, 1)
     centre = bank.gate_above(gn, gn.gates[0].center().x)
@@ -481,7 +470,7 @@ def draw_numpix_bias(layout):
     bank.wire("m2", [(cy.gates[0].center().x, centre), (x_turn, centre), (x_turn, bias_ref)])
     bank.stub(x_rn, bias_ref, x_turn)
 
-    # vbn: MRN10 drain to MCN gate
+    # route vbn to the MCN gate
     x, y = pad(rn[1][-1], 1)
     x_vbn = 24.9
     bank.stub(x, y, x_vbn)
@@ -583,7 +572,7 @@ def draw_numpix_bias(layout):
     box = pb.pads[1]
     bank.rect("m1", box.left, supply, box.right, box.bottom)
 
-    # ot: pair tail node to MOT drain
+    # route ot from the pair to the MOT drain
     x, y = pad(moa, 1)
     x_ot, y_ot = pad(mot, 1)
     turn = load[0][0].active.bottom - 0.5
@@ -591,7 +580,7 @@ def draw_numpix_bias(layout):
     bank.via(x_ot, y_ot)
     bank.wire("m2", [(x, y), (x, turn), (x_ot, turn), (x_ot, y_ot)])
 
-    # load supply pads and pair dummies
+    # tie the load sources and the pair dummies to vdd
     x, y = pad(mot, 0)
     bank.stub(left_bus, y, x)
     x, y = pad(mlb, 1)
@@ -602,7 +591,7 @@ def draw_numpix_bias(layout):
             bank.rect("m1", box.left, supply, box.right, box.bottom)
         bank.rect("m1", device.pads[0].left, centre - 0.13, device.pads[1].right, centre + 0.13)
 
-    # iref_db diode and its port at the bottom edge
+    # close the iref_db diode and take it to the bottom edge
     x, y = pad(db, 1)
     centre = bank.gate_below(db, x)
     bank.rect("m1", db.pads[1].left, centre, db.pads[1].right, db.pads[1].bottom)

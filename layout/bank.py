@@ -201,32 +201,32 @@ def draw_numpix_bias(layout):
     bank = Bank(layout, "numpix_bias")
     nmos, pmos = "nmos", "pmos"
     left_bus, right_bus = 0.7, 44.1
-    well = 22.95
+    well = 22.05
 
     # place the threshold reference diode along the bottom edge
-    db = bank.device(nmos, 1, 8, 2.0, 0.6, ng=2)
+    db = bank.device(nmos, 1, 8, 2.0, 0.4, ng=2)
 
     # stack the reset mirror on one gate_r column: dummy, NO1, NO2, NI1, NO3, NI2, NO4, NO5, dummy
-    reset, reset_low, reset_high = bank.stack(nmos, 0.15, 40, 2.0, 2.0, 7, contact=3)
+    reset, reset_low, reset_high = bank.stack(nmos, 0.15, 40, 2.0, 1.6, 7, contact=3)
     no1, no2, ni1, no3, ni2, no4, no5 = (row[0] for row in reset)
 
     # stack the vb follower tail, MVS2 under MVS
-    tail, _, _ = bank.stack(nmos, 0.15, 40, 2.0, 7.45, 2, contact=0, dummies=False)
+    tail, _, _ = bank.stack(nmos, 0.15, 40, 2.0, 7.05, 2, contact=0, dummies=False)
     mvs2, mvs = (row[0] for row in tail)
 
     # place the reset follower row, MNS sharing the source of MNL
-    row3 = 10.15
+    row3 = 9.75
     nf = bank.stripe(nmos, 0.15, [0.13, 0.13, 0.13], 2.0, row3)
     nl = bank.device(nmos, 1.5, 2, 4.6, row3)
     ns = bank.device(nmos, 0.15, 20, nl.pads[1].left - 0.07, row3)
     ci = bank.device(nmos, 7.5, 1, 28.3, row3, ng=5)
 
     # stack the M7 copies, MCY beside the top stripe
-    m7, m7_low, m7_high = bank.stack(nmos, 0.15, 1, 38.4, 10.35, 10, contact=2)
+    m7, m7_low, m7_high = bank.stack(nmos, 0.15, 1, 38.4, 9.95, 10, contact=2)
     cy = bank.device(nmos, 0.15, 1, 40.5, m7[-1][0].active.bottom)
 
     # place the capacitors, the IBIASN diode, its mirror pair and MVB
-    row4 = 14.55
+    row4 = 14.15
     cr = bank.device(nmos, 2, 4, 2.0, row4, ng=2)
     gn = bank.device(nmos, 1.5, 4, 11.6, row4)
     nb, nb_low, nb_high = bank.stack(nmos, 0.3, 4, 16.8, row4 - 0.4, 2, contact=0)
@@ -234,8 +234,8 @@ def draw_numpix_bias(layout):
     vbf = bank.device(nmos, 1.8, 1, 29.7, row4, ng=2)
 
     # place the vbn filter and the vfb amplifier load
-    rn, _, _ = bank.stack(nmos, 0.15, 4, 2.0, 18.55, 2, dummies=False, pieces=[4] * 5)
-    od, od_low, od_high = bank.stack(nmos, 0.15, 10, 25.5, 18.35, 2, contact=0)
+    rn, _, _ = bank.stack(nmos, 0.15, 4, 2.0, 18.15, 2, dummies=False, pieces=[4] * 5)
+    od, od_low, od_high = bank.stack(nmos, 0.15, 10, 25.5, 17.95, 2, contact=0)
 
     # place the vbp filter and the amplifier input pair between dummies
     row_a = well + 1.3
@@ -263,7 +263,8 @@ def draw_numpix_bias(layout):
     bank.ptap(0.4, 0.3, 1.0, well - 0.6)
     bank.ptap(43.8, 0.3, 44.4, well - 0.6)
     top = load[-1][0].active.top
-    bank.rect("nwell", 0.0, well, 44.8, top + 0.8)
+    edge = top + 0.65
+    bank.rect("nwell", 0.0, well, 44.8, edge)
     supply = well + 0.45
     bank.ntap(0.4, well + 0.25, 44.4, well + 0.65)
     bank.ntap(0.4, well + 0.65, 1.0, top + 0.4)
@@ -282,7 +283,7 @@ def draw_numpix_bias(layout):
     x, y = pad(db, 0)
     bank.stub(left_bus, y, x)
     bank.rect("m1", db.pads[2].left, db.pads[2].top, db.pads[2].right, reset_low[1])
-    vss_low = 9.4
+    vss_low = 9.0
     bank.wire("m1", [(left_bus, vss_low), (right_bus, vss_low)], 0.3)
     shared = nl.pads[1]
     bank.rect("m1", shared.left, vss_low, shared.right, shared.bottom)
@@ -323,7 +324,7 @@ def draw_numpix_bias(layout):
         bank.riser(x, y0, y1)
 
     # route xi to the MCI sources
-    xi_column, xi_track = 1.55, 8.8
+    xi_column, xi_track = 1.55, 8.4
     for device in (ni1, ni2):
         x, y = pad(device, 0)
         bank.stub(xi_column, y, x)
@@ -349,7 +350,7 @@ def draw_numpix_bias(layout):
     # route obr up the right edge to the M7 sources
     obr_column = 42.59
     x, y = pad(no5, 1)
-    track_1 = 21.5
+    track_1 = 20.9
     bank.riser(obr_column, y, track_1)
     x7, y7 = pad(m7[0][0], 0)
     bank.via(x7, y7)
@@ -362,7 +363,7 @@ def draw_numpix_bias(layout):
     x, y = pad(m7[-1][0], 1)
     bank.stub(x, y, pad(cy, 0)[0])
 
-    rst_track, bias_track, vb_track = 12.45, 12.95, 13.45
+    rst_track, bias_track, vb_track = 12.05, 12.55, 13.05
 
     # route iref_rst: MNF gates, MCI drains, MCR gate
     # Lift the MNF gate contact clear of the widened series pads.
@@ -452,7 +453,7 @@ def draw_numpix_bias(layout):
     bank.riser(x_mob, track_1, centre)
 
     # route iref_bias: MGN diode, MRN gates, MCY gate
-    bias_ref = 17.75
+    bias_ref = 17.35
     x, y = pad(gn, 1)
     centre = bank.gate_above(gn, gn.gates[0].center().x)
     bank.rect("m1", gn.gates[0].center().x, centre - 0.13, gn.pads[1].right, centre + 0.13)
@@ -493,7 +494,7 @@ def draw_numpix_bias(layout):
     bank.stub(x_gp, track_1, x)
 
     # route yr to the M6 drains, the MLS gate and the MCL source
-    track_3 = 22.5
+    track_3 = 21.9
     x, y = pad(cy, 1)
     bank.stub(x, y, 43.4)
     bank.riser(43.4, y, track_3)
@@ -541,7 +542,7 @@ def draw_numpix_bias(layout):
     bank.riser(x_cl, vrst_track, centre)
 
     # route vbp from MRP10 to the MCP gate
-    track_2 = 22
+    track_2 = 21.4
     x, y = pad(rp[1][0], 0)
     x_vbp = 14.1
     bank.stub(x_vbp, y, x)
@@ -599,7 +600,6 @@ def draw_numpix_bias(layout):
     bank.wire("m2", [(x, y + 0.1), (x, 0.1)])
 
     # bring the signal ports to the bottom and top edges on metal 2
-    edge = top + 0.8
     bank.label("m2", "iref_db", x, 0.1)
     for name, column, level in (("iref_rst", 8.0, rst_track), ("iref_bias", 20.0, bias_ref)):
         bank.via(column, level)

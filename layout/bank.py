@@ -6,6 +6,8 @@ import pya
 LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "via1": (19, 0),
     "m2": (10, 0), "psd": (14, 0), "nwell": (31, 0), "m1text": (8, 25), "m2text": (10, 25),
+    "via2": (29, 0), "m3": (30, 0), "via3": (49, 0), "m4": (50, 0), "via4": (66, 0), "m5": (67, 0),
+    "topvia1": (125, 0), "tm1": (126, 0),
 }
 
 CONTACT_PITCH = 0.6
@@ -66,6 +68,12 @@ class Bank:
         self.square("via1", x, y, 0.19)
         self.rect("m1", x - 0.145, y - 0.165, x + 0.145, y + 0.165)
         self.square("m2", x, y, 0.29)
+
+    def stack_to_m5(self, x, y):
+        self.square("m2", x, y, 0.31)
+        for cut, metal in (("via2", "m3"), ("via3", "m4"), ("via4", "m5")):
+            self.square(cut, x, y, 0.19)
+            self.square(metal, x, y, 0.38)
 
     def poly_contact(self, x, y):
         self.square("cont", x, y, 0.16)
@@ -255,14 +263,16 @@ def draw_numpix_bias(layout):
     # stack M5 and M6 as self-cascode stripes beside them
     m56, m56_low, m56_high = bank.stack(pmos, 0.15, 10, 2.0, well + 1.2, 10, contact=4, pieces=[10, 0.5])
 
-    # stack MLB under MOT on one bias_p column
-    load, _, _ = bank.stack(pmos, 0.15, 40, 2.0, well + 8.3, 2, contact=0, dummies=False)
-    mlb, mot = (row[0] for row in load)
+    # place MLB under the left end of MOT, joined on one bias_p gate
+    mlb = bank.device(pmos, 0.15, 4, 2.0, well + 8.3)
+    mot = bank.device(pmos, 0.15, 40, 2.0, well + 8.3 + CONTACT_PITCH)
+    lower, upper = mlb.gates[0], mot.gates[0]
+    bank.rect("poly", lower.left, lower.bottom, lower.right, upper.top)
 
     # tie the substrate under the vss buses and the n-well to vdd
     bank.ptap(0.4, 0.3, 1.0, well - 0.6)
     bank.ptap(43.8, 0.3, 44.4, well - 0.6)
-    top = load[-1][0].active.top
+    top = mot.active.top
     edge = top + 0.65
     bank.rect("nwell", 0.0, well, 44.8, edge)
     supply = well + 0.45
@@ -566,7 +576,8 @@ def draw_numpix_bias(layout):
     bank.riser(x, y, level)
     bank.via(x_pb, pad(pb, 0)[1])
     bank.wire("m2", [(x, level), (x_pb, level)])
-    centre = bank.between(load, 0, x_pb)
+    centre = (mlb.active.top + mot.active.bottom) / 2
+    bank.poly_contact(x_pb, centre)
     bank.riser(x_pb, pad(pb, 0)[1], centre)
     centre = bank.gate_above(pb, pb.gates[0].center().x)
     bank.rect("m1", pb.pads[0].left - 0.065, pb.pads[0].bottom, pb.gates[0].center().x + 0.13, centre + 0.13)
@@ -576,7 +587,7 @@ def draw_numpix_bias(layout):
     # route ot from the pair to the MOT drain
     x, y = pad(moa, 1)
     x_ot, y_ot = pad(mot, 1)
-    turn = load[0][0].active.bottom - 0.5
+    turn = mlb.active.bottom - 0.5
     bank.via(x, y)
     bank.via(x_ot, y_ot)
     bank.wire("m2", [(x, y), (x, turn), (x_ot, turn), (x_ot, y_ot)])
@@ -585,7 +596,7 @@ def draw_numpix_bias(layout):
     x, y = pad(mot, 0)
     bank.stub(left_bus, y, x)
     x, y = pad(mlb, 1)
-    bank.stub(x, y, right_bus)
+    bank.wire("m1", [(x, y), (x, top + 0.3), (left_bus, top + 0.3)])
     for device in (pair_low, pair_high):
         centre = bank.gate_below(device, device.gates[0].center().x)
         for box in device.pads:
@@ -598,6 +609,19 @@ def draw_numpix_bias(layout):
     bank.rect("m1", db.pads[1].left, centre, db.pads[1].right, db.pads[1].bottom)
     bank.via(x, y + 0.1)
     bank.wire("m2", [(x, y + 0.1), (x, 0.1)])
+
+    # place the yr capacitor over the M7 copies, bottom plate to the vss strap
+    x_cap, y_cap, island = 39.6, 18.2, (43.4, 21.0)
+    mim = layout.create_cell("cmim", "SG13_dev", {"w": "2u", "l": "2u"})
+    bank.cell.insert(pya.DCellInstArray(mim.cell_index(), pya.DTrans(x_cap, y_cap)))
+    bank.stack_to_m5(right_bus, y_cap - 0.2)
+    bank.rect("m5", x_cap + 2.0, y_cap - 0.5, right_bus + 0.19, y_cap + 0.1)
+
+    # lift yr to the top plate through a Metal5 island on its riser
+    bank.stack_to_m5(*island)
+    bank.square("m5", *island, 0.62)
+    bank.square("topvia1", *island, 0.42)
+    bank.rect("tm1", x_cap + 0.37, y_cap + 0.37, island[0] + 0.82, island[1] + 0.82)
 
     # bring the signal ports to the bottom and top edges on metal 2
     bank.label("m2", "iref_db", x, 0.1)

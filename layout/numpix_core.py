@@ -1386,16 +1386,17 @@ def draw_numpix_core(layout):
     # Floorplan. The bank sits on the left, the pixel cluster on the right with the amplifier
     # and reset cells in its lower row and the discriminator and stage 2 above them. Bias lines
     # run on metal 3 and 4 through the gap and the channels above and below the bank.
-    base = 2.4
+    base = 2.26
     vdd_x, vss_x = 45.5, 46.3
     vbp_x, vrst_x, vbn_x, vdb_x = 45.2, 45.75, 46.3, 46.85
-    inv2_x, inv_y = 47.0, base + 8.3
+    inv2_x = 47.0
     inv1_x = inv2_x + 1.44
-    disc_x = inv1_x + 1.45
+    disc_x = inv1_x + 1.75
     gain2_x = disc_x + 9.5
     amp_x = gain2_x + 1.75
     rst_x = amp_x + 10.7
     upper = base + 12.84
+    inv_y = upper + 3.0
 
     # place the blocks and the output inverters
     put(blocks["bias"], 0, base)
@@ -1410,15 +1411,22 @@ def draw_numpix_core(layout):
     # join in to the injection capacitor
     wire(cell, "m2", [(rst_x + 1.17, base + IN_Y), (rst_x + 1.17, base + HEIGHT + 0.1)], 0.2)
 
-    # join outa from the amplifier, the reset cell and stage 2 under the injection cell
-    outa_y = base + 12.05
+    # join outa from the amplifier to stage 2, 1 um clear of the in row
+    outa_y = base + 12.5
     gain2_outa, amp_outa, rst_outa = gain2_x + 4.95, amp_x + 5.43, rst_x + 2.755
-    for x in (gain2_outa, amp_outa, rst_outa):
+    for x in (gain2_outa, amp_outa):
         via(cell, x, outa_y, "m2", "m3")
-    wire(cell, "m3", [(gain2_outa, outa_y), (rst_outa, outa_y)], 0.2)
+    wire(cell, "m3", [(gain2_outa, outa_y), (amp_outa, outa_y)], 0.2)
     wire(cell, "m2", [(gain2_outa, outa_y), (gain2_outa, upper + 0.1)], 0.2)
-    for x in (amp_outa, rst_outa):
-        wire(cell, "m2", [(x, base + HEIGHT - 0.1), (x, outa_y)], 0.2)
+    wire(cell, "m2", [(amp_outa, base + HEIGHT - 0.1), (amp_outa, outa_y)], 0.2)
+
+    # take the reset cell's outa up past the injection cell and over stage 2 to its outa line
+    # This keeps outa from crossing in anywhere outside the reset cell, whose drawn coupling is C_f.
+    over_y = upper + 2.96
+    wire(cell, "m2", [(rst_outa, base + HEIGHT - 0.1), (rst_outa, over_y)], 0.2)
+    via(cell, rst_outa, over_y, "m2", "m3")
+    via(cell, gain2_outa, over_y, "m2", "m3")
+    wire(cell, "m3", [(rst_outa, over_y), (gain2_outa, over_y)], 0.2)
 
     # bring vbp from the bank's top edge down the gap to the amplifier
     amp_edge = amp_x + 0.2
@@ -1472,43 +1480,44 @@ def draw_numpix_core(layout):
         via(cell, x, vdb_y, "m2", "m3")
         wire(cell, "m2", [(x, vdb_y), (x, upper + 0.1)], 0.2)
 
-    # wire outd and hitb down the discriminator's left side to the inverters
+    # wire outd and hitb from the discriminator's left edge to the inverters beside it
     outd_x, hitb_x = inv1_x + 0.47, inv1_x + 0.97
-    pin_y = inv_y + 1.685
+    pin_y, hop_y = inv_y + 1.685, inv_y + 0.9
     wire(cell, "m2", [(disc_x + 0.1, upper + 6.355), (outd_x, upper + 6.355), (outd_x, pin_y)], 0.2)
     via(cell, outd_x, pin_y)
-    hop_y = inv_y + 0.9
-    wire(cell, "m2", [(disc_x + 0.1, upper + 5.52), (hitb_x, upper + 5.52), (hitb_x, hop_y),
-                      (inv2_x + 0.47, hop_y), (inv2_x + 0.47, pin_y)], 0.2)
+    wire(cell, "m2", [(disc_x + 0.1, upper + 5.52), (hitb_x, upper + 5.52)], 0.2)
+    via(cell, hitb_x, upper + 5.52)
     via(cell, hitb_x, hop_y)
+    wire(cell, "m2", [(hitb_x, hop_y), (inv2_x + 0.47, hop_y), (inv2_x + 0.47, pin_y)], 0.2)
     via(cell, inv2_x + 0.47, pin_y)
 
     # tie vss: amplifier rail to the bank's side tie, trunk up to the inverters and the discriminator
     rect(cell, "m1", 44.2, base + 3.22, amp_x, base + 3.52)
     rect(cell, "m1", vss_x - 0.155, inv_y - 0.22, inv2_x, inv_y + 0.22)
     rect(cell, "m1", vss_x - 0.155, upper + 0.15, disc_x, upper + 0.45)
-    for y in (base + 3.37, inv_y, upper + 0.3):
+    for y in (base + 3.37, upper + 0.3, inv_y):
         via(cell, vss_x, y)
-    wire(cell, "m2", [(vss_x, base + 3.37), (vss_x, upper + 0.3)], 0.3)
+    wire(cell, "m2", [(vss_x, base + 3.37), (vss_x, inv_y)], 0.3)
 
     # tie vdd: trunk from the amplifier rail to the bank's side strap, taps to the upper rails
     rect(cell, "m1", vdd_x - 0.155, base + 0.24, amp_x, base + 0.54)
-    rect(cell, "m1", vdd_x - 0.155, inv_y + 3.56, inv2_x, inv_y + 4.0)
+    rect(cell, "m1", inv1_x + 1.44, inv_y + 3.56, disc_x, inv_y + 4.0)
     rect(cell, "m1", vdd_x - 0.155, upper + 6.78, disc_x, upper + 7.08)
     rect(cell, "m1", vdd_x - 0.155, upper + 9.58, gain2_x, upper + 9.88)
-    for y in (base + 0.39, inv_y + 3.78, upper + 6.93, upper + 9.73):
+    for y in (base + 0.39, upper + 6.93, upper + 9.73):
         via(cell, vdd_x, y)
     wire(cell, "m2", [(vdd_x, base + 0.39), (vdd_x, base + 25.0), (44.1, base + 25.0)], 0.3)
 
     # label the ports and the nets between blocks
     for layer, name, x, y in (
             ("m2", "vdd", vdd_x, base + 20.0), ("m2", "vss", vss_x, base + 8.0),
-            ("m2", "in", rst_x + 1.17, base + 11.7), ("m2", "inj", rst_x + 2.195, base + HEIGHT + 2.325),
+            ("m2", "in", rst_x + 1.0, base + IN_Y), ("m2", "inj", rst_x + 2.195, base + HEIGHT + 2.325),
             ("m1", "hit", inv2_x + 0.97, inv_y + 2.0), ("m2", "iref_bias", 20.0, base + 0.1),
             ("m2", "iref_rst", 8.0, base + 0.1), ("m2", "iref_db", 10.53, base - 1.0)):
+        rect(cell, layer, x - 0.05, y - 0.05, x + 0.05, y + 0.05)
         port(cell, layer, name, x - 0.05, y - 0.05, x + 0.05, y + 0.05)
     for layer, name, x, y in (
-            ("m2", "outa", amp_outa, outa_y - 0.05), ("m2", "outb", gain2_x, upper + 5.36),
+            ("m2", "outa", amp_outa, outa_y - 0.3), ("m2", "outb", gain2_x, upper + 5.36),
             ("m2", "outd", outd_x, upper + 3.0), ("m2", "hitb", hitb_x, upper + 3.0),
             ("m2", "vbp", 20.0, base + 32.1), ("m2", "vbn", 24.9, base - 0.1),
             ("m2", "vfb", 36.91, base - 0.8), ("m2", "vrst", 2.15, base + 32.4)):

@@ -1385,8 +1385,8 @@ def draw_numpix_core(layout):
 
     # Floorplan. The bank sits on the left, the pixel cluster on the right with the amplifier
     # and reset cells in its lower row and the discriminator and stage 2 above them. Bias lines
-    # run on metal 3 and 4 through the gap and the channels above and below the bank.
-    base = 2.26
+    # run on metal 3 over the bank's top and bottom rows and on metal 4 down the gap.
+    base = 0.0
     vdd_x, vss_x = 45.5, 46.3
     vbp_x, vrst_x, vbn_x, vdb_x = 45.2, 45.75, 46.3, 46.85
     inv2_x = 47.0
@@ -1428,52 +1428,45 @@ def draw_numpix_core(layout):
     via(cell, gain2_outa, over_y, "m2", "m3")
     wire(cell, "m3", [(rst_outa, over_y), (gain2_outa, over_y)], 0.2)
 
-    # bring vbp from the bank's top edge down the gap to the amplifier
+    # bring vbp from the bank's top row down the gap to the amplifier
     amp_edge = amp_x + 0.2
-    wire(cell, "m2", [(20.0, base + 31.8), (20.0, base + 32.3)], 0.2)
-    via(cell, 20.0, base + 32.3, "m2", "m3")
-    wire(cell, "m3", [(20.0, base + 32.3), (vbp_x, base + 32.3)], 0.2)
-    via(cell, vbp_x, base + 32.3, "m3", "m4")
-    wire(cell, "m4", [(vbp_x, base + 32.3), (vbp_x, base + 1.49)], 0.2)
+    via(cell, 20.0, base + 31.0, "m2", "m3")
+    wire(cell, "m3", [(20.0, base + 31.0), (vbp_x, base + 31.0)], 0.2)
+    via(cell, vbp_x, base + 31.0, "m3", "m4")
+    wire(cell, "m4", [(vbp_x, base + 31.0), (vbp_x, base + 1.49)], 0.2)
     via(cell, vbp_x, base + 1.49, "m3", "m4")
     wire(cell, "m3", [(vbp_x, base + 1.49), (amp_edge, base + 1.49)], 0.2)
     via(cell, amp_edge, base + 1.49, "m2", "m3")
 
-    # bring vrst from the bank's top edge to the reset cell's bottom edge
-    wire(cell, "m2", [(2.15, base + 31.8), (2.15, base + 32.9)], 0.2)
-    via(cell, 2.15, base + 32.9, "m2", "m3")
-    wire(cell, "m3", [(2.15, base + 32.9), (vrst_x, base + 32.9)], 0.2)
-    via(cell, vrst_x, base + 32.9, "m3", "m4")
-    wire(cell, "m4", [(vrst_x, base + 32.9), (vrst_x, base - 0.9)], 0.2)
-    via(cell, vrst_x, base - 0.9, "m3", "m4")
-    wire(cell, "m3", [(vrst_x, base - 0.9), (rst_x + 1.9, base - 0.9)], 0.2)
-    via(cell, rst_x + 1.9, base - 0.9, "m2", "m3")
-    wire(cell, "m2", [(rst_x + 1.9, base - 0.9), (rst_x + 1.9, base + 0.1)], 0.2)
+    # bring vrst from the bank's top row to the reset cell's bottom edge
+    wire(cell, "m3", [(2.15, base + 31.6), (vrst_x, base + 31.6)], 0.2)
+    via(cell, 2.15, base + 31.6, "m2", "m3")
+    via(cell, vrst_x, base + 31.6, "m3", "m4")
+    wire(cell, "m4", [(vrst_x, base + 31.6), (vrst_x, base + 0.9)], 0.2)
+    via(cell, vrst_x, base + 0.9, "m3", "m4")
+    wire(cell, "m3", [(vrst_x, base + 0.9), (rst_x + 1.9, base + 0.9)], 0.2)
+    via(cell, rst_x + 1.9, base + 0.9, "m2", "m3")
 
-    # bring vbn from the bank's bottom edge to the amplifier
-    wire(cell, "m2", [(24.9, base + 0.1), (24.9, base - 0.3)], 0.2)
-    via(cell, 24.9, base - 0.3, "m2", "m3")
-    wire(cell, "m3", [(24.9, base - 0.3), (vbn_x, base - 0.3)], 0.2)
-    via(cell, vbn_x, base - 0.3, "m3", "m4")
-    wire(cell, "m4", [(vbn_x, base - 0.3), (vbn_x, base + 10.76)], 0.2)
+    # bring vbn from the bank's bottom row to the amplifier
+    via(cell, 24.9, base + 2.1, "m2", "m3")
+    wire(cell, "m3", [(24.9, base + 2.1), (vbn_x, base + 2.1)], 0.2)
+    via(cell, vbn_x, base + 2.1, "m3", "m4")
+    wire(cell, "m4", [(vbn_x, base + 2.1), (vbn_x, base + 10.76)], 0.2)
     via(cell, vbn_x, base + 10.76, "m3", "m4")
     wire(cell, "m3", [(vbn_x, base + 10.76), (amp_edge, base + 10.76)], 0.2)
     via(cell, amp_edge, base + 10.76, "m2", "m3")
 
-    # bring vfb under the amplifier to the reset cell
-    wire(cell, "m2", [(36.91, base + 0.1), (36.91, base - 1.5)], 0.2)
-    via(cell, 36.91, base - 1.5, "m2", "m3")
-    wire(cell, "m3", [(36.91, base - 1.5), (rst_x + 1.2, base - 1.5)], 0.2)
-    via(cell, rst_x + 1.2, base - 1.5, "m2", "m3")
-    wire(cell, "m2", [(rst_x + 1.2, base - 1.5), (rst_x + 1.2, base + 0.1)], 0.2)
+    # bring vfb over the amplifier's bottom row to the reset cell
+    via(cell, 36.91, base + 0.3, "m2", "m3")
+    wire(cell, "m3", [(36.91, base + 0.3), (rst_x + 1.2, base + 0.3)], 0.2)
+    via(cell, rst_x + 1.2, base + 0.3, "m2", "m3")
 
     # bring iref_db to the threshold inputs of the discriminator and stage 2
     vdb_y = base + 12.2
-    wire(cell, "m2", [(10.53, base + 0.1), (10.53, base - 2.1)], 0.2)
-    via(cell, 10.53, base - 2.1, "m2", "m3")
-    wire(cell, "m3", [(10.53, base - 2.1), (vdb_x, base - 2.1)], 0.2)
-    via(cell, vdb_x, base - 2.1, "m3", "m4")
-    wire(cell, "m4", [(vdb_x, base - 2.1), (vdb_x, vdb_y)], 0.2)
+    via(cell, 10.53, base + 0.5, "m2", "m3")
+    wire(cell, "m3", [(10.53, base + 0.5), (10.53, base + 2.7), (vdb_x, base + 2.7)], 0.2)
+    via(cell, vdb_x, base + 2.7, "m3", "m4")
+    wire(cell, "m4", [(vdb_x, base + 2.7), (vdb_x, vdb_y)], 0.2)
     via(cell, vdb_x, vdb_y, "m3", "m4")
     wire(cell, "m3", [(vdb_x, vdb_y), (gain2_x + 4.0, vdb_y)], 0.2)
     for x in (disc_x + 4.5, gain2_x + 4.0):
@@ -1513,14 +1506,14 @@ def draw_numpix_core(layout):
             ("m2", "vdd", vdd_x, base + 20.0), ("m2", "vss", vss_x, base + 8.0),
             ("m2", "in", rst_x + 1.0, base + IN_Y), ("m2", "inj", rst_x + 2.195, base + HEIGHT + 2.325),
             ("m1", "hit", inv2_x + 0.97, inv_y + 2.0), ("m2", "iref_bias", 20.0, base + 0.1),
-            ("m2", "iref_rst", 8.0, base + 0.1), ("m2", "iref_db", 10.53, base - 1.0)):
+            ("m2", "iref_rst", 8.0, base + 0.1), ("m2", "iref_db", 10.53, base + 0.3)):
         rect(cell, layer, x - 0.05, y - 0.05, x + 0.05, y + 0.05)
         port(cell, layer, name, x - 0.05, y - 0.05, x + 0.05, y + 0.05)
     for layer, name, x, y in (
             ("m2", "outa", amp_outa, outa_y - 0.3), ("m2", "outb", gain2_x, upper + 5.36),
             ("m2", "outd", outd_x, upper + 3.0), ("m2", "hitb", hitb_x, upper + 3.0),
-            ("m2", "vbp", 20.0, base + 32.1), ("m2", "vbn", 24.9, base - 0.1),
-            ("m2", "vfb", 36.91, base - 0.8), ("m2", "vrst", 2.15, base + 32.4)):
+            ("m2", "vbp", 20.0, base + 30.5), ("m2", "vbn", 24.9, base + 1.0),
+            ("m2", "vfb", 36.91, base + 1.0), ("m2", "vrst", 2.15, base + 31.2)):
         label(cell, layer, name, x, y)
     return cell
 

@@ -1387,16 +1387,15 @@ def draw_numpix_core(layout):
     # and reset cells in its lower row and the discriminator and stage 2 above them. Bias lines
     # run on metal 3 over the bank's top and bottom rows and on metal 4 down the gap.
     base = 0.0
-    vdd_x, vss_x = 45.5, 46.3
+    vdd_x = 45.5
     vbp_x, vrst_x, vbn_x, vdb_x = 45.2, 45.75, 46.3, 46.85
-    inv2_x = 47.0
-    inv1_x = inv2_x + 1.44
-    disc_x = inv1_x + 1.75
+    disc_x = 46.0
     gain2_x = disc_x + 9.5
     amp_x = gain2_x + 1.75
     rst_x = amp_x + 10.7
     upper = base + 12.84
-    inv_y = upper + 3.0
+    inv1_x, inv_y = disc_x + 0.3, upper + 7.6
+    inv2_x = inv1_x + 1.44
 
     # place the blocks and the output inverters
     put(blocks["bias"], 0, base)
@@ -1473,37 +1472,40 @@ def draw_numpix_core(layout):
         via(cell, x, vdb_y, "m2", "m3")
         wire(cell, "m2", [(x, vdb_y), (x, upper + 0.1)], 0.2)
 
-    # wire outd and hitb from the discriminator's left edge to the inverters beside it
+    # wire outd and hitb up to the inverters over the discriminator's left end
+    # hitb leaves on metal 3 because outd's row lies between its port and the inverters.
     outd_x, hitb_x = inv1_x + 0.47, inv1_x + 0.97
     pin_y, hop_y = inv_y + 1.685, inv_y + 0.9
-    wire(cell, "m2", [(disc_x + 0.1, upper + 6.355), (outd_x, upper + 6.355), (outd_x, pin_y)], 0.2)
+    via(cell, outd_x, upper + 6.355)
+    wire(cell, "m2", [(outd_x, upper + 6.355), (outd_x, pin_y)], 0.2)
     via(cell, outd_x, pin_y)
-    wire(cell, "m2", [(disc_x + 0.1, upper + 5.52), (hitb_x, upper + 5.52)], 0.2)
-    via(cell, hitb_x, upper + 5.52)
-    via(cell, hitb_x, hop_y)
-    wire(cell, "m2", [(hitb_x, hop_y), (inv2_x + 0.47, hop_y), (inv2_x + 0.47, pin_y)], 0.2)
-    via(cell, inv2_x + 0.47, pin_y)
+    via(cell, disc_x + 0.15, upper + 5.52, "m2", "m3")
+    wire(cell, "m3", [(disc_x + 0.15, upper + 5.52), (disc_x + 0.15, hop_y), (inv2_x + 0.47, hop_y),
+                      (inv2_x + 0.47, pin_y)], 0.2)
+    via(cell, hitb_x, hop_y, "m1", "m3")
+    via(cell, inv2_x + 0.47, pin_y, "m1", "m3")
 
-    # tie vss: amplifier rail to the bank's side tie, trunk up to the inverters and the discriminator
-    rect(cell, "m1", 44.2, base + 3.22, amp_x, base + 3.52)
-    rect(cell, "m1", vss_x - 0.155, inv_y - 0.22, inv2_x, inv_y + 0.22)
-    rect(cell, "m1", vss_x - 0.155, upper + 0.15, disc_x, upper + 0.45)
-    for y in (base + 3.37, upper + 0.3, inv_y):
-        via(cell, vss_x, y)
-    wire(cell, "m2", [(vss_x, base + 3.37), (vss_x, inv_y)], 0.3)
+    # tie vss rails straight to the bank's side tie
+    for y in (base + 3.22, upper + 0.15):
+        rect(cell, "m1", 44.2, y, amp_x if y < upper else disc_x, y + 0.3)
+    rect(cell, "m1", 44.2, inv_y - 0.22, inv1_x, inv_y + 0.22)
 
-    # tie vdd: trunk from the amplifier rail to the bank's side strap, taps to the upper rails
+    # tie vdd: a trunk from the amplifier rail and a jumper over the discriminator meet the
+    # inverters' rail, which runs on to the bank's side tie
+    jumper_x = disc_x + 3.6
     rect(cell, "m1", vdd_x - 0.155, base + 0.24, amp_x, base + 0.54)
-    rect(cell, "m1", inv1_x + 1.44, inv_y + 3.56, disc_x, inv_y + 4.0)
-    rect(cell, "m1", vdd_x - 0.155, upper + 6.78, disc_x, upper + 7.08)
-    rect(cell, "m1", vdd_x - 0.155, upper + 9.58, gain2_x, upper + 9.88)
-    for y in (base + 0.39, upper + 6.93, upper + 9.73):
+    rect(cell, "m1", 44.2, inv_y + 3.56, jumper_x + 0.155, inv_y + 4.0)
+    rect(cell, "m1", jumper_x - 0.155, upper + 9.58, gain2_x, upper + 9.88)
+    for y in (base + 0.39, inv_y + 3.78):
         via(cell, vdd_x, y)
-    wire(cell, "m2", [(vdd_x, base + 0.39), (vdd_x, base + 25.0), (44.1, base + 25.0)], 0.3)
+    wire(cell, "m2", [(vdd_x, base + 0.39), (vdd_x, inv_y + 3.78)], 0.3)
+    for y in (upper + 6.93, upper + 9.73, inv_y + 3.78):
+        via(cell, jumper_x, y)
+    wire(cell, "m2", [(jumper_x, upper + 6.93), (jumper_x, inv_y + 3.78)], 0.3)
 
     # label the ports and the nets between blocks
     for layer, name, x, y in (
-            ("m2", "vdd", vdd_x, base + 20.0), ("m2", "vss", vss_x, base + 8.0),
+            ("m2", "vdd", vdd_x, base + 20.0), ("m1", "vss", 45.0, base + 3.37),
             ("m2", "in", rst_x + 1.0, base + IN_Y), ("m2", "inj", rst_x + 2.195, base + HEIGHT + 2.325),
             ("m1", "hit", inv2_x + 0.97, inv_y + 2.0), ("m2", "iref_bias", 20.0, base + 0.1),
             ("m2", "iref_rst", 8.0, base + 0.1), ("m2", "iref_db", 10.53, base + 0.3)):
@@ -1511,7 +1513,7 @@ def draw_numpix_core(layout):
         port(cell, layer, name, x - 0.05, y - 0.05, x + 0.05, y + 0.05)
     for layer, name, x, y in (
             ("m2", "outa", amp_outa, outa_y - 0.3), ("m2", "outb", gain2_x, upper + 5.36),
-            ("m2", "outd", outd_x, upper + 3.0), ("m2", "hitb", hitb_x, upper + 3.0),
+            ("m2", "outd", outd_x, upper + 8.0), ("m3", "hitb", disc_x + 0.15, upper + 7.0),
             ("m2", "vbp", 20.0, base + 30.5), ("m2", "vbn", 24.9, base + 1.0),
             ("m2", "vfb", 36.91, base + 1.0), ("m2", "vrst", 2.15, base + 31.2)):
         label(cell, layer, name, x, y)

@@ -21,6 +21,7 @@ IN_Y, HEIGHT = 11.35, 11.94
 # two cells abut with their outb ports and rails in line.
 MATCHED_Y = 5.78
 
+
 def rect(cell, layer, x1, y1, x2, y2):
     layout = cell.layout()
     index = layout.layer(*LAYERS[layer])
@@ -1383,89 +1384,89 @@ def draw_numpix_core(layout):
     def put(block, x, y):
         cell.insert(pya.DCellInstArray(block.cell_index(), pya.DTrans(x, y)))
 
-    # Floorplan. The bank sits on the left, the pixel cluster on the right with the amplifier
-    # and reset cells in its lower row and the discriminator and stage 2 above them. Bias lines
-    # run on metal 3 over the bank's top and bottom rows and on metal 4 down the gap.
-    base = 0.0
+    # set the floorplan
+    # The bank sits on the left. The pixel cluster has the amplifier and reset cells in its lower
+    # row and the discriminator and stage 2 above them. Bias lines run on metal 3 over the bank's
+    # top and bottom rows and on metal 4 down the gap between the bank and the cluster.
     vdd_x = 45.5
     vbp_x, vrst_x, vbn_x, vdb_x = 45.2, 45.75, 46.3, 46.85
     disc_x = 46.0
     gain2_x = disc_x + 9.5
     amp_x = gain2_x + 1.75
     rst_x = amp_x + 10.7
-    upper = base + 12.84
+    upper = HEIGHT + 0.9
     inv1_x, inv_y = disc_x + 0.3, upper + 7.6
     inv2_x = inv1_x + 1.44
 
     # place the blocks and the output inverters
-    put(blocks["bias"], 0, base)
-    put(blocks["amp"], amp_x, base)
-    put(blocks["rst"], rst_x, base)
-    put(blocks["inj"], rst_x, base + HEIGHT)
+    put(blocks["bias"], 0, 0)
+    put(blocks["amp"], amp_x, 0)
+    put(blocks["rst"], rst_x, 0)
+    put(blocks["inj"], rst_x, HEIGHT)
     put(blocks["disc"], disc_x, upper)
     put(blocks["gain2"], gain2_x, upper)
     put(inverter, inv2_x, inv_y)
     put(inverter, inv1_x, inv_y)
 
     # join in to the injection capacitor
-    wire(cell, "m2", [(rst_x + 1.17, base + IN_Y), (rst_x + 1.17, base + HEIGHT + 0.1)], 0.2)
+    wire(cell, "m2", [(rst_x + 1.17, IN_Y), (rst_x + 1.17, HEIGHT + 0.1)], 0.2)
 
     # join outa from the amplifier to stage 2, 1 um clear of the in row
-    outa_y = base + 12.5
+    outa_y = 12.5
     gain2_outa, amp_outa, rst_outa = gain2_x + 4.95, amp_x + 5.43, rst_x + 2.755
     for x in (gain2_outa, amp_outa):
         via(cell, x, outa_y, "m2", "m3")
     wire(cell, "m3", [(gain2_outa, outa_y), (amp_outa, outa_y)], 0.2)
     wire(cell, "m2", [(gain2_outa, outa_y), (gain2_outa, upper + 0.1)], 0.2)
-    wire(cell, "m2", [(amp_outa, base + HEIGHT - 0.1), (amp_outa, outa_y)], 0.2)
+    wire(cell, "m2", [(amp_outa, HEIGHT - 0.1), (amp_outa, outa_y)], 0.2)
 
     # take the reset cell's outa up past the injection cell and over stage 2 to its outa line
     # This keeps outa from crossing in anywhere outside the reset cell, whose drawn coupling is C_f.
     over_y = upper + 2.96
-    wire(cell, "m2", [(rst_outa, base + HEIGHT - 0.1), (rst_outa, over_y)], 0.2)
+    wire(cell, "m2", [(rst_outa, HEIGHT - 0.1), (rst_outa, over_y)], 0.2)
     via(cell, rst_outa, over_y, "m2", "m3")
     via(cell, gain2_outa, over_y, "m2", "m3")
     wire(cell, "m3", [(rst_outa, over_y), (gain2_outa, over_y)], 0.2)
 
     # bring vbp from the bank's top row down the gap to the amplifier
     amp_edge = amp_x + 0.2
-    via(cell, 20.0, base + 31.0, "m2", "m3")
-    wire(cell, "m3", [(20.0, base + 31.0), (vbp_x, base + 31.0)], 0.2)
-    via(cell, vbp_x, base + 31.0, "m3", "m4")
-    wire(cell, "m4", [(vbp_x, base + 31.0), (vbp_x, base + 1.49)], 0.2)
-    via(cell, vbp_x, base + 1.49, "m3", "m4")
-    wire(cell, "m3", [(vbp_x, base + 1.49), (amp_edge, base + 1.49)], 0.2)
-    via(cell, amp_edge, base + 1.49, "m2", "m3")
+    via(cell, 20.0, 31.0, "m2", "m3")
+    wire(cell, "m3", [(20.0, 31.0), (vbp_x, 31.0)], 0.2)
+    via(cell, vbp_x, 31.0, "m3", "m4")
+    wire(cell, "m4", [(vbp_x, 31.0), (vbp_x, 1.49)], 0.2)
+    via(cell, vbp_x, 1.49, "m3", "m4")
+    wire(cell, "m3", [(vbp_x, 1.49), (amp_edge, 1.49)], 0.2)
+    via(cell, amp_edge, 1.49, "m2", "m3")
 
     # bring vrst from the bank's top row to the reset cell's bottom edge
-    wire(cell, "m3", [(2.15, base + 31.6), (vrst_x, base + 31.6)], 0.2)
-    via(cell, 2.15, base + 31.6, "m2", "m3")
-    via(cell, vrst_x, base + 31.6, "m3", "m4")
-    wire(cell, "m4", [(vrst_x, base + 31.6), (vrst_x, base + 0.9)], 0.2)
-    via(cell, vrst_x, base + 0.9, "m3", "m4")
-    wire(cell, "m3", [(vrst_x, base + 0.9), (rst_x + 1.9, base + 0.9)], 0.2)
-    via(cell, rst_x + 1.9, base + 0.9, "m2", "m3")
+    wire(cell, "m3", [(2.15, 31.6), (vrst_x, 31.6)], 0.2)
+    via(cell, 2.15, 31.6, "m2", "m3")
+    via(cell, vrst_x, 31.6, "m3", "m4")
+    wire(cell, "m4", [(vrst_x, 31.6), (vrst_x, 0.9)], 0.2)
+    via(cell, vrst_x, 0.9, "m3", "m4")
+    wire(cell, "m3", [(vrst_x, 0.9), (rst_x + 1.9, 0.9)], 0.2)
+    via(cell, rst_x + 1.9, 0.9, "m2", "m3")
 
     # bring vbn from the bank's bottom row to the amplifier
-    via(cell, 24.9, base + 2.1, "m2", "m3")
-    wire(cell, "m3", [(24.9, base + 2.1), (vbn_x, base + 2.1)], 0.2)
-    via(cell, vbn_x, base + 2.1, "m3", "m4")
-    wire(cell, "m4", [(vbn_x, base + 2.1), (vbn_x, base + 10.76)], 0.2)
-    via(cell, vbn_x, base + 10.76, "m3", "m4")
-    wire(cell, "m3", [(vbn_x, base + 10.76), (amp_edge, base + 10.76)], 0.2)
-    via(cell, amp_edge, base + 10.76, "m2", "m3")
+    via(cell, 24.9, 2.1, "m2", "m3")
+    wire(cell, "m3", [(24.9, 2.1), (vbn_x, 2.1)], 0.2)
+    via(cell, vbn_x, 2.1, "m3", "m4")
+    wire(cell, "m4", [(vbn_x, 2.1), (vbn_x, 10.76)], 0.2)
+    via(cell, vbn_x, 10.76, "m3", "m4")
+    wire(cell, "m3", [(vbn_x, 10.76), (amp_edge, 10.76)], 0.2)
+    via(cell, amp_edge, 10.76, "m2", "m3")
 
     # bring vfb over the amplifier's bottom row to the reset cell
-    via(cell, 36.91, base + 0.3, "m2", "m3")
-    wire(cell, "m3", [(36.91, base + 0.3), (rst_x + 1.2, base + 0.3)], 0.2)
-    via(cell, rst_x + 1.2, base + 0.3, "m2", "m3")
+    via(cell, 36.91, 0.3, "m2", "m3")
+    wire(cell, "m3", [(36.91, 0.3), (rst_x + 1.2, 0.3)], 0.2)
+    via(cell, rst_x + 1.2, 0.3, "m2", "m3")
 
     # bring iref_db to the threshold inputs of the discriminator and stage 2
-    vdb_y = base + 12.2
-    via(cell, 10.53, base + 0.5, "m2", "m3")
-    wire(cell, "m3", [(10.53, base + 0.5), (10.53, base + 2.7), (vdb_x, base + 2.7)], 0.2)
-    via(cell, vdb_x, base + 2.7, "m3", "m4")
-    wire(cell, "m4", [(vdb_x, base + 2.7), (vdb_x, vdb_y)], 0.2)
+    vdb_y = 12.2
+    via(cell, 10.53, 0.5, "m2", "m3")
+    wire(cell, "m3", [(10.53, 0.5), (10.53, 2.7), (vdb_x, 2.7)], 0.2)
+    via(cell, vdb_x, 2.7, "m3", "m4")
+    wire(cell, "m4", [(vdb_x, 2.7), (vdb_x, vdb_y)], 0.2)
     via(cell, vdb_x, vdb_y, "m3", "m4")
     wire(cell, "m3", [(vdb_x, vdb_y), (gain2_x + 4.0, vdb_y)], 0.2)
     for x in (disc_x + 4.5, gain2_x + 4.0):
@@ -1486,36 +1487,36 @@ def draw_numpix_core(layout):
     via(cell, inv2_x + 0.47, pin_y, "m1", "m3")
 
     # tie vss rails straight to the bank's side tie
-    for y in (base + 3.22, upper + 0.15):
-        rect(cell, "m1", 44.2, y, amp_x if y < upper else disc_x, y + 0.3)
+    rect(cell, "m1", 44.2, 3.22, amp_x, 3.52)
+    rect(cell, "m1", 44.2, upper + 0.15, disc_x, upper + 0.45)
     rect(cell, "m1", 44.2, inv_y - 0.22, inv1_x, inv_y + 0.22)
 
     # tie vdd: a trunk from the amplifier rail and a jumper over the discriminator meet the
     # inverters' rail, which runs on to the bank's side tie
     jumper_x = disc_x + 3.6
-    rect(cell, "m1", vdd_x - 0.155, base + 0.24, amp_x, base + 0.54)
+    rect(cell, "m1", vdd_x - 0.155, 0.24, amp_x, 0.54)
     rect(cell, "m1", 44.2, inv_y + 3.56, jumper_x + 0.155, inv_y + 4.0)
     rect(cell, "m1", jumper_x - 0.155, upper + 9.58, gain2_x, upper + 9.88)
-    for y in (base + 0.39, inv_y + 3.78):
+    for y in (0.39, inv_y + 3.78):
         via(cell, vdd_x, y)
-    wire(cell, "m2", [(vdd_x, base + 0.39), (vdd_x, inv_y + 3.78)], 0.3)
+    wire(cell, "m2", [(vdd_x, 0.39), (vdd_x, inv_y + 3.78)], 0.3)
     for y in (upper + 6.93, upper + 9.73, inv_y + 3.78):
         via(cell, jumper_x, y)
     wire(cell, "m2", [(jumper_x, upper + 6.93), (jumper_x, inv_y + 3.78)], 0.3)
 
     # label the ports and the nets between blocks
     for layer, name, x, y in (
-            ("m2", "vdd", vdd_x, base + 20.0), ("m1", "vss", 45.0, base + 3.37),
-            ("m2", "in", rst_x + 1.0, base + IN_Y), ("m2", "inj", rst_x + 2.195, base + HEIGHT + 2.325),
-            ("m1", "hit", inv2_x + 0.97, inv_y + 2.0), ("m2", "iref_bias", 20.0, base + 0.1),
-            ("m2", "iref_rst", 8.0, base + 0.1), ("m2", "iref_db", 10.53, base + 0.3)):
+            ("m2", "vdd", vdd_x, 20.0), ("m1", "vss", 45.0, 3.37),
+            ("m2", "in", rst_x + 1.0, IN_Y), ("m2", "inj", rst_x + 2.195, HEIGHT + 2.325),
+            ("m1", "hit", inv2_x + 0.97, inv_y + 2.0), ("m2", "iref_bias", 20.0, 0.1),
+            ("m2", "iref_rst", 8.0, 0.1), ("m2", "iref_db", 10.53, 0.3)):
         rect(cell, layer, x - 0.05, y - 0.05, x + 0.05, y + 0.05)
         port(cell, layer, name, x - 0.05, y - 0.05, x + 0.05, y + 0.05)
     for layer, name, x, y in (
             ("m2", "outa", amp_outa, outa_y - 0.3), ("m2", "outb", gain2_x, upper + 5.36),
             ("m2", "outd", outd_x, upper + 8.0), ("m3", "hitb", disc_x + 0.15, upper + 7.0),
-            ("m2", "vbp", 20.0, base + 30.5), ("m2", "vbn", 24.9, base + 1.0),
-            ("m2", "vfb", 36.91, base + 1.0), ("m2", "vrst", 2.15, base + 31.2)):
+            ("m2", "vbp", 20.0, 30.5), ("m2", "vbn", 24.9, 1.0),
+            ("m2", "vfb", 36.91, 1.0), ("m2", "vrst", 2.15, 31.2)):
         label(cell, layer, name, x, y)
     return cell
 
@@ -1524,7 +1525,7 @@ if __name__ == "__main__":
     layout = pya.Layout()
     layout.dbu = 0.001
     layout.technology_name = "sg13g2"
-    core = draw_numpix_core(layout)
+    draw_numpix_core(layout)
     os.makedirs("build/gds", exist_ok=True)
     for name in ("numpix_core", "numpix_bias", "numpix_amp", "numpix_rst", "numpix_inj", "numpix_gain2", "numpix_disc"):
         cell = layout.cell(name)

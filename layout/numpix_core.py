@@ -28,14 +28,22 @@ def rect(cell, layer, x1, y1, x2, y2):
     cell.shapes(index).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
 
-class Device:
-    """A kit PCell placed with its active area's lower left at (x, y)."""
+def square(cell, layer, x, y, size):
+    rect(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
-    def __init__(self, cell, kind, x, y, w, l, ng=1):
+
+class Device:
+    """A kit PCell placed with its active area's lower left at (x, y), and its Metal1 stubs,
+    gates and active area in the cell's frame, left to right.
+
+    Upright devices are turned by 90 degrees, so the channel runs up from the head at x, y.
+    """
+
+    def __init__(self, cell, kind, x, y, w, l, ng=1, upright=False):
         layout = cell.layout()
         pcell = layout.create_cell(kind, "SG13_dev", {"w": f"{w:.3f}u", "l": f"{l:.3f}u", "ng": ng})
-        cell.insert(pya.DCellInstArray(pcell.cell_index(), pya.DTrans(x, y)))
-        shift = pya.DTrans(x, y)
+        shift = pya.DTrans(pya.DTrans.R90, pya.DVector(x + max(w, 0.3), y)) if upright else pya.DTrans(x, y)
+        cell.insert(pya.DCellInstArray(pcell.cell_index(), shift))
 
         def boxes(layer):
             found = set()
@@ -47,6 +55,13 @@ class Device:
         self.stubs = sorted(boxes("m1"), key=lambda b: b.left)
         self.gates = sorted(boxes("poly"), key=lambda b: b.left)
         self.active = pcell.dbbox_per_layer(layout.layer(*LAYERS["activ"])).transformed(shift)
+
+        # contact the stubs of a finger narrower than the kit's contact rule allows
+        if not boxes("cont"):
+            for stub in self.stubs:
+                x, y = stub.center().x, stub.bottom + 0.135
+                rect(cell, "cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+                rect(cell, "m1", x - 0.13, y - 0.13, x + 0.13, y + 0.13)
 
 
 def strips(cell, kind, x, y, w, l, count, ng=1):
@@ -92,24 +107,11 @@ def via(cell, x, y, lower="m1", upper="m2", pad=0.31, top_pad=None):
         rect(cell, METALS[level], x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
-def hwire(cell, layer, x1, x2, y, width=0.2):
-    x1, x2 = min(x1, x2), max(x1, x2)
-    rect(cell, layer, x1 - width / 2, y - width / 2, x2 + width / 2, y + width / 2)
-
-
-def vwire(cell, layer, x, y1, y2, width=0.2):
-    y1, y2 = min(y1, y2), max(y1, y2)
-    rect(cell, layer, x - width / 2, y1 - width / 2, x + width / 2, y2 + width / 2)
-
-
-def ptap(cell, x1, y1, x2, y2):
-    strip_tap(cell, x1, y1, x2, y2)
-    rect(cell, "psd", x1 - 0.03, y1 - 0.03, x2 + 0.03, y2 + 0.03)
-
-
-def strip_tap(cell, x1, y1, x2, y2):
-    """Contacted active strip along its longer side; wells and implants are drawn by the caller."""
+def tap(cell, x1, y1, x2, y2, substrate=False):
+    """Contacted active strip along its longer side; substrate ties get pSD, wells are drawn by the caller."""
     rect(cell, "activ", x1, y1, x2, y2)
+    if substrate:
+        rect(cell, "psd", x1 - 0.03, y1 - 0.03, x2 + 0.03, y2 + 0.03)
     rect(cell, "m1", x1, y1, x2, y2)
     horizontal = x2 - x1 >= y2 - y1
     length = (x2 - x1) if horizontal else (y2 - y1)
@@ -151,46 +153,16 @@ def extend(cell, stub, y):
     rect(cell, "m1", stub.left, min(stub.bottom, y), stub.right, max(stub.top, y))
 
 
-def place(cell, kind, w, l, x, y, ng=1, upright=False):
-    """Place an SG13_dev transistor with its first diffusion head's lower left corner at x, y.
-
-    Upright devices are turned by 90 degrees, so the channel runs up from the head at x, y.
-    """
-    pcell = cell.layout().create_cell(kind, "SG13_dev", {"w": f"{w}u", "l": f"{l}u", "ng": ng})
-    trans = pya.DTrans(pya.DTrans.R90, pya.DVector(x + max(w, 0.3), y)) if upright else pya.DTrans(x, y)
-    cell.insert(pya.DCellInstArray(pcell.cell_index(), trans))
-
-
-def contact_array(cell, x1, y1, x2, y2):
-    """Fill a region with 0.16 um contacts at 0.34 um pitch, centred."""
-    columns = max(1, int((x2 - x1 - 0.16) / 0.34 + 1e-6) + 1)
-    rows = max(1, int((y2 - y1 - 0.16) / 0.34 + 1e-6) + 1)
-    x0 = (x1 + x2) / 2 - ((columns - 1) * 0.34 + 0.16) / 2
-    y0 = (y1 + y2) / 2 - ((rows - 1) * 0.34 + 0.16) / 2
-    for column in range(columns):
-        for row in range(rows):
-            x, y = x0 + column * 0.34, y0 + row * 0.34
-            rect(cell, "cont", x, y, x + 0.16, y + 0.16)
-
-
-def tie(cell, x1, y1, x2, y2, substrate):
-    """Diffusion tie with contacts and Metal1; substrate ties get pSD."""
-    rect(cell, "activ", x1, y1, x2, y2)
-    rect(cell, "m1", x1, y1, x2, y2)
-    contact_array(cell, x1 + 0.07, y1 + 0.07, x2 - 0.07, y2 - 0.07)
-    if substrate:
-        rect(cell, "psd", x1 - 0.03, y1 - 0.03, x2 + 0.03, y2 + 0.03)
-
-
-def poly_contact(cell, x, y):
-    """Contact centred at x, y on a 0.3 um poly pad, Metal1 0.16 x 0.26 um over it."""
+def poly_contact(cell, x, y, width=0.16):
+    """Contact centred at x, y on a 0.3 um poly pad, Metal1 of the given width and 0.26 um high over it."""
     rect(cell, "poly", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
     rect(cell, "cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
-    rect(cell, "m1", x - 0.08, y - 0.13, x + 0.08, y + 0.13)
+    rect(cell, "m1", x - width / 2, y - 0.13, x + width / 2, y + 0.13)
 
 
-def wire(cell, layer, points, width):
+def wire(cell, layer, points, width=None):
     """Manhattan path through the points, square ends half a width past the first and last."""
+    width = width or (0.16 if layer == "m1" else 0.2)
     index = cell.layout().layer(*LAYERS[layer])
     path = pya.DPath([pya.DPoint(x, y) for x, y in points], width, width / 2, width / 2)
     cell.shapes(index).insert(path.polygon())
@@ -201,99 +173,13 @@ TIGHT_PITCH = 0.51
 DUMMY_PITCH = 0.7
 
 
-# placed PCell with its Metal1 pads and GatPoly gates, left to right, in cell units
-class Footprint:
-    def __init__(self, pads, gates, active):
-        self.pads = pads
-        self.gates = gates
-        self.active = active
-
-
 class Bank:
     def __init__(self, layout, name):
         self.layout = layout
         self.cell = layout.create_cell(name)
-        self.masters = {}
-
-    def rect(self, layer, x0, y0, x1, y1):
-        rect(self.cell, layer, x0, y0, x1, y1)
-
-    def square(self, layer, x, y, size):
-        self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-    def device(self, kind, w, l, x, y, ng=1):
-        key = (kind, w, l, ng)
-        if key not in self.masters:
-            self.masters[key] = self.layout.create_cell(
-                kind, "SG13_dev", {"w": f"{w}u", "l": f"{l}u", "ng": ng})
-        master = self.masters[key]
-        self.cell.insert(pya.DCellInstArray(master.cell_index(), pya.DTrans(x, y)))
-        shift = pya.DVector(x, y)
-
-        def boxes(layer):
-            found = {(s.dbox.left, s.dbox.bottom, s.dbox.right, s.dbox.top)
-                     for s in master.shapes(self.layout.layer(*LAYERS[layer])).each()}
-            return sorted(pya.DBox(*b).moved(shift) for b in found)
-
-        pads = sorted(boxes("m1"), key=lambda b: b.left)
-        gates = sorted(boxes("poly"), key=lambda b: b.left)
-        active = pya.DBox()
-        for b in boxes("activ"):
-            active += b
-
-        # contact the pads of a finger narrower than the kit's contact rule allows
-        if not boxes("cont"):
-            for pad in pads:
-                self.square("cont", pad.center().x, pad.bottom + 0.135, 0.16)
-                self.square("m1", pad.center().x, pad.bottom + 0.135, 0.26)
-        return Footprint(pads, gates, active)
-
-    def via(self, x, y):
-        self.square("v1", x, y, 0.19)
-        self.rect("m1", x - 0.145, y - 0.165, x + 0.145, y + 0.165)
-        self.square("m2", x, y, 0.29)
-
-    def poly_contact(self, x, y):
-        self.square("cont", x, y, 0.16)
-        self.square("poly", x, y, 0.30)
-        self.square("m1", x, y, 0.26)
-
-    def wire(self, layer, points, width=None):
-        width = width or (0.16 if layer == "m1" else 0.2)
-        half = width / 2
-        for (x0, y0), (x1, y1) in zip(points, points[1:]):
-            self.rect(layer, min(x0, x1) - half, min(y0, y1) - half,
-                      max(x0, x1) + half, max(y0, y1) + half)
 
     def stub(self, x0, y, x1):
-        self.wire("m1", [(x0, y), (x1, y)], 0.26)
-
-    def join(self, pads):
-        self.rect("m1", pads[0].left, pads[0].bottom, pads[-1].right, pads[-1].top)
-
-    def label(self, layer, text, x, y):
-        label(self.cell, layer, text, x, y)
-
-    def ptap(self, x0, y0, x1, y1):
-        self.rect("activ", x0, y0, x1, y1)
-        self.rect("psd", x0 - 0.03, y0 - 0.03, x1 + 0.03, y1 + 0.03)
-        self.rect("m1", x0, y0, x1, y1)
-        self.contacts(x0, y0, x1, y1)
-
-    def ntap(self, x0, y0, x1, y1):
-        self.rect("activ", x0, y0, x1, y1)
-        self.rect("m1", x0, y0, x1, y1)
-        self.contacts(x0, y0, x1, y1)
-
-    def contacts(self, x0, y0, x1, y1):
-        # fill a tap with a contact array at 0.36 um pitch, centred
-        nx = max(1, int((x1 - x0 - 0.14 + 0.2) / 0.36))
-        ny = max(1, int((y1 - y0 - 0.14 + 0.2) / 0.36))
-        cx = (x0 + x1) / 2 - (nx - 1) * 0.18
-        cy = (y0 + y1) / 2 - (ny - 1) * 0.18
-        for i in range(nx):
-            for j in range(ny):
-                self.square("cont", cx + 0.36 * i, cy + 0.36 * j, 0.16)
+        wire(self.cell, "m1", [(x0, y), (x1, y)], 0.26)
 
     def stack(self, kind, w, l, x, y, count, contact=None, dummies=True, pieces=None):
         # The gap above stripe number contact is widened to take a gate contact. pieces
@@ -307,7 +193,7 @@ class Bank:
             level += max(CONTACT_PITCH, w + 0.45) if k == contact else TIGHT_PITCH
         for column in range(len(pieces)):
             gates = [row[column].gates[0] for row in rows]
-            self.rect("poly", gates[0].left, gates[0].bottom, gates[-1].right, gates[-1].top)
+            rect(self.cell, "poly", gates[0].left, gates[0].bottom, gates[-1].right, gates[-1].top)
         bottom = top = None
         if dummies:
             bottom = self.dummy(kind, w, pieces, x, y, -1)
@@ -317,9 +203,9 @@ class Bank:
     def stripe(self, kind, w, pieces, x, y):
         row = []
         for length in pieces:
-            device = self.device(kind, w, length, x, y)
+            device = Device(self.cell, kind, x, y, w, length)
             row.append(device)
-            x = device.pads[-1].left - (device.pads[0].left - x)
+            x = device.stubs[-1].left - (device.stubs[0].left - x)
         return row
 
     def dummy(self, kind, w, pieces, x, y, side):
@@ -335,51 +221,48 @@ class Bank:
         for device in row:
             gate = device.gates[0]
             if side < 0:
-                self.rect("poly", gate.left, centre - 0.15, gate.right, gate.bottom)
+                rect(self.cell, "poly", gate.left, centre - 0.15, gate.right, gate.bottom)
             else:
-                self.rect("poly", gate.left, gate.top, gate.right, centre + 0.15)
-            self.poly_contact(gate.center().x, centre)
-        left = row[0].pads[0]
-        right = row[-1].pads[-1]
-        self.rect("m1", left.left, centre - 0.13, right.right, centre + 0.13)
+                rect(self.cell, "poly", gate.left, gate.top, gate.right, centre + 0.15)
+            poly_contact(self.cell, gate.center().x, centre, 0.26)
+        left = row[0].stubs[0]
+        right = row[-1].stubs[-1]
+        rect(self.cell, "m1", left.left, centre - 0.13, right.right, centre + 0.13)
         for device in row:
-            for pad in device.pads:
-                self.rect("m1", pad.left, centre, pad.right, pad.center().y)
+            for pad in device.stubs:
+                rect(self.cell, "m1", pad.left, centre, pad.right, pad.center().y)
         return row, centre
 
 
     def riser(self, x, y0, y1):
-        self.via(x, y0)
-        self.via(x, y1)
-        self.wire("m2", [(x, y0), (x, y1)])
+        via(self.cell, x, y0, top_pad=0.29)
+        via(self.cell, x, y1, top_pad=0.29)
+        wire(self.cell, "m2", [(x, y0), (x, y1)])
 
     def gate_below(self, device, x):
         centre = device.active.bottom - 0.22
         gates = device.gates
-        self.rect("poly", gates[0].left, centre - 0.15, gates[-1].right, max(gates[0].bottom, centre + 0.15))
-        self.poly_contact(x, centre)
+        rect(self.cell, "poly", gates[0].left, centre - 0.15, gates[-1].right, max(gates[0].bottom, centre + 0.15))
+        poly_contact(self.cell, x, centre, 0.26)
         return centre
 
     def gate_above(self, device, x):
         centre = device.active.top + 0.22
         gates = device.gates
-        self.rect("poly", gates[0].left, min(gates[0].top, centre - 0.15), gates[-1].right, centre + 0.15)
-        self.poly_contact(x, centre)
+        rect(self.cell, "poly", gates[0].left, min(gates[0].top, centre - 0.15), gates[-1].right, centre + 0.15)
+        poly_contact(self.cell, x, centre, 0.26)
         return centre
 
     def between(self, rows, k, x, column=0):
         lower = rows[k][column].gates[0]
         upper = rows[k + 1][column].gates[0]
         centre = (lower.top - 0.18 + upper.bottom + 0.18) / 2
-        self.poly_contact(x, centre)
+        poly_contact(self.cell, x, centre, 0.26)
         return centre
-
-    def pselect(self, x0, y0, x1, y1):
-        self.rect("psd", x0, y0, x1, y1)
 
 
 def pad(device, index):
-    box = device.pads[index]
+    box = device.stubs[index]
     return box.center().x, box.center().y
 
 
@@ -390,7 +273,7 @@ def draw_numpix_bias(layout):
     well = 22.05
 
     # place the threshold reference diode along the bottom edge
-    db = bank.device(nmos, 1, 8, 2.0, 0.4, ng=2)
+    db = Device(bank.cell, nmos, 2.0, 0.4, 1, 8, ng=2)
 
     # stack the reset mirror on one gate_r column: dummy, NO1, NO2, NI1, NO3, NI2, NO4, NO5, dummy
     reset, reset_low, reset_high = bank.stack(nmos, 0.15, 40, 2.0, 1.6, 7, contact=3)
@@ -403,21 +286,21 @@ def draw_numpix_bias(layout):
     # place the reset follower row, MNS sharing the source of MNL
     row3 = 9.75
     nf = bank.stripe(nmos, 0.15, [0.13, 0.13, 0.13], 2.0, row3)
-    nl = bank.device(nmos, 1.5, 2, 4.6, row3)
-    ns = bank.device(nmos, 0.15, 20, nl.pads[1].left - 0.07, row3)
-    ci = bank.device(nmos, 7.5, 1, 28.3, row3, ng=5)
+    nl = Device(bank.cell, nmos, 4.6, row3, 1.5, 2)
+    ns = Device(bank.cell, nmos, nl.stubs[1].left - 0.07, row3, 0.15, 20)
+    ci = Device(bank.cell, nmos, 28.3, row3, 7.5, 1, ng=5)
 
     # stack the M7 copies, MCY beside the top stripe
     m7, m7_low, m7_high = bank.stack(nmos, 0.15, 1, 38.4, 9.95, 10, contact=2)
-    cy = bank.device(nmos, 0.15, 1, 40.5, m7[-1][0].active.bottom)
+    cy = Device(bank.cell, nmos, 40.5, m7[-1][0].active.bottom, 0.15, 1)
 
     # place the capacitors, the IBIASN diode, its mirror pair and MVB
     row4 = 14.15
-    cr = bank.device(nmos, 2, 4, 2.0, row4, ng=2)
-    gn = bank.device(nmos, 1.5, 4, 11.6, row4)
+    cr = Device(bank.cell, nmos, 2.0, row4, 2, 4, ng=2)
+    gn = Device(bank.cell, nmos, 11.6, row4, 1.5, 4)
     nb, nb_low, nb_high = bank.stack(nmos, 0.3, 4, 16.8, row4 - 0.4, 2, contact=0)
-    cn = bank.device(nmos, 2, 3, 22.1, row4, ng=2)
-    vbf = bank.device(nmos, 1.8, 1, 29.7, row4, ng=2)
+    cn = Device(bank.cell, nmos, 22.1, row4, 2, 3, ng=2)
+    vbf = Device(bank.cell, nmos, 29.7, row4, 1.8, 1, ng=2)
 
     # place the vbn filter and the vfb amplifier load
     rn, _, _ = bank.stack(nmos, 0.15, 4, 2.0, 18.15, 2, dummies=False, pieces=[4] * 5)
@@ -426,38 +309,38 @@ def draw_numpix_bias(layout):
     # place the vbp filter and the amplifier input pair between dummies
     row_a = well + 1.3
     rp, _, _ = bank.stack(pmos, 0.15, 2, 14.6, row_a, 2, dummies=False, pieces=[2] * 5)
-    pair_low = bank.device(pmos, 0.3, 2, 29.0, row_a)
+    pair_low = Device(bank.cell, pmos, 29.0, row_a, 0.3, 2)
     moa, mob = bank.stripe(pmos, 0.3, [2, 2], 32.0, row_a)
-    pair_high = bank.device(pmos, 0.3, 2, 37.4, row_a)
+    pair_high = Device(bank.cell, pmos, 37.4, row_a, 0.3, 2)
 
     # place the IBIAS pMOS mirror, the vbp capacitor, the vrst follower and its clamp
     row_b = well + 2.8
-    gp = bank.device(pmos, 1.5, 2, 14.6, row_b)
-    pb = bank.device(pmos, 0.175, 2, 17.7, row_b)
-    cp = bank.device(pmos, 3, 3, 21.0, row_b, ng=2)
-    ls = bank.device(pmos, 0.15, 10, 29.0, row_b)
-    cl = bank.device(pmos, 0.3, 10, 29.0, well + 4.0)
+    gp = Device(bank.cell, pmos, 14.6, row_b, 1.5, 2)
+    pb = Device(bank.cell, pmos, 17.7, row_b, 0.175, 2)
+    cp = Device(bank.cell, pmos, 21.0, row_b, 3, 3, ng=2)
+    ls = Device(bank.cell, pmos, 29.0, row_b, 0.15, 10)
+    cl = Device(bank.cell, pmos, 29.0, well + 4.0, 0.3, 10)
 
     # stack M5 and M6 as self-cascode stripes beside them
     m56, m56_low, m56_high = bank.stack(pmos, 0.15, 10, 2.0, well + 1.2, 10, contact=4, pieces=[10, 0.5])
 
     # place MLB under the left end of MOT, joined on one bias_p gate
-    mlb = bank.device(pmos, 0.15, 4, 2.0, well + 8.3)
-    mot = bank.device(pmos, 0.15, 40, 2.0, well + 8.3 + CONTACT_PITCH)
+    mlb = Device(bank.cell, pmos, 2.0, well + 8.3, 0.15, 4)
+    mot = Device(bank.cell, pmos, 2.0, well + 8.3 + CONTACT_PITCH, 0.15, 40)
     lower, upper = mlb.gates[0], mot.gates[0]
-    bank.rect("poly", lower.left, lower.bottom, lower.right, upper.top)
+    rect(bank.cell, "poly", lower.left, lower.bottom, lower.right, upper.top)
 
     # tie the substrate under the vss buses and the n-well to vdd
-    bank.ptap(0.4, 0.3, 1.0, well - 0.6)
-    bank.ptap(43.8, 0.3, 44.4, well - 0.6)
+    tap(bank.cell, 0.4, 0.3, 1.0, well - 0.6, substrate=True)
+    tap(bank.cell, 43.8, 0.3, 44.4, well - 0.6, substrate=True)
     top = mot.active.top
     edge = top + 0.65
-    bank.rect("nwell", 0.0, well, 44.8, edge)
+    rect(bank.cell, "nwell", 0.0, well, 44.8, edge)
     supply = well + 0.45
-    bank.ntap(0.4, well + 0.25, 44.4, well + 0.65)
-    bank.ntap(0.4, well + 0.65, 1.0, top + 0.4)
-    bank.ntap(43.8, well + 0.65, 44.4, top + 0.4)
-    bank.pselect(1.3, well + 0.96, 43.3, top + 0.3)
+    tap(bank.cell, 0.4, well + 0.25, 44.4, well + 0.65)
+    tap(bank.cell, 0.4, well + 0.65, 1.0, top + 0.4)
+    tap(bank.cell, 43.8, well + 0.65, 44.4, top + 0.4)
+    rect(bank.cell, "psd", 1.3, well + 0.96, 43.3, top + 0.3)
 
     # connect vss
     for _, level in (reset_low, reset_high):
@@ -470,42 +353,42 @@ def draw_numpix_bias(layout):
         bank.stub(x, y, right_bus)
     x, y = pad(db, 0)
     bank.stub(left_bus, y, x)
-    bank.rect("m1", db.pads[2].left, db.pads[2].top, db.pads[2].right, reset_low[1])
+    rect(bank.cell, "m1", db.stubs[2].left, db.stubs[2].top, db.stubs[2].right, reset_low[1])
     vss_low = 9.0
-    bank.wire("m1", [(left_bus, vss_low), (right_bus, vss_low)], 0.3)
-    shared = nl.pads[1]
-    bank.rect("m1", shared.left, vss_low, shared.right, shared.bottom)
+    wire(bank.cell, "m1", [(left_bus, vss_low), (right_bus, vss_low)], 0.3)
+    shared = nl.stubs[1]
+    rect(bank.cell, "m1", shared.left, vss_low, shared.right, shared.bottom)
     centre = bank.gate_below(nl, nl.gates[0].center().x)
-    bank.wire("m1", [(nl.gates[0].center().x, centre), (nl.gates[0].center().x, vss_low)])
+    wire(bank.cell, "m1", [(nl.gates[0].center().x, centre), (nl.gates[0].center().x, vss_low)])
     for _, level in (m7_low, m7_high):
         bank.stub(38.5, level, right_bus)
     vss_high = nb_high[1]
-    bank.wire("m1", [(left_bus, vss_high), (36.0, vss_high)], 0.26)
-    for box in cr.pads + cn.pads:
-        bank.rect("m1", box.left, box.top, box.right, vss_high)
+    wire(bank.cell, "m1", [(left_bus, vss_high), (36.0, vss_high)], 0.26)
+    for box in cr.stubs + cn.stubs:
+        rect(bank.cell, "m1", box.left, box.top, box.right, vss_high)
     x, y = pad(cr, 0)
     bank.stub(left_bus, y, x)
-    bank.rect("m1", nb_low[0][0].pads[0].left, nb_low[1], nb_high[0][0].pads[0].right, vss_high)
-    bank.rect("m1", od_low[0][0].pads[0].left, od_low[1], od_high[0][0].pads[0].right, od_high[1])
+    rect(bank.cell, "m1", nb_low[0][0].stubs[0].left, nb_low[1], nb_high[0][0].stubs[0].right, vss_high)
+    rect(bank.cell, "m1", od_low[0][0].stubs[0].left, od_low[1], od_high[0][0].stubs[0].right, od_high[1])
     vss_column = 25.62
     bank.riser(vss_column, vss_high, pad(od[0][0], 0)[1])
 
     # widen the series nodes to the minimum metal area
-    bank.join([rn[0][0].pads[0], rn[1][0].pads[0]])
-    bank.join([rp[0][-1].pads[1], rp[1][-1].pads[1]])
+    join(bank.cell, rn[0][0].stubs[0], rn[1][0].stubs[0])
+    join(bank.cell, rp[0][-1].stubs[1], rp[1][-1].stubs[1])
     for stripes in (rn, rp):
         for row in stripes:
             for device in row[1:]:
                 x, y = pad(device, 0)
-                bank.rect("m1", x - 0.18, y - 0.13, x + 0.18, y + 0.13)
+                rect(bank.cell, "m1", x - 0.18, y - 0.13, x + 0.18, y + 0.13)
     for device in nf[1:]:
         x, y = pad(device, 0)
-        bank.rect("m1", x - 0.18, y - 0.13, x + 0.18, y + 0.13)
-    bank.join([mvs2.pads[1], mvs.pads[1]])
+        rect(bank.cell, "m1", x - 0.18, y - 0.13, x + 0.18, y + 0.13)
+    join(bank.cell, mvs2.stubs[1], mvs.stubs[1])
 
     # connect the reset string nodes
-    bank.join([no1.pads[1], no2.pads[1]])
-    bank.join([no4.pads[0], no5.pads[0]])
+    join(bank.cell, no1.stubs[1], no2.stubs[1])
+    join(bank.cell, no4.stubs[0], no5.stubs[0])
     for first, second, side in ((no2, no3, 0), (no3, no4, 1)):
         x, y0 = pad(first, side)
         _, y1 = pad(second, side)
@@ -525,15 +408,15 @@ def draw_numpix_bias(layout):
 
     # route gate_r to MNF1, MNL and MNS
     gate_level = bank.between(reset, 3, 4.3)
-    bank.poly_contact(26.6, gate_level)
+    poly_contact(bank.cell, 26.6, gate_level, 0.26)
     link = pad(nf[2], 1)[1]
     bank.stub(pad(nf[2], 1)[0], link, pad(nl, 0)[0])
     bank.riser(4.3, gate_level, link)
     centre = bank.gate_below(ns, 26.6)
     bank.riser(26.6, gate_level, centre)
-    right = ns.pads[1]
-    bank.rect("m1", 26.47, centre - 0.13, right.right, centre + 0.13)
-    bank.rect("m1", right.left, centre, right.right, right.bottom)
+    right = ns.stubs[1]
+    rect(bank.cell, "m1", 26.47, centre - 0.13, right.right, centre + 0.13)
+    rect(bank.cell, "m1", right.left, centre, right.right, right.bottom)
 
     # route obr up the right edge to the M7 sources
     obr_column = 42.59
@@ -541,11 +424,11 @@ def draw_numpix_bias(layout):
     track_1 = 20.9
     bank.riser(obr_column, y, track_1)
     x7, y7 = pad(m7[0][0], 0)
-    bank.via(x7, y7)
-    bank.via(obr_column, y7)
-    bank.wire("m2", [(obr_column, y7), (x7, y7)])
-    bank.join([m7[0][0].pads[0], m7[-1][0].pads[0]])
-    bank.join([m7[0][0].pads[1], m7[-1][0].pads[1]])
+    via(bank.cell, x7, y7, top_pad=0.29)
+    via(bank.cell, obr_column, y7, top_pad=0.29)
+    wire(bank.cell, "m2", [(obr_column, y7), (x7, y7)])
+    join(bank.cell, m7[0][0].stubs[0], m7[-1][0].stubs[0])
+    join(bank.cell, m7[0][0].stubs[1], m7[-1][0].stubs[1])
 
     # connect y7 to MCY
     x, y = pad(m7[-1][0], 1)
@@ -557,13 +440,13 @@ def draw_numpix_bias(layout):
     # Lift the MNF gate contact clear of the widened series pads.
     x_rst = nf[1].gates[0].center().x
     centre = nf[0].active.top + 0.37
-    bank.rect("poly", nf[0].gates[0].left, nf[0].gates[0].top, nf[2].gates[0].right, centre + 0.15)
-    bank.poly_contact(x_rst, centre)
+    rect(bank.cell, "poly", nf[0].gates[0].left, nf[0].gates[0].top, nf[2].gates[0].right, centre + 0.15)
+    poly_contact(bank.cell, x_rst, centre, 0.26)
     bank.riser(x_rst, centre, rst_track)
     comb = row3 + 1.25
     for index in (1, 3, 5):
-        bank.via(pad(ci, index)[0], comb)
-    bank.wire("m2", [(pad(ci, 1)[0], comb), (pad(ci, 5)[0], comb)])
+        via(bank.cell, pad(ci, index)[0], comb, top_pad=0.29)
+    wire(bank.cell, "m2", [(pad(ci, 1)[0], comb), (pad(ci, 5)[0], comb)])
     bank.riser(pad(ci, 1)[0], comb, rst_track)
     centre = bank.gate_below(cr, cr.gates[0].center().x)
     bank.riser(cr.gates[0].center().x, rst_track, centre)
@@ -604,35 +487,35 @@ def draw_numpix_bias(layout):
     level = vbf.active.top + 0.35
     bank.stub(pad(vbf, 0)[0], level, pad(vbf, 2)[0])
     for index in (0, 2):
-        box = vbf.pads[index]
-        bank.rect("m1", box.left, box.top, box.right, level)
+        box = vbf.stubs[index]
+        rect(bank.cell, "m1", box.left, box.top, box.right, level)
     bank.riser(pad(vbf, 0)[0], level, supply)
 
     # route vfb: MCI gates, M7 gates, MOD drain, MOB drain
     x_ci = 35.95
     centre = bank.gate_above(ci, x_ci)
-    bank.rect("poly", ci.gates[-1].right - 0.1, centre - 0.15, x_ci, centre + 0.15)
+    rect(bank.cell, "poly", ci.gates[-1].right - 0.1, centre - 0.15, x_ci, centre + 0.15)
     vfb_level = bank.between(m7, 2, m7[0][0].gates[0].center().x)
-    bank.via(x_ci, centre)
-    bank.via(m7[0][0].gates[0].center().x, vfb_level)
-    bank.wire("m2", [(x_ci, centre), (x_ci, vfb_level), (m7[0][0].gates[0].center().x, vfb_level)])
+    via(bank.cell, x_ci, centre, top_pad=0.29)
+    via(bank.cell, m7[0][0].gates[0].center().x, vfb_level, top_pad=0.29)
+    wire(bank.cell, "m2", [(x_ci, centre), (x_ci, vfb_level), (m7[0][0].gates[0].center().x, vfb_level)])
     x_vfb = pad(mob, 1)[0]
     x, y = pad(od[1][0], 1)
     bank.stub(x, y, x_vfb)
-    bank.via(x_vfb, vfb_level)
+    via(bank.cell, x_vfb, vfb_level, top_pad=0.29)
     bank.riser(x_vfb, y, pad(mob, 1)[1])
-    bank.wire("m2", [(x_ci, vfb_level), (x_vfb, vfb_level), (x_vfb, y)])
-    bank.via(x_vfb, y)
+    wire(bank.cell, "m2", [(x_ci, vfb_level), (x_vfb, vfb_level), (x_vfb, y)])
+    via(bank.cell, x_vfb, y, top_pad=0.29)
 
     # route da from the MOC diode to the MOA drain
     x_da = pad(moa, 0)[0]
     centre = bank.between(od, 0, x_da)
     x, y = pad(od[0][0], 1)
-    bank.via(x, y)
-    bank.via(x_da, centre)
-    bank.wire("m2", [(x, y), (x, centre), (x_da, centre)], 0.29)
-    bank.wire("m2", [(x_da, centre), (x_da, pad(moa, 0)[1])])
-    bank.via(x_da, pad(moa, 0)[1])
+    via(bank.cell, x, y, top_pad=0.29)
+    via(bank.cell, x_da, centre, top_pad=0.29)
+    wire(bank.cell, "m2", [(x, y), (x, centre), (x_da, centre)], 0.29)
+    wire(bank.cell, "m2", [(x_da, centre), (x_da, pad(moa, 0)[1])])
+    via(bank.cell, x_da, pad(moa, 0)[1], top_pad=0.29)
 
     # route obr to the MOB gate
     x_mob = mob.gates[0].center().x
@@ -644,19 +527,19 @@ def draw_numpix_bias(layout):
     bias_ref = 17.35
     x, y = pad(gn, 1)
     centre = bank.gate_above(gn, gn.gates[0].center().x)
-    bank.rect("m1", gn.gates[0].center().x, centre - 0.13, gn.pads[1].right, centre + 0.13)
-    bank.rect("m1", gn.pads[1].left, gn.pads[1].top, gn.pads[1].right, centre)
+    rect(bank.cell, "m1", gn.gates[0].center().x, centre - 0.13, gn.stubs[1].right, centre + 0.13)
+    rect(bank.cell, "m1", gn.stubs[1].left, gn.stubs[1].top, gn.stubs[1].right, centre)
     bank.riser(x, y + 0.4, bias_ref)
     x_rn = rn[0][1].gates[0].center().x
     base = rn[0][0].active.bottom - 0.145
-    bank.rect("poly", rn[0][0].gates[0].left, base - 0.15, rn[0][-1].gates[0].right, rn[0][0].gates[0].bottom)
-    bank.poly_contact(x_rn, base)
+    rect(bank.cell, "poly", rn[0][0].gates[0].left, base - 0.15, rn[0][-1].gates[0].right, rn[0][0].gates[0].bottom)
+    poly_contact(bank.cell, x_rn, base, 0.26)
     bank.riser(x_rn, bias_ref, base)
     centre = bank.gate_below(cy, cy.gates[0].center().x)
     x_turn = 37.5
-    bank.via(cy.gates[0].center().x, centre)
-    bank.via(x_turn, bias_ref)
-    bank.wire("m2", [(cy.gates[0].center().x, centre), (x_turn, centre), (x_turn, bias_ref)])
+    via(bank.cell, cy.gates[0].center().x, centre, top_pad=0.29)
+    via(bank.cell, x_turn, bias_ref, top_pad=0.29)
+    wire(bank.cell, "m2", [(cy.gates[0].center().x, centre), (x_turn, centre), (x_turn, bias_ref)])
     bank.stub(x_rn, bias_ref, x_turn)
 
     # route vbn to the MCN gate
@@ -672,12 +555,12 @@ def draw_numpix_bias(layout):
     x_gp = pad(gp, 1)[0]
     bank.riser(x_gp, track_1, gp.active.bottom + 0.5)
     centre = bank.gate_below(gp, gp.gates[0].center().x)
-    bank.rect("m1", gp.gates[0].center().x, centre - 0.13, gp.pads[1].right, centre + 0.13)
-    bank.rect("m1", gp.pads[1].left, centre, gp.pads[1].right, gp.pads[1].bottom)
+    rect(bank.cell, "m1", gp.gates[0].center().x, centre - 0.13, gp.stubs[1].right, centre + 0.13)
+    rect(bank.cell, "m1", gp.stubs[1].left, centre, gp.stubs[1].right, gp.stubs[1].bottom)
     x_rp = rp[0][1].gates[0].center().x
     base = rp[0][0].active.bottom - 0.145
-    bank.rect("poly", rp[0][0].gates[0].left, base - 0.15, rp[0][-1].gates[0].right, rp[0][0].gates[0].bottom)
-    bank.poly_contact(x_rp, base)
+    rect(bank.cell, "poly", rp[0][0].gates[0].left, base - 0.15, rp[0][-1].gates[0].right, rp[0][0].gates[0].bottom)
+    poly_contact(bank.cell, x_rp, base, 0.26)
     bank.riser(x_rp, track_1, base)
     bank.stub(x_gp, track_1, x)
 
@@ -689,13 +572,13 @@ def draw_numpix_bias(layout):
     x_m6 = pad(m56[0][1], 1)[0]
     bank.stub(x_m6, track_3, 43.4)
     bank.riser(x_m6, track_3, pad(m56[0][1], 1)[1])
-    bank.join([m56[0][1].pads[1], m56[-1][1].pads[1]])
+    join(bank.cell, m56[0][1].stubs[1], m56[-1][1].stubs[1])
     x_ls = 38.6
     centre = bank.gate_above(ls, x_ls)
     bank.riser(x_ls, track_3, centre)
     x, y = pad(cl, 1)
-    bank.via(x, y)
-    bank.wire("m2", [(x_ls, centre), (x_ls, y), (x, y)])
+    via(bank.cell, x, y, top_pad=0.29)
+    wire(bank.cell, "m2", [(x_ls, centre), (x_ls, y), (x, y)])
 
     # take vss to the MLS drain from the top M7 dummy
     x, y = pad(ls, 1)
@@ -703,8 +586,8 @@ def draw_numpix_bias(layout):
     bank.riser(41.0, m7_high[1], y)
 
     # join the M5 and M6 columns, tie their sources and dummies to vdd
-    bank.join([m56[0][0].pads[0], m56[-1][0].pads[0]])
-    bank.join([m56[0][0].pads[1], m56[-1][0].pads[1]])
+    join(bank.cell, m56[0][0].stubs[0], m56[-1][0].stubs[0])
+    join(bank.cell, m56[0][0].stubs[1], m56[-1][0].stubs[1])
     for _, level in (m56_low, m56_high):
         bank.stub(left_bus, level, 2.2)
     x, y = pad(m56[4][0], 0)
@@ -716,16 +599,16 @@ def draw_numpix_bias(layout):
     vrst_level = bank.between(m56, 4, x5)
     bank.between(m56, 4, x6, column=1)
     for point in (x5, x6):
-        bank.via(point, vrst_level)
+        via(bank.cell, point, vrst_level, top_pad=0.29)
     x_up, vrst_track = 14.25, well + 6.0
     x, y = pad(mlb, 0)
-    bank.via(x, y)
-    bank.wire("m2", [(x, y), (x, vrst_level), (x_up, vrst_level), (x_up, vrst_track)])
+    via(bank.cell, x, y, top_pad=0.29)
+    wire(bank.cell, "m2", [(x, y), (x, vrst_level), (x_up, vrst_level), (x_up, vrst_track)])
     x_cl = pad(cl, 0)[0]
     centre = bank.gate_above(cl, 30.0)
-    bank.rect("m1", cl.pads[0].left, centre - 0.13, 30.0, centre + 0.13)
-    bank.rect("m1", ls.pads[0].left, ls.pads[0].bottom, cl.pads[0].right, centre)
-    bank.via(x_up, vrst_track)
+    rect(bank.cell, "m1", cl.stubs[0].left, centre - 0.13, 30.0, centre + 0.13)
+    rect(bank.cell, "m1", ls.stubs[0].left, ls.stubs[0].bottom, cl.stubs[0].right, centre)
+    via(bank.cell, x_up, vrst_track, top_pad=0.29)
     bank.stub(x_up, vrst_track, x_cl)
     bank.riser(x_cl, vrst_track, centre)
 
@@ -743,8 +626,8 @@ def draw_numpix_bias(layout):
     # tie the MCP plates to vdd
     level = cp.active.top + 0.25
     bank.stub(pad(cp, 0)[0], level, pad(cp, 2)[0])
-    for box in cp.pads:
-        bank.rect("m1", box.left, box.top, box.right, level)
+    for box in cp.stubs:
+        rect(bank.cell, "m1", box.left, box.top, box.right, level)
     bank.riser(pad(cp, 0)[0], level, supply)
 
     # route bias_p from MRP1 and MGP to the MPB diode and the load gates
@@ -752,81 +635,81 @@ def draw_numpix_bias(layout):
     x_pb = pad(pb, 0)[0]
     level = gp.active.top - 0.3
     bank.riser(x, y, level)
-    bank.via(x_pb, pad(pb, 0)[1])
-    bank.wire("m2", [(x, level), (x_pb, level)])
+    via(bank.cell, x_pb, pad(pb, 0)[1], top_pad=0.29)
+    wire(bank.cell, "m2", [(x, level), (x_pb, level)])
     centre = (mlb.active.top + mot.active.bottom) / 2
-    bank.poly_contact(x_pb, centre)
+    poly_contact(bank.cell, x_pb, centre, 0.26)
     bank.riser(x_pb, pad(pb, 0)[1], centre)
     centre = bank.gate_above(pb, pb.gates[0].center().x)
-    bank.rect("m1", pb.pads[0].left - 0.065, pb.pads[0].bottom, pb.gates[0].center().x + 0.13, centre + 0.13)
-    box = pb.pads[1]
-    bank.rect("m1", box.left, supply, box.right, box.bottom)
+    rect(bank.cell, "m1", pb.stubs[0].left - 0.065, pb.stubs[0].bottom, pb.gates[0].center().x + 0.13, centre + 0.13)
+    box = pb.stubs[1]
+    rect(bank.cell, "m1", box.left, supply, box.right, box.bottom)
 
     # route ot from the pair to the MOT drain
     x, y = pad(moa, 1)
     x_ot, y_ot = pad(mot, 1)
     turn = mlb.active.bottom - 0.5
-    bank.via(x, y)
-    bank.via(x_ot, y_ot)
-    bank.wire("m2", [(x, y), (x, turn), (x_ot, turn), (x_ot, y_ot)])
+    via(bank.cell, x, y, top_pad=0.29)
+    via(bank.cell, x_ot, y_ot, top_pad=0.29)
+    wire(bank.cell, "m2", [(x, y), (x, turn), (x_ot, turn), (x_ot, y_ot)])
 
     # tie the load sources and the pair dummies to vdd
     x, y = pad(mot, 0)
     bank.stub(left_bus, y, x)
     x, y = pad(mlb, 1)
-    bank.wire("m1", [(x, y), (x, top + 0.3), (left_bus, top + 0.3)])
+    wire(bank.cell, "m1", [(x, y), (x, top + 0.3), (left_bus, top + 0.3)])
     for device in (pair_low, pair_high):
         centre = bank.gate_below(device, device.gates[0].center().x)
-        for box in device.pads:
-            bank.rect("m1", box.left, supply, box.right, box.bottom)
-        bank.rect("m1", device.pads[0].left, centre - 0.13, device.pads[1].right, centre + 0.13)
+        for box in device.stubs:
+            rect(bank.cell, "m1", box.left, supply, box.right, box.bottom)
+        rect(bank.cell, "m1", device.stubs[0].left, centre - 0.13, device.stubs[1].right, centre + 0.13)
 
     # close the iref_db diode and take it to the bottom edge
     x, y = pad(db, 1)
     centre = bank.gate_below(db, x)
-    bank.rect("m1", db.pads[1].left, centre, db.pads[1].right, db.pads[1].bottom)
-    bank.via(x, y + 0.1)
-    bank.wire("m2", [(x, y + 0.1), (x, 0.1)])
+    rect(bank.cell, "m1", db.stubs[1].left, centre, db.stubs[1].right, db.stubs[1].bottom)
+    via(bank.cell, x, y + 0.1, top_pad=0.29)
+    wire(bank.cell, "m2", [(x, y + 0.1), (x, 0.1)])
 
     # place the yr capacitor over the M7 copies, bottom plate to the vss strap
     x_cap, y_cap, island = 39.6, 18.2, (43.4, 21.0)
     mim = layout.create_cell("cmim", "SG13_dev", {"w": "2u", "l": "2u"})
     bank.cell.insert(pya.DCellInstArray(mim.cell_index(), pya.DTrans(x_cap, y_cap)))
     via(bank.cell, right_bus, y_cap - 0.2, "m2", "m5")
-    bank.rect("m5", x_cap + 2.0, y_cap - 0.5, right_bus + 0.19, y_cap + 0.1)
+    rect(bank.cell, "m5", x_cap + 2.0, y_cap - 0.5, right_bus + 0.19, y_cap + 0.1)
 
     # lift yr to the top plate through a Metal5 island on its riser
     via(bank.cell, *island, "m2", "m5")
-    bank.square("m5", *island, 0.62)
-    bank.square("tv1", *island, 0.42)
-    bank.rect("tm1", x_cap + 0.37, y_cap + 0.37, island[0] + 0.82, island[1] + 0.82)
+    square(bank.cell, "m5", *island, 0.62)
+    square(bank.cell, "tv1", *island, 0.42)
+    rect(bank.cell, "tm1", x_cap + 0.37, y_cap + 0.37, island[0] + 0.82, island[1] + 0.82)
 
     # bring the signal ports to the bottom and top edges on metal 2
-    bank.label("m2", "iref_db", x, 0.1)
+    label(bank.cell, "m2", "iref_db", x, 0.1)
     for name, column, level in (("iref_rst", 8.0, rst_track), ("iref_bias", 20.0, bias_ref)):
-        bank.via(column, level)
-        bank.wire("m2", [(column, level), (column, 0.1)])
-        bank.label("m2", name, column, 0.1)
-    bank.wire("m2", [(x_vbn, centre_vbn), (x_vbn, 0.1)])
-    bank.label("m2", "vbn", x_vbn, 0.1)
-    bank.wire("m2", [(x_vfb, vfb_level), (x_vfb, 0.1)])
-    bank.label("m2", "vfb", x_vfb, 0.1)
-    bank.via(20.0, track_2)
-    bank.wire("m2", [(20.0, track_2), (20.0, edge - 0.1)])
-    bank.label("m2", "vbp", 20.0, edge - 0.1)
+        via(bank.cell, column, level, top_pad=0.29)
+        wire(bank.cell, "m2", [(column, level), (column, 0.1)])
+        label(bank.cell, "m2", name, column, 0.1)
+    wire(bank.cell, "m2", [(x_vbn, centre_vbn), (x_vbn, 0.1)])
+    label(bank.cell, "m2", "vbn", x_vbn, 0.1)
+    wire(bank.cell, "m2", [(x_vfb, vfb_level), (x_vfb, 0.1)])
+    label(bank.cell, "m2", "vfb", x_vfb, 0.1)
+    via(bank.cell, 20.0, track_2, top_pad=0.29)
+    wire(bank.cell, "m2", [(20.0, track_2), (20.0, edge - 0.1)])
+    label(bank.cell, "m2", "vbp", 20.0, edge - 0.1)
     x, y = pad(mlb, 0)
-    bank.wire("m2", [(x, y), (x, edge - 0.1)])
-    bank.label("m2", "vrst", x, edge - 0.1)
+    wire(bank.cell, "m2", [(x, y), (x, edge - 0.1)])
+    label(bank.cell, "m2", "vrst", x, edge - 0.1)
 
     # strap the side ties on metal 2
     for column in (left_bus, right_bus):
         for low, high, name in ((0.3, well - 0.6, "vss"), (well + 0.65, top + 0.4, "vdd")):
-            bank.rect("m2", column - 0.3, low, column + 0.3, high)
+            rect(bank.cell, "m2", column - 0.3, low, column + 0.3, high)
             level = low + 0.3
             while level < high - 0.2:
-                bank.square("v1", column, level, 0.19)
+                square(bank.cell, "v1", column, level, 0.19)
                 level += 1.0
-            bank.label("m2", name, column, low + 0.2)
+            label(bank.cell, "m2", name, column, low + 0.2)
 
     return bank.cell
 
@@ -838,12 +721,12 @@ def draw_numpix_amp(layout):
     # Draw MIB as two rows of four 0.2/2 um fingers on one vbp poly bar
     row_a, row_b, head = 0.97, 1.71, 0.31
     rect(cell, "nwell", 0, 0, width, 2.98)
-    tie(cell, 0.24, 0.24, width - 0.24, 0.54, substrate=False)
-    tie(cell, 0.24, 2.44, width - 0.24, 2.74, substrate=False)
+    tap(cell, 0.24, 0.24, width - 0.24, 0.54)
+    tap(cell, 0.24, 2.44, width - 0.24, 2.74)
     rect(cell, "m1", 0, 0.24, width, 0.54)
     rect(cell, "m1", 0, 2.44, width, 2.74)
-    place(cell, "pmos", 0.8, 2, head, row_a, ng=4)
-    place(cell, "pmos", 0.8, 2, head, row_b, ng=4)
+    Device(cell, "pmos", head, row_a, 0.8, 2, ng=4)
+    Device(cell, "pmos", head, row_b, 0.8, 2, ng=4)
     rect(cell, "poly", head + 0.37, row_a + 0.37, head + 9.69, row_b - 0.07)
     for finger in range(5):
         x = head + finger * 2.44 + 0.07
@@ -863,13 +746,13 @@ def draw_numpix_amp(layout):
     centres.append(centres[-1] + 0.9)
     lengths = [8, 8, 8, 8, 8, 9, 9]
     rail_top = centres[-1] + 0.515
-    tie(cell, 0.2, rail_bottom, width - 0.2, rail_bottom + 0.3, substrate=True)
-    tie(cell, 0.2, rail_top, width - 0.2, rail_top + 0.3, substrate=True)
+    tap(cell, 0.2, rail_bottom, width - 0.2, rail_bottom + 0.3, substrate=True)
+    tap(cell, 0.2, rail_top, width - 0.2, rail_top + 0.3, substrate=True)
     rect(cell, "m1", 0, rail_bottom, width, rail_bottom + 0.3)
     rect(cell, "m1", 0, rail_top, width, rail_top + 0.3)
     rect(cell, "m1", 0, rail_bottom, 0.19, rail_top + 0.3)
     for centre, length in zip(centres, lengths):
-        place(cell, "nmos", 0.15, length, left, centre - 0.15)
+        Device(cell, "nmos", left, centre - 0.15, 0.15, length)
 
     # Join the stack gates into one s1 plate, contacted above M2
     rect(cell, "poly", left + 0.37, centres[1] - 0.255, left + 8.37, centres[5] + 0.455)
@@ -909,9 +792,9 @@ def draw_numpix_amp(layout):
     y_m1 = y_dev + 0.1
     top = y_m1 + 1.64
     rect(cell, "nwell", x_m4 - 0.31, rail_top + 0.54, x_m1 + 1.39, top)
-    place(cell, "pmos", 2, 0.4, x_m4, y_dev, upright=True)
-    place(cell, "pmos", 0.5, 0.3, x_m1, y_m1)
-    tie(cell, x_m1 + 0.85, y_m1 + 0.98, x_m1 + 1.15, y_m1 + 1.4, substrate=False)
+    Device(cell, "pmos", x_m4, y_dev, 2, 0.4, upright=True)
+    Device(cell, "pmos", x_m1, y_m1, 0.5, 0.3)
+    tap(cell, x_m1 + 0.85, y_m1 + 0.98, x_m1 + 1.15, y_m1 + 1.4)
 
     # Contact M4's gate (m) at its left end
     gate_y = y_dev + 0.54
@@ -947,7 +830,7 @@ def draw_numpix_amp(layout):
 
     # Place M8 level with M4's upper head and join their drains (outa)
     x_m8, y_m8 = 0.9, y_dev + 0.78
-    place(cell, "nmos", 0.3, 4, x_m8, y_m8)
+    Device(cell, "nmos", x_m8, y_m8, 0.3, 4)
     rect(cell, "m1", x_m8 + 0.07, rail_top + 0.3, x_m8 + 0.23, y_m8 + 0.3)
     rect(cell, "poly", x_m8 + 2.19, y_m8 - 0.37, x_m8 + 2.49, y_m8 - 0.07)
     rect(cell, "cont", x_m8 + 2.26, y_m8 - 0.30, x_m8 + 2.42, y_m8 - 0.14)
@@ -980,9 +863,9 @@ def draw_numpix_rst(layout):
     x_m6, y_m6 = x_p + 0.69, in_y - 1.09
     width = x_p + 1.42
     rect(cell, "nwell", x_p - 0.31, 0, width, top)
-    place(cell, "pmos", 0.15, 10, x_p, y_m5, upright=True)
-    place(cell, "pmos", 0.15, 0.5, x_m6, y_m6, upright=True)
-    tie(cell, x_p + 0.71, 0.24, x_p + 1.01, 0.69, substrate=False)
+    Device(cell, "pmos", x_p, y_m5, 0.15, 10, upright=True)
+    Device(cell, "pmos", x_m6, y_m6, 0.15, 0.5, upright=True)
+    tap(cell, x_p + 0.71, 0.24, x_p + 1.01, 0.69)
     rect(cell, "m1", 0, 0.24, width, 0.54)
     rect(cell, "m1", x_p + 0.02, y_m5 + 10.51, x_m6 + 0.28, y_m5 + 10.67)
     rect(cell, "m1", x_m6 + 0.02, y_m6 + 0.07, x_m6 + 0.28, y_m5 + 10.67)
@@ -997,8 +880,8 @@ def draw_numpix_rst(layout):
 
     # Stand M7 between the cell edge and the well, drain on the in row
     x_m7, y_m7 = 0.5, in_y - 1.59
-    place(cell, "nmos", 0.15, 1, x_m7, y_m7, upright=True)
-    tie(cell, 0.2, 3.22, 0.85, 3.67, substrate=True)
+    Device(cell, "nmos", x_m7, y_m7, 0.15, 1, upright=True)
+    tap(cell, 0.2, 3.22, 0.85, 3.67, substrate=True)
     rect(cell, "m1", 0, 3.22, 0.85, 3.52)
 
     # Take M7's gate (vfb) down to the bottom edge
@@ -1059,7 +942,7 @@ def draw_numpix_gain2(layout):
     width = 12.45
 
     # lay the substrate rail
-    ptap(cell, 0.3, 0.15, width - 0.3, 0.45)
+    tap(cell, 0.3, 0.15, width - 0.3, 0.45, substrate=True)
     rect(cell, "m1", 0, 0.15, width, 0.45)
 
     # stack the restorer bias sink MIS
@@ -1094,7 +977,7 @@ def draw_numpix_gain2(layout):
     vss_x = mlim[0].stubs[1].center().x
     via(cell, vss_x, mlim[0].active.center().y)
     via(cell, vss_x, 0.3)
-    vwire(cell, "m2", vss_x, 0.3, mlim[0].active.center().y)
+    wire(cell, "m2", [(vss_x, 0.3), (vss_x, mlim[0].active.center().y)], 0.2)
 
     # place M21, the restorer string and M12
     row = bar + 0.83
@@ -1157,7 +1040,7 @@ def draw_numpix_gain2(layout):
     source = m12.stubs[0]
     via(cell, source.center().x, row + 0.27)
     via(cell, mlim[0].stubs[0].center().x, row + 0.27)
-    hwire(cell, "m2", source.center().x, mlim[0].stubs[0].center().x, row + 0.27)
+    wire(cell, "m2", [(source.center().x, row + 0.27), (mlim[0].stubs[0].center().x, row + 0.27)], 0.2)
 
     # open an n-well pocket over the restorer
     well = mlim[-1].active.top + 0.31
@@ -1198,7 +1081,7 @@ def draw_numpix_gain2(layout):
     w2_y = pair.stubs[1].top + 0.29
     w2 = m21.stubs[1]
     via(cell, w2.center().x, row + 0.49)
-    vwire(cell, "m2", w2.center().x, row + 0.49, w2_y + 0.08)
+    wire(cell, "m2", [(w2.center().x, row + 0.49), (w2.center().x, w2_y + 0.08)], 0.2)
     via(cell, w2.center().x, w2_y + 0.08)
     extend(cell, pair.stubs[1], w2_y + 0.16)
     rect(cell, "m1", w2.center().x - 0.155, w2_y, pair.stubs[1].right, w2_y + 0.16)
@@ -1210,9 +1093,9 @@ def draw_numpix_gain2(layout):
     gr_y = well - 0.05
     drain = mpr.stubs[0].center()
     via(cell, gr_x, row + 0.54)
-    vwire(cell, "m2", gr_x, row + 0.54, gr_y)
-    hwire(cell, "m2", drain.x, gr_x, gr_y)
-    vwire(cell, "m2", drain.x, gr_y, drain.y)
+    wire(cell, "m2", [(gr_x, row + 0.54), (gr_x, gr_y)], 0.2)
+    wire(cell, "m2", [(drain.x, gr_y), (gr_x, gr_y)], 0.2)
+    wire(cell, "m2", [(drain.x, gr_y), (drain.x, drain.y)], 0.2)
     via(cell, drain.x, drain.y)
     rect(cell, "poly", floor_gate.left, floor_gate.top - 0.05, floor_gate.right, mpr.gates[0].bottom + 0.05)
 
@@ -1228,13 +1111,13 @@ def draw_numpix_gain2(layout):
     w = m17[-1].stubs[1]
     w_y = mlim[-1].active.top + 0.26
     via(cell, w.center().x, w.center().y)
-    vwire(cell, "m2", w.center().x, w.center().y, w_y)
+    wire(cell, "m2", [(w.center().x, w.center().y), (w.center().x, w_y)], 0.2)
     via(cell, w.center().x, w_y)
     drain = m16.stubs[1]
-    hwire(cell, "m1", drain.center().x, w.center().x, w_y, width=0.16)
+    wire(cell, "m1", [(drain.center().x, w_y), (w.center().x, w_y)], 0.16)
     via(cell, drain.center().x, w_y)
     via(cell, drain.center().x, drain.center().y)
-    vwire(cell, "m2", drain.center().x, drain.center().y, w_y)
+    wire(cell, "m2", [(drain.center().x, drain.center().y), (drain.center().x, w_y)], 0.2)
     top = pair.stubs[0].top + 0.18
     gate_contacts(cell, inverter_gate, top, limit=1)
     via(cell, drain.center().x, top + 0.08)
@@ -1244,7 +1127,7 @@ def draw_numpix_gain2(layout):
     tap_y = contact_y + 0.44
     limit_y = tap_y + 0.65
     rect(cell, "nwell", 0, well, width, limit_y + 1.35)
-    strip_tap(cell, 0.5, tap_y, width - 0.5, tap_y + 0.3)
+    tap(cell, 0.5, tap_y, width - 0.5, tap_y + 0.3)
     rect(cell, "m1", 0, tap_y, width, tap_y + 0.3)
     port(cell, "m1", "vdd", width - 0.3, tap_y, width, tap_y + 0.3)
     port(cell, "m1", "vss", width - 0.3, 0.15, width, 0.45)
@@ -1252,7 +1135,7 @@ def draw_numpix_gain2(layout):
     riser = 6.1
     via(cell, riser, vdd_y + 0.08)
     via(cell, riser, tap_y + 0.15)
-    vwire(cell, "m2", riser, vdd_y + 0.08, tap_y + 0.15)
+    wire(cell, "m2", [(riser, vdd_y + 0.08), (riser, tap_y + 0.15)], 0.2)
 
     # cover the pocket with one implant
     rect(cell, "psd", 0.17, matched - 0.3, 6.57, pair_y + 0.6)
@@ -1264,7 +1147,7 @@ def draw_numpix_gain2(layout):
     pads = [gate_contacts(cell, gate, top) for gate in m20l.gates + mpd.gates]
     rect(cell, "m1", pads[0][0], top, pads[-1][1], top + 0.16)
     via(cell, pd_x, top + 0.08)
-    vwire(cell, "m2", pd_x, pd.center().y, top + 0.08)
+    wire(cell, "m2", [(pd_x, pd.center().y), (pd_x, top + 0.08)], 0.2)
     for stub in mpd.stubs[1::2]:
         extend(cell, stub, top + 0.16)
     for stub in m20l.stubs[0::2] + mpd.stubs[0::2]:
@@ -1276,8 +1159,8 @@ def draw_numpix_gain2(layout):
     via(cell, source.center().x, n20_y)
     for stub in m20l.stubs[1::2]:
         via(cell, stub.center().x, limit_y + 0.4)
-    vwire(cell, "m2", source.center().x, n20_y, limit_y + 0.4)
-    hwire(cell, "m2", m20l.stubs[1].center().x, m20l.stubs[-2].center().x, limit_y + 0.4, width=0.32)
+    wire(cell, "m2", [(source.center().x, n20_y), (source.center().x, limit_y + 0.4)], 0.2)
+    wire(cell, "m2", [(m20l.stubs[1].center().x, limit_y + 0.4), (m20l.stubs[-2].center().x, limit_y + 0.4)], 0.32)
 
     return cell
 
@@ -1287,7 +1170,7 @@ def draw_numpix_disc(layout):
     width = 9.5
 
     # lay the substrate rail
-    ptap(cell, 0.3, 0.15, width - 0.3, 0.45)
+    tap(cell, 0.3, 0.15, width - 0.3, 0.45, substrate=True)
     rect(cell, "m1", 0, 0.15, width, 0.45)
 
     # stack M15b, M15a and M15H on one vdb gate
@@ -1351,7 +1234,7 @@ def draw_numpix_disc(layout):
     port(cell, "m2", "outd", 0, row + 0.475, 0.3, row + 0.675)
 
     # lay the well tie and tie the dummies to vdd
-    strip_tap(cell, well + 0.24, tap_y, width - 0.5, tap_y + 0.3)
+    tap(cell, well + 0.24, tap_y, width - 0.5, tap_y + 0.3)
     rect(cell, "m1", 0, tap_y, width, tap_y + 0.3)
     port(cell, "m1", "vdd", width - 0.3, tap_y, width, tap_y + 0.3)
     port(cell, "m1", "vss", width - 0.3, 0.15, width, 0.45)

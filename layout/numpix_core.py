@@ -21,6 +21,9 @@ IN_Y, HEIGHT = 11.35, 11.94
 # two cells abut with their outb ports and rails in line.
 MATCHED_Y = 5.78
 
+# Stripe pitches in the bank's stacks: beside a gate contact, between plain stripes, to a dummy
+CONTACT_PITCH, TIGHT_PITCH, DUMMY_PITCH = 0.6, 0.51, 0.7
+
 
 def rect(cell, layer, x1, y1, x2, y2):
     layout = cell.layout()
@@ -108,7 +111,7 @@ def via(cell, x, y, lower="m1", upper="m2", pad=0.31, top_pad=None):
 
 
 def tap(cell, x1, y1, x2, y2, substrate=False):
-    """Contacted active strip along its longer side; substrate ties get pSD, wells are drawn by the caller."""
+    """Contacted active strip along its longer side. Substrate ties get pSD, wells are drawn by the caller."""
     rect(cell, "activ", x1, y1, x2, y2)
     if substrate:
         rect(cell, "psd", x1 - 0.03, y1 - 0.03, x2 + 0.03, y2 + 0.03)
@@ -166,11 +169,6 @@ def wire(cell, layer, points, width=None):
     index = cell.layout().layer(*LAYERS[layer])
     path = pya.DPath([pya.DPoint(x, y) for x, y in points], width, width / 2, width / 2)
     cell.shapes(index).insert(path.polygon())
-
-
-CONTACT_PITCH = 0.6
-TIGHT_PITCH = 0.51
-DUMMY_PITCH = 0.7
 
 
 class Bank:
@@ -242,14 +240,16 @@ class Bank:
     def gate_below(self, device, x):
         centre = device.active.bottom - 0.22
         gates = device.gates
-        rect(self.cell, "poly", gates[0].left, centre - 0.15, gates[-1].right, max(gates[0].bottom, centre + 0.15))
+        rect(self.cell, "poly", gates[0].left, centre - 0.15, gates[-1].right,
+             max(gates[0].bottom, centre + 0.15))
         poly_contact(self.cell, x, centre, 0.26)
         return centre
 
     def gate_above(self, device, x):
         centre = device.active.top + 0.22
         gates = device.gates
-        rect(self.cell, "poly", gates[0].left, min(gates[0].top, centre - 0.15), gates[-1].right, centre + 0.15)
+        rect(self.cell, "poly", gates[0].left, min(gates[0].top, centre - 0.15), gates[-1].right,
+             centre + 0.15)
         poly_contact(self.cell, x, centre, 0.26)
         return centre
 
@@ -532,7 +532,8 @@ def draw_numpix_bias(layout):
     bank.riser(x, y + 0.4, bias_ref)
     x_rn = rn[0][1].gates[0].center().x
     base = rn[0][0].active.bottom - 0.145
-    rect(bank.cell, "poly", rn[0][0].gates[0].left, base - 0.15, rn[0][-1].gates[0].right, rn[0][0].gates[0].bottom)
+    rect(bank.cell, "poly", rn[0][0].gates[0].left, base - 0.15, rn[0][-1].gates[0].right,
+         rn[0][0].gates[0].bottom)
     poly_contact(bank.cell, x_rn, base, 0.26)
     bank.riser(x_rn, bias_ref, base)
     centre = bank.gate_below(cy, cy.gates[0].center().x)
@@ -559,7 +560,8 @@ def draw_numpix_bias(layout):
     rect(bank.cell, "m1", gp.stubs[1].left, centre, gp.stubs[1].right, gp.stubs[1].bottom)
     x_rp = rp[0][1].gates[0].center().x
     base = rp[0][0].active.bottom - 0.145
-    rect(bank.cell, "poly", rp[0][0].gates[0].left, base - 0.15, rp[0][-1].gates[0].right, rp[0][0].gates[0].bottom)
+    rect(bank.cell, "poly", rp[0][0].gates[0].left, base - 0.15, rp[0][-1].gates[0].right,
+         rp[0][0].gates[0].bottom)
     poly_contact(bank.cell, x_rp, base, 0.26)
     bank.riser(x_rp, track_1, base)
     bank.stub(x_gp, track_1, x)
@@ -641,7 +643,8 @@ def draw_numpix_bias(layout):
     poly_contact(bank.cell, x_pb, centre, 0.26)
     bank.riser(x_pb, pad(pb, 0)[1], centre)
     centre = bank.gate_above(pb, pb.gates[0].center().x)
-    rect(bank.cell, "m1", pb.stubs[0].left - 0.065, pb.stubs[0].bottom, pb.gates[0].center().x + 0.13, centre + 0.13)
+    rect(bank.cell, "m1", pb.stubs[0].left - 0.065, pb.stubs[0].bottom, pb.gates[0].center().x + 0.13,
+         centre + 0.13)
     box = pb.stubs[1]
     rect(bank.cell, "m1", box.left, supply, box.right, box.bottom)
 
@@ -902,7 +905,8 @@ def draw_numpix_rst(layout):
     # the drawn form of the schematic's CF, so move this offset only with the extraction at hand.
     outa_x, outa_y = width - 0.115, in_y - 0.7
     via(cell, x_m7 + 0.15, y_m7 + 0.15, top_pad=0.29)
-    wire(cell, "m2", [(x_m7 + 0.15, y_m7 + 0.15), (x_m7 + 0.15, outa_y), (outa_x, outa_y), (outa_x, top - 0.1)], 0.2)
+    wire(cell, "m2", [(x_m7 + 0.15, y_m7 + 0.15), (x_m7 + 0.15, outa_y), (outa_x, outa_y),
+                      (outa_x, top - 0.1)], 0.2)
 
     # Ports
     port(cell, "m2", "in", 0, in_y - 0.1, 0.2, in_y + 0.1)
@@ -1160,7 +1164,8 @@ def draw_numpix_gain2(layout):
     for stub in m20l.stubs[1::2]:
         via(cell, stub.center().x, limit_y + 0.4)
     wire(cell, "m2", [(source.center().x, n20_y), (source.center().x, limit_y + 0.4)], 0.2)
-    wire(cell, "m2", [(m20l.stubs[1].center().x, limit_y + 0.4), (m20l.stubs[-2].center().x, limit_y + 0.4)], 0.32)
+    wire(cell, "m2", [(m20l.stubs[1].center().x, limit_y + 0.4), (m20l.stubs[-2].center().x, limit_y + 0.4)],
+         0.32)
 
     return cell
 
@@ -1249,10 +1254,15 @@ def draw_numpix_disc(layout):
     return cell
 
 
+BLOCKS = (draw_numpix_bias, draw_numpix_amp, draw_numpix_rst, draw_numpix_inj,
+          draw_numpix_gain2, draw_numpix_disc)
+
+
 def load_inverter(layout):
     """Copy the kit's sg13g2_inv_1 layout into this layout."""
     library = pya.Layout()
-    library.read(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"))
+    library.read(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "gds",
+                              "sg13g2_stdcell.gds"))
     cell = layout.create_cell("sg13g2_inv_1")
     cell.copy_tree(library.cell("sg13g2_inv_1"))
     return cell
@@ -1260,8 +1270,7 @@ def load_inverter(layout):
 
 def draw_numpix_core(layout):
     cell = layout.create_cell("numpix_core")
-    draws = (draw_numpix_bias, draw_numpix_amp, draw_numpix_rst, draw_numpix_inj, draw_numpix_gain2, draw_numpix_disc)
-    blocks = {draw.__name__[len("draw_numpix_"):]: draw(layout) for draw in draws}
+    blocks = {draw.__name__[len("draw_numpix_"):]: draw(layout) for draw in BLOCKS}
     inverter = load_inverter(layout)
 
     def put(block, x, y):
@@ -1410,9 +1419,9 @@ if __name__ == "__main__":
     layout.technology_name = "sg13g2"
     draw_numpix_core(layout)
     os.makedirs("build/gds", exist_ok=True)
-    for name in ("numpix_core", "numpix_bias", "numpix_amp", "numpix_rst", "numpix_inj", "numpix_gain2", "numpix_disc"):
+    for name in ["numpix_core"] + [draw.__name__[len("draw_"):] for draw in BLOCKS]:
         cell = layout.cell(name)
         path = f"build/gds/{name}.gds"
         cell.write(path)
         box = cell.dbbox()
-        print(f"wrote {path}: {box.width():.2f} x {box.height():.2f} um from ({box.left:.2f}, {box.bottom:.2f})")
+        print(f"wrote {path}: {box.width():.2f} x {box.height():.2f} um, {box.width() * box.height():.1f} um2")

@@ -1278,15 +1278,16 @@ def draw_numpix_core(layout):
 
     # set the floorplan
     # The bank sits on the left. The pixel cluster has the amplifier and reset cells in its lower
-    # row and the discriminator and stage 2 above them. Bias lines run on metal 3 over the bank's
-    # top and bottom rows and on metal 4 down the gap between the bank and the cluster.
-    vdd_x = 45.5
+    # row and the discriminator and stage 2 above them, high enough for the injection cell to fit
+    # under stage 2's right end. Bias lines run on metal 3 over the bank's top and bottom rows and
+    # on metal 4 down the gap between the bank and the cluster.
+    vdd_x, vss_x = 45.0, 45.65
     vbp_x, vrst_x, vbn_x, vdb_x = 45.2, 45.75, 46.3, 46.85
     disc_x = 46.0
     gain2_x = disc_x + 9.5
-    amp_x = gain2_x + 1.75
+    amp_x = gain2_x - 1.12
     rst_x = amp_x + 10.7
-    upper = HEIGHT + 0.9
+    upper = HEIGHT + 4.06
     inv1_x, inv_y = disc_x + 0.3, upper + 7.6
     inv2_x = inv1_x + 1.44
 
@@ -1312,13 +1313,13 @@ def draw_numpix_core(layout):
     wire(cell, "m2", [(gain2_outa, outa_y), (gain2_outa, upper + 0.1)], 0.2)
     wire(cell, "m2", [(amp_outa, HEIGHT - 0.1), (amp_outa, outa_y)], 0.2)
 
-    # take the reset cell's outa up past the injection cell and over stage 2 to its outa line
+    # take the reset cell's outa up past the injection cell and over it to stage 2's outa line
     # This keeps outa from crossing in anywhere outside the reset cell, whose drawn coupling is C_f.
-    over_y = upper + 2.96
+    over_y = upper - 0.3
     wire(cell, "m2", [(rst_outa, HEIGHT - 0.1), (rst_outa, over_y)], 0.2)
-    via(cell, rst_outa, over_y, "m2", "m3")
+    via(cell, rst_outa - 0.05, over_y, "m2", "m3")
     via(cell, gain2_outa, over_y, "m2", "m3")
-    wire(cell, "m3", [(rst_outa, over_y), (gain2_outa, over_y)], 0.2)
+    wire(cell, "m3", [(rst_outa - 0.05, over_y), (gain2_outa, over_y)], 0.2)
 
     # bring vbp from the bank's top row down the gap to the amplifier
     amp_edge = amp_x + 0.2
@@ -1354,7 +1355,7 @@ def draw_numpix_core(layout):
     via(cell, rst_x + 1.2, 0.3, "m2", "m3")
 
     # bring iref_db to the threshold inputs of the discriminator and stage 2
-    vdb_y = 12.2
+    vdb_y = outa_y + 1.0
     via(cell, 10.53, 0.5, "m2", "m3")
     wire(cell, "m3", [(10.53, 0.5), (10.53, 2.7), (vdb_x, 2.7)], 0.2)
     via(cell, vdb_x, 2.7, "m3", "m4")
@@ -1378,10 +1379,13 @@ def draw_numpix_core(layout):
     via(cell, hitb_x, hop_y, "m1", "m3")
     via(cell, inv2_x + 0.47, pin_y, "m1", "m3")
 
-    # tie vss rails straight to the bank's side tie
+    # tie the vss rails to the bank's side tie, the inverters' rail through a metal 3 column
     rect(cell, "m1", 44.2, 3.22, amp_x, 3.52)
     rect(cell, "m1", 44.2, upper + 0.15, disc_x, upper + 0.45)
-    rect(cell, "m1", 44.2, inv_y - 0.22, inv1_x, inv_y + 0.22)
+    rect(cell, "m1", vss_x - 0.155, inv_y - 0.22, inv1_x, inv_y + 0.22)
+    via(cell, vss_x, upper + 0.3, "m1", "m3")
+    via(cell, vss_x, inv_y, "m1", "m3")
+    wire(cell, "m3", [(vss_x, upper + 0.3), (vss_x, inv_y)], 0.2)
 
     # tie vdd: a trunk from the amplifier rail and a jumper over the discriminator meet the
     # inverters' rail, which runs on to the bank's side tie

@@ -1304,7 +1304,7 @@ def draw_numpix_core(layout):
     # join in to the injection capacitor
     wire(cell, "m2", [(rst_x + 1.17, IN_Y), (rst_x + 1.17, HEIGHT + 0.1)], 0.2)
 
-    # join outa from the amplifier to stage 2, 1 um clear of the in row
+    # join outa from the amplifier to stage 2
     outa_y = 12.5
     gain2_outa, amp_outa, rst_outa = gain2_x + 4.95, amp_x + 5.43, rst_x + 2.755
     for x in (gain2_outa, amp_outa):
@@ -1379,7 +1379,8 @@ def draw_numpix_core(layout):
     via(cell, hitb_x, hop_y, "m1", "m3")
     via(cell, inv2_x + 0.47, pin_y, "m1", "m3")
 
-    # tie the vss rails to the bank's side tie, the inverters' rail through a metal 3 column
+    # tie the vss rails to the bank's side tie
+    # The inverters' rail lies level with the bank's vdd tie, so it drops to the discriminator's rail on metal 3.
     rect(cell, "m1", 44.2, 3.22, amp_x, 3.52)
     rect(cell, "m1", 44.2, upper + 0.15, disc_x, upper + 0.45)
     rect(cell, "m1", vss_x - 0.155, inv_y - 0.22, inv1_x, inv_y + 0.22)
@@ -1387,8 +1388,8 @@ def draw_numpix_core(layout):
     via(cell, vss_x, inv_y, "m1", "m3")
     wire(cell, "m3", [(vss_x, upper + 0.3), (vss_x, inv_y)], 0.2)
 
-    # tie vdd: a trunk from the amplifier rail and a jumper over the discriminator meet the
-    # inverters' rail, which runs on to the bank's side tie
+    # tie vdd to the bank's side tie along the inverters' rail
+    # A trunk brings up the amplifier rail, and a jumper over the discriminator joins its rail and stage 2's.
     jumper_x = disc_x + 3.6
     rect(cell, "m1", vdd_x - 0.155, 0.24, amp_x, 0.54)
     rect(cell, "m1", 44.2, inv_y + 3.56, jumper_x + 0.155, inv_y + 4.0)

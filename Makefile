@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/numpix.toml
 
-.PHONY: all function deps pytest brackets signoff test layout blocks nodeset loop-hold tolerance crossings sigma-breakdown clean
+.PHONY: all function deps pytest brackets signoff test gds layout blocks nodeset loop-hold tolerance crossings sigma-breakdown clean
 
 all: function
 
@@ -35,13 +35,18 @@ signoff:
 	echo "make: open items (signoff/pending)"; cat signoff/pending; \
 	exit $$status
 
-test: pytest brackets signoff
+test: pytest layout brackets signoff
 
-# Draw the core and write its LVS netlist, the schematics without their estimated wire loads (cwire_)
-layout:
+# Draw the core and write its LVS netlists, the schematics without their estimated wire loads (cwire_)
+gds:
 	mkdir -p build/gds build/lvs
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/numpix_core.py
 	for cell in cells/*.spice; do grep -v '^cwire_' $$cell > build/lvs/$$(basename $$cell); done
+
+# Extract the core and switch on the non-quasi-static model on its long signal-path devices
+layout: gds
+	$(SIGNOFF) extract signoff/numpix_core.toml numpix_core
+	$(PYTHON) layout/extracted_nqs.py build/extracted/numpix_core.spice build/extracted/numpix_core_nqs.spice
 
 # Write the Newton start levels of the benches from the nominal operating points
 nodeset:

@@ -110,14 +110,15 @@ with the fix and the test or run that covers it. "Not run yet" says why.
        (ENC 109 e- at ss_hot).
      - serious
      - Stage 2 AC-coupled from outa, resting at about 5 nA; outa to outb passes 186 kHz to 4.1 MHz at tt.
-     - ENC row at ss_hot: 34.9 e- on the schematic (the extracted layout is pending).
+     - ENC row at ss_hot: 34.9 e- on the schematic; project row core_enc on the extracted core: 37.3 e-.
    * - 16
      - With the non-quasi-static model on M13 and M14 the speed is 195 to 257 ns.
      - serious
      - Stage 2's signal devices are 1 um or shorter. The speed bench starts from a supply ramp, so that the
        non-quasi-static channel charge starts consistent (design notes, failure 28), and runs rfmode=1 on
        M2, M3, M8, MLIM and the M15 sinks.
-     - Speed row at every corner with the non-quasi-static model: 37.5 to 45.2 ns.
+     - Speed row at every corner with the non-quasi-static model: 37.5 to 45.2 ns on the schematic; row
+       core_speed on the extracted core, with the switch on its 17 long signal-path devices: 76.6 to 94.1 ns.
    * - 17
      - IRESET spreads about 40 % from pixel to pixel; with 3 pA of leakage one pixel in 200 sticks with hit
        high.
@@ -176,7 +177,8 @@ with the fix and the test or run that covers it. "Not run yet" says why.
      - moderate
      - Keep the hit-to-in coupling under 4 aF with a shield in the layout, and show three ENC of margin at
        ff, 0 C and 1.32 V with the extracted coupling.
-     - Not run yet: needs the drawn core. The 20 aF case passes at the four sign-off corners.
+     - The drawn core couples less than 1 aF from each of hit, hitb and outd to in (extraction). The
+       20 aF case passes at the four sign-off corners.
    * - 26
      - Second circuit: the threshold sigma budget was not redone at x, where M14 and M16 reach the trip one
        to one; the pair gives 20 to 38 e- before the sinks.

@@ -98,12 +98,16 @@ need about an hour (an estimate; it was not run on 2 cores).
 
 ## Layout of the repository
 
-`cells/` holds one SPICE subcircuit for each block and `numpix_core.spice` above them. `benches/` holds the
-ngspice testbenches, the sensor model (`sensor.spice`), the supply and references (`supply.spice`) and the
-frame that most benches share (`frame.spice`), and
-`benches/blocks/` the block benches, plain ngspice decks that `make blocks` runs with a generated
-`.spiceinit` pointing at the kit. `extract/` is the Python extraction (ENC, threshold, yield, pulses) that
-the benches call, with its tests in `tests/`. `signoff/` holds the two configurations (`numpix.toml` for the
-rows on transistors, `numpix_core.toml` for the drawn core, which has no layout yet), the copies of the
-locked limits and the open list. `runs/` holds the configurations and the script of the recorded runs
-outside CI. `doc/` holds the design notes and the design review.
+`cells/` holds one SPICE subcircuit for each block and `numpix_core.spice` above them; lines named `cwire_`
+are estimated wire loads, which the LVS netlists leave out. `benches/` holds the ngspice testbenches, the
+sensor model (`sensor.spice`), the supply and references (`supply.spice`), the frames that most benches
+share (`frame.spice`, and `powerup.spice` for the benches that start from a supply ramp) and the generated
+Newton start levels (`nodeset.spice`, `nodeset_blocks.spice`). `benches/blocks/` holds the block benches,
+plain ngspice decks that `make blocks` runs with a generated `.spiceinit` pointing at the kit. `layout/`
+holds the KLayout script that draws the core and the script that puts the non-quasi-static switch into the
+extracted netlist. `extract/` is the Python extraction (ENC, threshold, yield, pulses) that the benches call,
+with its tests in `tests/` and the planted faults in `tests/faults/`. `signoff/` holds the two
+configurations (`numpix.toml` for the rows on transistors, which still run on the schematic, and
+`numpix_core.toml` for the drawn core), the copies of the locked limits and the open list. `runs/` holds the
+configurations and scripts of the recorded runs outside CI and the generator of the start levels. `doc/`
+holds the design notes and the design review.

@@ -214,26 +214,73 @@ measurable there. At ss_hot the five largest noise contributors at outb are MIB 
 case of the function bench does not fire at ss_hot and ff_hot at 35 pA, where the threshold is above 360 e-
 (335, 367 and 377 e- at tt, ss_hot and ff_hot, from the threshold bench at 35 pA).
 
+The bank's own loops close inside numpix_bias, so they are shown by a step bench (`bank_loops`) rather
+than a loop-gain probe. Its row takes the overshoot of a current step into vfb, the ringing of a step into
+vrst and the overshoot of gate_r after a 10 % step of iref_rst: 15 % worst (vfb at tt, 10 pA), against
+20 % (a damping of about 0.46).
+
+## Drawn core
+
+`make layout` draws the core with layout/numpix_core.py, one KLayout script that places the kit's PCells
+one at a time and two sg13g2_inv_1 from the kit's library, and wires them on metal 1 to 4 (the MIM
+capacitors use metal 5 and TopMetal1). The bank sits on the left and the pixel cluster on the right: the
+amplifier and the reset cell abut on in, the injection capacitor sits on the reset cell, and the
+discriminator abuts stage 2's left edge so that M14 lines up with M13 and M16. Matched groups (the M2/M3
+stack, M13 and M16, M14, the M7, M5 and M6 copies and the reset mirror units) are rows of equal stripes in
+one orientation with dummies at the ends. In is kept inside the amplifier, reset and injection cells, and
+outd, hitb and hit are about 20 um away from it.
+
+| cell | size (um) | area (um2) |
+|---|---|---|
+| numpix_core | 67.95 x 31.90 | 2168 |
+| pixel cluster without the bank | 21.95 x 27.77 | 610 |
+| numpix_bias | 44.80 x 31.90 | 1429 |
+| numpix_amp | 10.70 x 11.94 | 128 |
+| numpix_gain2 | 12.45 x 11.64 | 145 |
+| numpix_disc | 9.50 x 7.32 | 70 |
+| numpix_rst | 2.87 x 11.94 | 34 |
+| numpix_inj | 2.34 x 3.50 | 8 |
+
+The core is nearly ten times the 15 um pitch, and the pixel cluster alone 2.7 times. signoff/numpix_core.toml
+signs the core off: DRC, LVS against the schematics without their estimated wire loads (written by `make
+layout` into build/lvs/), and extraction. Magic's extracted netlist has no rfmode, so `make layout` writes a
+copy (layout/extracted_nqs.py) with the non-quasi-static switch on the 17 extracted devices that are longer
+than 2 um and touch a signal net, the same devices as in the schematic.
+
+On the extracted core (runs of 2026-12-23, `signoff sim signoff/numpix_core.toml BENCH`), the speed is 78.4,
+76.6, 91.7 and 94.1 ns at tt, ss_cold, ss_hot and ff_hot, and the ENC at ss_hot is 37.3 e- (37.9 e- at outa),
+against 37.5 to 45.2 ns and 34.9 e- on the schematic. The threshold at tt is 481 e- against 293 e- on the
+schematic: the charge gain at the trip falls from 0.40 to 0.29 mV/e-. Two drawn loads cause it. The wiring on
+x adds 1.38 fF to the 2.15 fF coupling capacitor, so less of outa's step reaches M12, and the drawn C_f is
+0.34 fF against 0.25 fF (0.246 fF in the reset cell alone; the rest appears once the injection cell is
+placed, and its cause was not found). In the extracted core, hit, hitb and outd couple less than 1 aF each to
+in. The rows of signoff/numpix.toml therefore stay on the schematic until stage 2 and the layout are
+re-centred on the extracted figures.
+
+Layout failures met while drawing, with their fixes, are kept short here: PCell implants of neighbouring
+rows left pSD notches (one implant box now covers each row), a 0.175 um finger got no contacts from the
+PCell (the script adds them), wire ends and via pads left metal notches (pads as wide as the wires, ends
+extended by half a width), an ideal C_f line in the reset cell stopped LVS (the estimated wire loads are now
+named cwire_ and left out of the LVS netlists), and the first join of the reset cell's outa ran under the
+injection cell and raised the outa-to-in coupling to 0.455 fF (rerouted beside it).
+
 ## Open items
 
 - **ENC.** Attempts at the ENC row: (1) the first circuit, 108.6 e- at ss_hot, with stage 2 resting at about
   50 pA so that outb's pole was near 30 kHz and a 10 e- pulse did not pass; (2) an earlier pass of the second
   circuit, 31.8 e- at tt and 41.3 e- at ff_hot with no operating point at ss_hot; (3) the second circuit as
-  landed, 34.9 e- at ss_hot on the schematic. MIB is the largest contributor. At ss_hot it sits at a V_SD of
-  0.17 V against a V_DSsat of 0.14 V, so it cannot move further into strong inversion without lowering s1.
-  The row is held to the extracted layout, which does not exist yet.
+  landed, 34.9 e- at ss_hot on the schematic and 37.3 e- on the extracted core. MIB is the largest
+  contributor. At ss_hot it sits at a V_SD of 0.17 V against a V_DSsat of 0.14 V, so it cannot move further
+  into strong inversion without lowering s1.
 - **35 pA and the 360 e- case.** The threshold rises with the reset current, so a pixel set for 300 e- at
   10 pA does not fire on 360 e- at 35 pA at the hot corners. A 35 pA mode needs its own iref_db setting.
-- **Bank loops.** The bank's loops are shown by a step bench (`bank_loops`), not by a loop-gain probe,
-  because their loops close inside numpix_bias. The row takes the overshoot of a current step into vfb,
-  the ringing of a step into vrst and the overshoot of gate_r after a 10 % step of iref_rst: 15 % worst
-  (vfb at tt, 10 pA), against 20 % (a damping of about 0.46).
 - **Rows on the extracted core.** A study of `signoff extract` on the drawn amplifier showed what the benches
   need before every row can run on the extracted core. Node probes keep working (signoff renames
   v(xcore.xamp.s1) to the extracted net), but device probes (the printed reset current, IBIAS and M4's
-  V_DSsat for the knee) do not, because the extracted devices are numbered in Magic's order. The extracted
-  netlist has no rfmode either, so the non-quasi-static speed needs a netlist of the project's own with
-  rfmode on the long devices. Until then the rows run on the schematic.
+  V_DSsat for the knee) do not, because the extracted devices are numbered in Magic's order. A copy of the
+  device in the bench, driven by copies of its terminal voltages, read the same current on both netlists
+  in that study. The threshold must also be re-centred first (drawn core, above). Until then the rows of
+  the models configuration run on the schematic.
 - **Operating point.** Newton needs a start near the rest point (design failure 29).
 
 ## Threshold sigma by block
@@ -254,8 +301,11 @@ follower fix of design failure 30, the others after it):
 
 The 200-sample run with every device mismatched gives 20.9 e-. With the trip relative to the pixel's own
 baseline, the bank and the reset device no longer set the threshold; stage 2 and the discriminator do, as
-the design review foresaw for M14 and M16 (row 26). The stretch row (20 e-) would need larger M12, M14 and
-M16, at the cost of outb's pole.
+the design review foresaw for M14 and M16 (row 26). Runs with mismatch on one device at a time
+(`runs/sigma_breakdown.py --per-device --only ...`, 40 samples each) give M14 11.3 e-, M16 9.6 e-, M13 3.2 e-,
+M12 2.2 e- and M21 1.7 e-. The pair that compares the stage-2 current against its rest sink and its trip
+sink carries most of the spread, so the stretch row (20 e-) needs M14 and M16 larger, at the cost of outb's
+pole (both are 0.5/1 um and load outb with about 3.5 fF each).
 
 On the first circuit (run of 2026-12-22) the bank gave 21.3 e- of 28.5 e-, through the reset mirror and the
 vfb replica, which set outa's baseline one to one under an absolute trip; stage 2 gave 12.8, the reset

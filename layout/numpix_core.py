@@ -941,13 +941,17 @@ def draw_numpix_inj(layout):
     return cell
 
 
+def substrate_rail(cell, width):
+    """The vss rail along a stage-2 cell's bottom edge, with its substrate tap."""
+    tap(cell, 0.3, 0.15, width - 0.3, 0.45, substrate=True)
+    rect(cell, "m1", 0, 0.15, width, 0.45)
+
+
 def draw_numpix_gain2(layout):
     cell = layout.create_cell("numpix_gain2")
     width = 12.45
 
-    # lay the substrate rail
-    tap(cell, 0.3, 0.15, width - 0.3, 0.45, substrate=True)
-    rect(cell, "m1", 0, 0.15, width, 0.45)
+    substrate_rail(cell, width)
 
     # stack the restorer bias sink MIS
     mis = strips(cell, "nmos", 0.5, 0.82, 0.5, 8.0, 4)
@@ -1174,9 +1178,7 @@ def draw_numpix_disc(layout):
     cell = layout.create_cell("numpix_disc")
     width = 9.5
 
-    # lay the substrate rail
-    tap(cell, 0.3, 0.15, width - 0.3, 0.45, substrate=True)
-    rect(cell, "m1", 0, 0.15, width, 0.45)
+    substrate_rail(cell, width)
 
     # stack M15b, M15a and M15H on one vdb gate
     # Strips from the bottom: M15b twice (n15, vss), M15a (n15, outd), M15H twice (nh, outd).

@@ -44,8 +44,11 @@ gds:
 	for cell in cells/*.spice; do grep -v '^cwire_' $$cell > build/lvs/$$(basename $$cell); done
 
 # Extract the core and switch on the non-quasi-static model on its long signal-path devices
+# The extraction reads a copy of the configuration without the [[cell]] that names the switched netlist,
+# which does not exist yet.
 layout: gds
-	$(SIGNOFF) extract signoff/numpix_core.toml numpix_core
+	sed '/^\[\[cell\]\]/,/^extracted/d' signoff/numpix_core.toml > build/extract.toml
+	$(SIGNOFF) extract build/extract.toml numpix_core
 	$(PYTHON) layout/extracted_nqs.py build/extracted/numpix_core.spice build/extracted/numpix_core_nqs.spice
 
 # Write the Newton start levels of the benches from the nominal operating points

@@ -26,11 +26,20 @@ brackets:
 	$(PYTHON) extract/brackets.py build/brackets_0/spec/threshold build/brackets_37/spec/threshold
 
 # Sign off every configuration and print what is still open
+# The configurations run side by side, so that the drawn core's runs fill the cores that the last long
+# runs of the models configuration leave idle; each log is printed whole when all have finished.
 signoff:
-	@status=0; for config in signoff/*.toml; do \
+	@mkdir -p build/logs; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
-	  echo "make: signoff run $$config"; \
-	  $(SIGNOFF) run $$config || status=$$?; \
+	  name=$$(basename $$config .toml); \
+	  echo "make: signoff run $$config (log in build/logs/$$name.log)"; \
+	  ( $(SIGNOFF) run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status ) & \
+	done; wait; \
+	status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  name=$$(basename $$config .toml); \
+	  echo "make: signoff run $$config"; cat build/logs/$$name.log; \
+	  [ "$$(cat build/logs/$$name.status)" = 0 ] || status=1; \
 	done; \
 	echo "make: open items (signoff/pending)"; cat signoff/pending; \
 	exit $$status

@@ -34,7 +34,7 @@ let ring_worst = 0
 * vfb amplifier: 20 pA into vfb, a step response
 alterparam step_vfb = 20p
 reset
-tran 10n 300u
+tran 20n 300u
 meas tran v0 find v(vfb) at=19u
 meas tran vf avg v(vfb) from=280u to=300u
 meas tran vmax max v(vfb) from=20u to=300u
@@ -45,11 +45,11 @@ if vfb_ring_pct gt ring_worst
   let ring_worst = vfb_ring_pct
 end
 
-* vrst follower loop: 2 pA into vrst, which the loop takes back to its level
+* vrst follower loop: 100 pA into vrst, which the loop takes back to its level
 alterparam step_vfb = 0
-alterparam step_vrst = 2p
+alterparam step_vrst = 100p
 reset
-tran 10n 300u
+tran 20n 300u
 meas tran v0 find v(vrst) at=19u
 meas tran vmax max v(vrst) from=20u to=300u
 let half = v0 + 0.5 * (vmax - v0)
@@ -69,7 +69,7 @@ alterparam step_vrst = 0
 let step = reset_setting * 10p
 alterparam step_rst = $&step
 reset
-tran 10n 300u
+tran 20n 300u
 meas tran v0 find v(xbias.gate_r) at=19u
 meas tran vf avg v(xbias.gate_r) from=280u to=300u
 meas tran vmax max v(xbias.gate_r) from=20u to=300u

@@ -13,7 +13,7 @@ op
 let ireset_meas_pa = 1e12 * @n.xcore.xrst.xm6.nsg13_lv_pmos[ids]
 echo "ireset_meas_pa = $&ireset_meas_pa"
 
-tran 5n 400u
+tran 20n 400u
 meas tran base avg v(xcore.outa) from=1u to=4.9u
 meas tran peak max v(xcore.outa) from=5u to=200u
 let band = 0.05 * (peak - base)

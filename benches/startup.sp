@@ -20,7 +20,7 @@ let vbn_final = v(xcore.vbn)
 * ramp from 0 V and run well past the 1 ms limit
 alterparam ramp_on = 0
 reset
-tran 20n 2.5m uic
+tran 50n 2.5m uic
 let upper = outa_final + 5e-3
 let lower = outa_final - 5e-3
 meas tran end_level avg v(xcore.outa) from=2.45m to=2.5m

@@ -166,8 +166,10 @@ mismatch (next section). Each was seen on a block bench or a `signoff sim` run o
     ff_hot, written by `make nodeset`). An average of the two slow corners at 1.08 V still left 4 ss_cold samples of 60 without a point, and
     with ss_cold's levels 2 of 400 yield samples still failed, one of them even from its own corner's
     exact levels. That sample settles normally from a supply ramp (x at 0.395 V, hit low). The transient
-    fallback had stopped in NaN because of its 2 us steps: with 50 ns steps (`optran 1 1 1 50n 2m 0` in
-    the sign-off configuration) both samples reached their operating point and fired on 600 e-.
+    fallback had stopped in NaN because of its 2 us steps: with 50 ns steps both samples reached their
+    operating point and fired on 600 e-. After the vrst fix of failure 30, 2 of 200 stability samples at
+    ss_cold and 35 pA still stopped with 50 ns steps; with 20 ns steps (`optran 1 1 1 20n 2m 0` in the
+    sign-off configuration) they and the three yield samples that had failed all converged.
 30. **vrst follower loop underdamped.** A 2 pA step into vrst rang with a period of about 12 us, each lobe
     0.4 to 0.5 times the one before (a damping of about 0.25) at tt. The follower MLS ran at about 1 nA
     from a 0.15/40 um load, so its pole at vrst (about 150 fF of gates) sat below the loop's crossover.

@@ -25,51 +25,56 @@ less than a millivolt during one.
 
 ## Results
 
-Every figure below is from the schematic (kit models, junction areas, estimated wire loads), made by
-`signoff run signoff/numpix.toml` on 2026-12-22 from the commit that added the corners-and-mismatch benches
-(the same run that `make test` makes in CI). The core is not drawn yet, so no row has an extracted figure; the
-speed and ENC rows are held to the extracted layout once it exists.
+The rows of the specification are judged by `signoff run signoff/numpix.toml` on the schematic (kit models,
+junction areas, estimated wire loads), and the drawn core by `signoff run signoff/numpix_core.toml` on its
+extracted netlist. Every figure below comes from those two runs in the CI run of commit 82997fa on a clean clone
+(2026-12-23), the same runs that `make test` makes.
 
 | row | limit | figure | worst corner | source | status |
 |---|---|---|---|---|---|
 | function at typical: one pulse per hit, none between, hit low at rest | 1 | 1 | tt, 10 and 35 pA | schematic | met |
 | function at every corner | 1 | 1 | all four, 10 and 35 pA | schematic | met |
-| function cases: 360 e-, 10000 e-, 20 aF from hit to in, no transient operating point (project row) | 1 | 0 | 7 of 8 runs | schematic | missed, open |
-| yield: 200 samples settle with M1 saturated, stay silent, fire on 600 e- within 1 us | at least 0.99 | 1.00 (200 of 200 at each corner) | ss_cold, ss_hot | schematic | met |
-| yield with 3 pA of sensor leakage (project row) | at least 0.99 | 0.995 (199 of 200) | ss_hot | schematic | met |
-| speed: 1200 e- to hit, quasi-static model | at most 150 ns | 114 ns | ss_hot | schematic | met on the schematic; extracted layout and non-quasi-static run open |
-| nominal threshold | 285 to 315 e- | 295 e- | tt | schematic | met |
-| threshold at every corner (project row, no limit) | | 233 to 363 e- | ff_hot, ss_cold | schematic | printed |
-| threshold sigma, 200 samples | at most 35 e- | 26.7 e- | tt | schematic | met |
-| threshold sigma, stretch | at most 20 e- | 26.7 e- | tt | schematic | missed (stretch) |
-| ENC at the discriminator input (outb) | at most 40 e- | 109 e- (60 e- at outa) | ss_hot | schematic | missed, open |
-| ENC, stretch | at most 25 e- | 109 e- | ss_hot | schematic | missed (stretch) |
-| leakage: threshold shift from 3 pA at 70 C, reset 10 pA | at most 20 e- | 18 e- | tt and ss_hot | schematic | met (IRESET is 14 pA at ff_hot, see the design notes) |
-| recovery after 2000 e- | at most 100 us | 32.7 us | ss_cold | schematic | met |
-| supply power, idle | at most 0.8 uW | 0.41 uW | tt | schematic | met |
-| phase margin of the reset loop, C_det 0.5 and 2 fF | at least 45 deg | 55.3 deg | ss_cold, 35 pA | schematic | met |
-| phase margin in 200 samples at ss_cold, 35 pA (project row) | 198 of 200 at 45 deg | not measured: 4 samples have no operating point | ss_cold | schematic | open |
-| start-up from a 0 V supply ramp | at most 1000 us | 302 us | ss_cold | schematic | met |
+| function cases: 360 e-, 10000 e-, 20 aF from hit to in, no transient operating point (project row) | 1 | 0 | ss_hot and ff_hot at 35 pA (360 e-) | schematic | missed, open |
+| yield: 200 samples settle with M1 saturated, stay silent, fire on 600 e- within 1 us | at least 0.99 | 1.00 | ss_cold, ss_hot | schematic | met |
+| yield with 3 pA of sensor leakage (project row) | at least 0.99 | 1.00 | ss_hot | schematic | met |
+| speed: 1200 e- to hit, non-quasi-static model on the long devices | at most 150 ns | 45.2 ns (37.5 to 45.2) | ff_hot | schematic | met |
+| speed on the extracted core (drawn core's row) | at most 150 ns | 94.1 ns (76.6 to 94.1) | ff_hot | extracted layout | met |
+| nominal threshold | 285 to 315 e- | 293 e- | tt | schematic | met |
+| threshold at every corner (project row, no limit) | | 289 to 331 e- | ss_cold (289), ff_hot (331) | schematic | printed |
+| threshold sigma, 200 samples | at most 35 e- | 23.0 e- | tt | schematic | met |
+| threshold sigma, stretch | at most 20 e- | 23.0 e- | tt | schematic | missed (stretch) |
+| ENC at the discriminator input (outb) | at most 40 e- | 34.8 e- | ss_hot | schematic | met |
+| ENC on the extracted core (project row) | at most 40 e- | 37.3 e- | ss_hot | extracted layout | met |
+| ENC, stretch | at most 25 e- | 34.8 e- | ss_hot | schematic | missed (stretch) |
+| leakage: threshold shift from 3 pA at 70 C, reset 10 pA | at most 20 e- | 10 e- (8 to 10) | tt | schematic | met |
+| recovery after 2000 e- | at most 100 us | 32.5 us | ss_cold | schematic | met |
+| x back at rest after two 2000 e- hits 200 us apart (project row) | at most 2 mV | 0.0006 mV | ss_hot | schematic | met |
+| supply power, idle | at most 0.8 uW | 0.46 uW | tt | schematic | met |
+| phase margin of the reset loop, C_det 0.5 and 2 fF | at least 45 deg | 111.6 deg | tt, 35 pA | schematic | met |
+| phase margin in 200 samples at ss_cold, 35 pA (project row) | at least 0.99 with 45 deg | 1.00 (200 of 200) | ss_cold | schematic | met |
+| overshoot of the bank's loops after a current step (project row) | at most 20 % | 15.0 % | tt, 10 pA | schematic | met |
+| start-up from a 0 V supply ramp | at most 1000 us | 264 us | ss_hot | schematic | met |
 | model against transistors, time over threshold | at most 10 % | not measured | | model | open: no model yet |
-| core area against a 15 um pitch | at most 225 um2 | not measured | | layout | open: not drawn (stretch) |
+| core area against a 15 um pitch | at most 225 um2 | 2168 um2 (pixel cluster 610 um2, bank 1429 um2) | | layout | missed (stretch); the models configuration does not read the layout yet |
 
-The open items and their reasons are in `signoff/pending`. A second circuit for the corners and mismatch
-(quiet matched bank, a stage 2 that rests fast and trips on the pixel's own baseline, hysteresis, range at
-ff_hot) was built and run on the schematic but is not in the product yet: the design notes give its sizes,
-its figures and why it did not land, and the design review lists what its review found. The threshold
-bisection keeps its mismatch sample: `make brackets` bisects four samples from brackets that start at 0 and
-at 37 e-, and their thresholds agree within 1 e-.
+The drawn core passes DRC with zero errors and matches its schematic in LVS, and both planted faults are caught
+(M14 drawn at half width fails the nominal threshold, and a missing via on the reset cell's outa fails LVS).
+The open items and their reasons are in `signoff/pending`. The most important one is that the rows of
+`signoff/numpix.toml` still run on the schematic: on the extracted core the threshold at tt is 481 e-, because
+the drawn wiring on x and the drawn C_f lower the charge gain at the trip (design notes, drawn core). The
+threshold bisection keeps its mismatch sample: `make brackets` bisects four samples from brackets that start
+at 0 and at 37 e-, and their thresholds agree within 1 e-.
 
 ## Use
 
-You need ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11, and the `signoff` command. The
-project's sign-off is `signoff`: only its last line, SIGNOFF PASS, is a sign-off. SIGNOFF OPEN means that
-every failure is on the open list, `signoff/pending`.
+You need ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11, KLayout, Magic and Netgen, and the
+`signoff` command. The project's sign-off is `signoff`: only its last line, SIGNOFF PASS, is a sign-off.
+SIGNOFF OPEN means that every failure is on the open list, `signoff/pending`.
 
 | command | what it does |
 |---|---|
 | `make` | runs the function bench at the typical corner and prints its figures |
-| `make test` | installs what the tests import (numpy, pytest), runs the tests, the bracket check and `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+| `make test` | installs what the tests import (numpy, pytest), runs the tests, draws and extracts the core, runs the bracket check and `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 | `make brackets` | bisects four mismatch samples from two brackets and checks that their thresholds agree (part of `make test`) |
 | `make blocks` | runs the block benches (mirror bank, stage 2's rest point in the core, injection capacitor, stage 2 with the discriminator) at the typical corner |
 | `make nodeset` | writes the Newton start levels of the benches (`benches/nodeset.spice`, `benches/nodeset_blocks.spice`) from the nominal operating points; run it after a change to the cells |
@@ -79,10 +84,11 @@ every failure is on the open list, `signoff/pending`.
 | `make sigma-breakdown` | recorded run: threshold sigma with mismatch on one block at a time, 40 samples each |
 | `make layout` | draws the core with KLayout into `build/gds/` and writes the LVS netlists into `build/lvs/` |
 
-CI (`.ci/run`) calls `make test`. The whole run took 21 minutes on a clean clone on 8 cores (2026-12-22, with
-two other ngspice processes running beside it); the 200-sample yield, threshold and stability runs and the
-function bench make up most of it. By that figure it is about 120 core-minutes, so a 2-core machine should
-need about an hour (an estimate; it was not run on 2 cores).
+CI (`.ci/run`) calls `make test`. The whole run took 30 minutes (1808 s) on a clean clone on 8 cores
+(2026-12-23, commit 82997fa), with the two configurations signed off side by side. The 200-sample yield,
+threshold and stability runs, the function bench and the recovery bench make up most of it. It is about
+220 core-minutes, so a 2-core machine should need close to two hours, which is near the 120-minute limit of
+a CI run (an estimate; it was not run on 2 cores).
 
 ## Pins
 

@@ -196,7 +196,8 @@ conducts freely, so x is back at rest as soon as the pulse ends. In the recovery
 within a microvolt after two 2000 e- hits 200 us apart at tt, and both pulses are 31.5 us long.
 
 Its nominal figures, from `signoff sim signoff/numpix.toml BENCH --samples 0` on 2026-12-23 (schematic,
-10 pA unless named):
+10 pA unless named). These runs came before the vrst follower fix of design failure 30, which draws about
+10 nA more; the README gives the figures of the CI run after it (power 0.46 uW, start-up 264 us at ss_hot).
 
 | figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|

@@ -61,17 +61,22 @@ layout: gds
 	$(PYTHON) layout/extracted_nqs.py build/extracted/numpix_core.spice build/extracted/numpix_core_nqs.spice
 
 # Write the Newton start levels of the benches from the nominal operating points
-nodeset:
-	$(PYTHON) runs/nodeset.py
+nodeset: build/kit.spiceinit
+	$(PYTHON) runs/nodeset.py build/kit.spiceinit
 
-# Run the block benches at the typical corner, with the kit's models found through a generated .spiceinit
-blocks:
-	mkdir -p build/blocks
+# Write the start-up file that finds the kit's models for the plain decks run outside signoff
+build/kit.spiceinit:
+	mkdir -p build
 	printf '%s\n' 'set num_threads=1' 'set ng_nomodcheck' \
 	  'osdi $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi' \
 	  'osdi $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi' \
 	  'setcs sourcepath = ( $$sourcepath $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice $(CURDIR) )' \
-	  > build/blocks/.spiceinit
+	  > $@
+
+# Run the block benches at the typical corner
+blocks: build/kit.spiceinit
+	mkdir -p build/blocks
+	cp build/kit.spiceinit build/blocks/.spiceinit
 	for deck in benches/blocks/*.sp; do echo "make: $$deck"; (cd build/blocks && ngspice -b $(CURDIR)/$$deck 2>&1) | grep -E ' = |rror'; done
 
 # Recorded runs, outside CI

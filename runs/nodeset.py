@@ -10,7 +10,6 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
-OSDI = MODELS.parent / "osdi"
 CELLS = ["numpix_bias", "numpix_amp", "numpix_rst", "numpix_inj", "numpix_gain2", "numpix_disc", "numpix_core"]
 
 # nominal corners: process, passives, diode, temperature, supply
@@ -44,13 +43,10 @@ def deck(corner):
     return "\n".join(lines) + "\n"
 
 
-def operating_point(corner, folder):
+def operating_point(corner, folder, spiceinit):
     work = folder / corner
     work.mkdir()
-    (work / ".spiceinit").write_text(
-        "set num_threads=1\nset ng_nomodcheck\n"
-        f"osdi {OSDI}/psp103.osdi\nosdi {OSDI}/psp103_nqs.osdi\n"
-        f"setcs sourcepath = ( $sourcepath {MODELS} {MODELS.parent.parent.parent}/libs.ref/sg13g2_stdcell/spice {ROOT} )\n")
+    (work / ".spiceinit").write_text(spiceinit)
     (work / "op.sp").write_text(deck(corner))
     print(f"nodeset: operating point at {corner}", flush=True)
     result = subprocess.run(["ngspice", "-b", "op.sp"], cwd=work, capture_output=True, text=True)
@@ -73,8 +69,11 @@ def quadratic(low, typical, high):
 
 
 def main():
+    if len(sys.argv) != 2:
+        sys.exit("usage: nodeset.py SPICEINIT (make nodeset writes it as build/kit.spiceinit)")
+    spiceinit = Path(sys.argv[1]).read_text()
     with tempfile.TemporaryDirectory() as name:
-        points = {corner: operating_point(corner, Path(name)) for corner in CORNERS}
+        points = {corner: operating_point(corner, Path(name), spiceinit) for corner in CORNERS}
 
     nodes = sorted(set.intersection(*(set(levels) for levels in points.values())))
     nodes = [node for node in nodes if node.startswith("xcore.") or node in ("in", "hit", "iref_bias", "iref_db", "iref_rst")]

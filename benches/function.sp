@@ -32,6 +32,8 @@ echo "vsd_m1_mv = $&vsd_m1_mv"
 echo "ireset_meas_pa = $&ireset_meas_pa"
 echo "ibias_meas_na = $&ibias_meas_na"
 
+* Steps are capped at 20 ns, not at the print step. The sources' breakpoints resolve the 2 ns
+* edges of the hits, and a 2 ns cap made each run ten times longer for the same pulses.
 foreach size 2 0.5
   alterparam cdet_ff = $size
 
@@ -40,20 +42,20 @@ foreach size 2 0.5
   alterparam qinj = 1200
   alterparam coupling_af = 0
   reset
-  tran 2n 85u
+  tran 2n 85u 0 20n
   wrdata hit_{$size}.txt v(hit)
 
   * the same pair with 20 aF from hit back to in
   alterparam coupling_af = 20
   reset
-  tran 2n 85u
+  tran 2n 85u 0 20n
   wrdata hit_coupled_{$size}.txt v(hit)
 
   * 1.2 times the nominal 300 e- threshold
   alterparam coupling_af = 0
   alterparam qhit = 360
   reset
-  tran 2n 40u
+  tran 2n 40u 0 20n
   wrdata hit_low_{$size}.txt v(hit)
 
 end
@@ -63,7 +65,7 @@ alterparam cdet_ff = 2
 alterparam qhit = 10000
 alterparam qinj = 0
 reset
-tran 5n 300u
+tran 5n 300u 0 50n
 wrdata hit_large.txt v(hit)
 .endc
 .end

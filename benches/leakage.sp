@@ -2,6 +2,7 @@ numpix leakage tolerance
 .include benches/sensor.spice
 .include cells/numpix_core.spice
 .include benches/frame.spice
+.include benches/replicas.spice
 .param thit=1u ireset_pa=10
 .save v(hit) v(vdd) v(xcore.outa)
 
@@ -47,7 +48,7 @@ end
 
 * measured reset current with the leakage on
 op
-let ireset_meas_pa = 1e12 * @n.xcore.xrst.xm6.nsg13_lv_pmos[ids]
+let ireset_meas_pa = 1e12 * @n.xreset_m6.nsg13_lv_pmos[ids]
 echo "ireset_meas_pa = $&ireset_meas_pa"
 .endc
 .end

@@ -2,6 +2,7 @@ numpix recovery
 .include benches/sensor.spice
 .include cells/numpix_core.spice
 .include benches/frame.spice
+.include benches/replicas.spice
 .param qhit=2000 thit=5u ireset_pa=10
 .save v(hit) v(vdd) v(xcore.outa) v(xcore.xgain2.x)
 
@@ -10,7 +11,7 @@ ihit2 in 0 pulse(0 {qhit*1.602e-19/2n} 205u 1n 1n 1n 1)
 
 .control
 op
-let ireset_meas_pa = 1e12 * @n.xcore.xrst.xm6.nsg13_lv_pmos[ids]
+let ireset_meas_pa = 1e12 * @n.xreset_m6.nsg13_lv_pmos[ids]
 echo "ireset_meas_pa = $&ireset_meas_pa"
 
 tran 20n 400u

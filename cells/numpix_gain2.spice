@@ -3,8 +3,9 @@
 .subckt numpix_gain2 outa outb vdd vss vdb
 
 * coupling from outa
-* Bottom plate on outa, so its parasitic loads the driven node and not x.
-XCC x outa cap_cmim w=1.14u l=1.15u
+* Bottom plate on outa, so its parasitic loads the driven node and not x. 1.3 um square (about
+* 2.74 fF), enlarged from the smallest MIM to hold outa's share at x against x's drawn wiring load.
+XCC x outa cap_cmim w=1.3u l=1.3u
 
 * input and load
 XM12 outb x s12 vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u   $ minimum length: its halo keeps x near 0.1 V at ff_hot, inside w2's range

@@ -8,8 +8,8 @@ LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
     "m1": (8, 0), "m1pin": (8, 2), "m1text": (8, 25), "v1": (19, 0),
     "m2": (10, 0), "m2pin": (10, 2), "m2text": (10, 25), "v2": (29, 0),
-    "m3": (30, 0), "m3text": (30, 25), "v3": (49, 0), "m4": (50, 0), "v4": (66, 0), "m5": (67, 0),
-    "tv1": (125, 0), "tm1": (126, 0),
+    "m3": (30, 0), "m3pin": (30, 2), "m3text": (30, 25), "v3": (49, 0), "m4": (50, 0), "v4": (66, 0),
+    "m5": (67, 0), "tv1": (125, 0), "tm1": (126, 0),
 }
 METALS = ["m1", "m2", "m3", "m4", "m5"]
 CUTS = ["v1", "v2", "v3", "v4"]
@@ -901,16 +901,17 @@ def draw_numpix_rst(layout):
     via(cell, x_m6 + 0.15, in_y, top_pad=0.29)
     wire(cell, "m2", [(0.1, in_y), (x_m6 + 0.15, in_y)], 0.2)
 
-    # Run outa 0.7 um under in and up past in's end. Magic extracts 0.25 fF between the two, which is
-    # the drawn form of the schematic's CF, so move this offset only with the extraction at hand.
-    outa_x, outa_y = width - 0.115, in_y - 0.7
-    via(cell, x_m7 + 0.15, y_m7 + 0.15, top_pad=0.29)
-    wire(cell, "m2", [(x_m7 + 0.15, y_m7 + 0.15), (x_m7 + 0.15, outa_y), (outa_x, outa_y),
-                      (outa_x, top - 0.1)], 0.2)
+    # Run outa on metal 3 under in and up past in's end, where a metal 2 riser coupled most to in.
+    # The gap to in sets the drawn coupling, which is the schematic's CF, so move outa_y only with
+    # the extraction of the whole core at hand.
+    outa_x, outa_y = width - 0.16, in_y - 0.2
+    via(cell, x_m7 + 0.15, y_m7 + 0.15, "m1", "m3")
+    wire(cell, "m3", [(x_m7 + 0.15, y_m7 + 0.15), (x_m7 + 0.15, outa_y)], 0.31)
+    wire(cell, "m3", [(x_m7 + 0.15, outa_y), (outa_x, outa_y), (outa_x, top - 0.1)], 0.2)
 
     # Ports
     port(cell, "m2", "in", 0, in_y - 0.1, 0.2, in_y + 0.1)
-    port(cell, "m2", "outa", outa_x - 0.1, top - 0.2, outa_x + 0.1, top)
+    port(cell, "m3", "outa", outa_x - 0.1, top - 0.2, outa_x + 0.1, top)
     port(cell, "m2", "vfb", x_m7 + 0.555, 0, x_m7 + 0.845, 0.29)
     port(cell, "m2", "vrst", x_p + 0.305, 0, x_p + 0.595, 0.29)
     port(cell, "m1", "vdd", 0, 0.24, 0.3, 0.54)
@@ -973,13 +974,16 @@ def draw_numpix_gain2(layout):
     join(cell, mlim[0].stubs[0], mlim[-1].stubs[0])
     join(cell, mlim[0].stubs[1], mlim[-1].stubs[1])
 
-    # contact the shared vdb gate line
-    left, _ = gate_contacts(cell, mis[-1].gates[0], bar)
-    _, right = gate_contacts(cell, m17[-1].gates[0], bar)
+    # contact vdb at the left end and join the other gates on a poly strip at the right
+    # A Metal1 bar along the whole row coupled vdb to x and outa.
+    vdb_x = 1.5
+    first, last = mis[-1].gates[0], m17[-1].gates[0]
+    rect(cell, "poly", mlim[0].gates[0].left, first.top, last.right, bar + 0.23)
+    left, right = gate_contacts(cell, first, bar, limit=3, at=vdb_x)
     rect(cell, "m1", left, bar, right, bar + 0.16)
-    via(cell, 4.0, bar + 0.08)
-    rect(cell, "m2", 3.9, 0, 4.1, bar + 0.08)
-    port(cell, "m2", "vdb", 3.9, 0, 4.1, 0.3)
+    via(cell, vdb_x, bar + 0.08)
+    rect(cell, "m2", vdb_x - 0.1, 0, vdb_x + 0.1, bar + 0.08)
+    port(cell, "m2", "vdb", vdb_x - 0.1, 0, vdb_x + 0.1, 0.3)
 
     # return MLIM to vss on metal 2
     vss_x = mlim[0].stubs[1].center().x
@@ -1017,38 +1021,54 @@ def draw_numpix_gain2(layout):
         rect(cell, "m1", stub.center().x - 0.18, row, stub.center().x + 0.18, stub.top)
 
     # run w2 and x under the row
+    # M12's source is on its right and its gate is contacted under its drain, so x stays short.
     low = row - 0.34
     extend(cell, m21.stubs[1], low)
     extend(cell, restorer.stubs[1], low)
     extend(cell, restorer.stubs[3], low)
     rect(cell, "m1", m21.stubs[1].left, low, restorer.stubs[3].right, low + 0.16)
-    extend(cell, restorer.stubs[7], low)
-    _, pad_right = gate_contacts(cell, m12.gates[0], low, up=False)
-    rect(cell, "m1", restorer.stubs[7].left, low, pad_right, low + 0.16)
-    label(cell, "m1", "x", restorer.stubs[7].right + 0.1, low + 0.08)
+    drain, gate = restorer.stubs[7], m12.gates[0]
+    contact_x = m12.stubs[0].center().x + 0.1
+    extend(cell, drain, low)
+    rect(cell, "cont", contact_x - 0.08, low, contact_x + 0.08, low + 0.16)
+    rect(cell, "poly", contact_x - 0.15, low - 0.07, gate.right, low + 0.23)
+    rect(cell, "poly", gate.left, low + 0.23, gate.right, gate.bottom)
+    rect(cell, "m1", drain.left, low, contact_x + 0.13, low + 0.16)
+    label(cell, "m1", "x", drain.right + 0.1, low + 0.08)
 
-    # stack the coupling capacitor over the input
+    # join s12 to the current limit beside M12
+    source = m12.stubs[1]
+    rect(cell, "m1", source.left, source.bottom, mlim[0].stubs[0].right, source.top)
+
+    # stack the coupling capacitor over x
     # TopMetal1 is widened to 1.64 um (TM1.a) where it leaves the MIM for the x via stack.
-    plate_x, plate_y = 5.9, low + 0.16 - 0.155
+    plate_x, plate_y = drain.center().x + 0.25, low + 0.005
     via(cell, plate_x, plate_y, "m1", "m5")
     rect(cell, "m5", plate_x - 0.31, plate_y - 0.31, plate_x + 0.31, plate_y + 0.31)
     rect(cell, "tv1", plate_x - 0.21, plate_y - 0.21, plate_x + 0.21, plate_y + 0.21)
+    side = 1.3
     mim_y = plate_y + 0.31 + 0.24 + 0.6
-    cap = layout.create_cell("cmim", "SG13_dev", {"w": "1.14u", "l": "1.15u"})
-    cell.insert(pya.DCellInstArray(cap.cell_index(), pya.DTrans(plate_x - 0.57, mim_y)))
-    rect(cell, "tm1", plate_x - 0.82, plate_y - 0.63, plate_x + 0.82, mim_y + 1.205)
+    cap = layout.create_cell("cmim", "SG13_dev", {"w": f"{side}u", "l": f"{side}u"})
+    cell.insert(pya.DCellInstArray(cap.cell_index(), pya.DTrans(plate_x - side / 2, mim_y)))
+    rect(cell, "tm1", plate_x - 0.82, plate_y - 0.63, plate_x + 0.82, mim_y + side + 0.055)
+
+    # ring the x island with the bottom plate's Metal5
+    # TopMetal1's edges off the MIM then face outa rather than the substrate.
+    ring_bottom, ring_side = plate_y - 0.93, side / 2 + 0.6
+    rect(cell, "m5", plate_x - ring_side, ring_bottom, plate_x - 0.52, mim_y - 0.6)
+    rect(cell, "m5", plate_x + 0.52, ring_bottom, plate_x + ring_side, mim_y - 0.6)
+    rect(cell, "m5", plate_x - ring_side, ring_bottom, plate_x + ring_side, plate_y - 0.52)
+
+    # shield the vdb gates from outa and x with vss plates over MIS and MLIM
+    rect(cell, "m1", right + 0.33, 0.15, mis[0].stubs[1].left - 0.26, bar - 0.03)
+    rect(cell, "m1", mlim[0].stubs[0].right + 0.22, mlim[0].active.bottom, mlim[0].stubs[1].left,
+         mlim[-1].active.top - 0.1)
 
     # bring outa down to the lower edge
-    outa_x, outa_y = 4.95, mim_y + 1.0
+    outa_x, outa_y = 4.95, ring_bottom + 0.2
     via(cell, outa_x, outa_y, "m2", "m5")
     rect(cell, "m2", outa_x - 0.1, 0, outa_x + 0.1, outa_y)
     port(cell, "m2", "outa", outa_x - 0.1, 0, outa_x + 0.1, 0.3)
-
-    # hop s12 over outb to the current limit
-    source = m12.stubs[0]
-    via(cell, source.center().x, row + 0.27)
-    via(cell, mlim[0].stubs[0].center().x, row + 0.27)
-    wire(cell, "m2", [(source.center().x, row + 0.27), (mlim[0].stubs[0].center().x, row + 0.27)], 0.2)
 
     # open an n-well pocket over the restorer
     well = mlim[-1].active.top + 0.31
@@ -1066,7 +1086,7 @@ def draw_numpix_gain2(layout):
     contact_y = matched - 0.34
     gate_contacts(cell, m13.gates[1], contact_y, up=False, limit=1)
     _, outb_right = gate_contacts(cell, m16.gates[0], contact_y, up=False, limit=1)
-    outb = m12.stubs[1]
+    outb = m12.stubs[0]
     rect(cell, "m1", outb.left, outb.bottom, outb.right, contact_y + 0.16)
     rect(cell, "m1", 0.145, contact_y, outb.right, contact_y + 0.16)
     extend(cell, m13.stubs[2], contact_y)
@@ -1308,7 +1328,7 @@ def draw_numpix_core(layout):
 
     # join outa from the amplifier to stage 2
     outa_y = 12.5
-    gain2_outa, amp_outa, rst_outa = gain2_x + 4.95, amp_x + 5.43, rst_x + 2.755
+    gain2_outa, amp_outa, rst_outa = gain2_x + 4.95, amp_x + 5.43, rst_x + 2.71
     for x in (gain2_outa, amp_outa):
         via(cell, x, outa_y, "m2", "m3")
     wire(cell, "m3", [(gain2_outa, outa_y), (amp_outa, outa_y)], 0.2)
@@ -1318,6 +1338,7 @@ def draw_numpix_core(layout):
     # take the reset cell's outa up past the injection cell and over it to stage 2's outa line
     # This keeps outa from crossing in anywhere outside the reset cell, whose drawn coupling is C_f.
     over_y = upper - 0.3
+    via(cell, rst_outa, HEIGHT, "m2", "m3")
     wire(cell, "m2", [(rst_outa, HEIGHT - 0.1), (rst_outa, over_y)], 0.2)
     via(cell, rst_outa - 0.05, over_y, "m2", "m3")
     via(cell, gain2_outa, over_y, "m2", "m3")
@@ -1363,8 +1384,8 @@ def draw_numpix_core(layout):
     via(cell, vdb_x, 2.7, "m3", "m4")
     wire(cell, "m4", [(vdb_x, 2.7), (vdb_x, vdb_y)], 0.2)
     via(cell, vdb_x, vdb_y, "m3", "m4")
-    wire(cell, "m3", [(vdb_x, vdb_y), (gain2_x + 4.0, vdb_y)], 0.2)
-    for x in (disc_x + 4.5, gain2_x + 4.0):
+    wire(cell, "m3", [(vdb_x, vdb_y), (gain2_x + 1.5, vdb_y)], 0.2)
+    for x in (disc_x + 4.5, gain2_x + 1.5):
         via(cell, x, vdb_y, "m2", "m3")
         wire(cell, "m2", [(x, vdb_y), (x, upper + 0.1)], 0.2)
 

@@ -14,8 +14,10 @@ xinj 0 in numpix_inj
 xgain2 outa outb vdd 0 iref_db numpix_gain2
 xdisc outb outd hitb vdd 0 iref_db numpix_disc
 xinv1 hitb outd vdd 0 sg13g2_inv_1
-cwire_in in 0 0.3f
-cwire_outa outa 0 0.3f
+
+* wiring of the drawn core outside the blocks' own estimates, from its extraction
+cwire_in in 0 0.9f
+cwire_outa outa 0 2.6f
 
 * start Newton near the rest point
 .include benches/nodeset_blocks.spice

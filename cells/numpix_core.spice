@@ -17,10 +17,4 @@ xdisc outb outd hitb vdd vss iref_db numpix_disc
 xinv1 hitb outd vdd vss sg13g2_inv_1
 xinv2 hit hitb vdd vss sg13g2_inv_1
 
-* estimated wire loads, until the core is drawn
-cwire_in in vss 0.3f
-cwire_outa outa vss 0.3f
-cwire_outb outb vss 0.3f
-cwire_outd outd vss 0.3f
-cwire_hitb hitb vss 0.5f
 .ends numpix_core

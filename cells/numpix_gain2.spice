@@ -7,6 +7,10 @@
 * 2.74 fF), enlarged from the smallest MIM to hold outa's share at x against x's drawn wiring load.
 XCC x outa cap_cmim w=1.3u l=1.3u
 
+* estimated wire loads on x, from the extracted core
+cwire_x x vss 0.86f
+cwire_xa x outa 0.88f
+
 * input and load
 XM12 outb x s12 vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u   $ minimum length: its halo keeps x near 0.1 V at ff_hot, inside w2's range
 XMLIM s12 vdb vss vss sg13_lv_nmos w=3u l=4u ng=6 ad=0.36p as=0.48p pd=4.8u ps=6.4u rfmode={nqs}   $ three times IDB: caps the stage current in large hits, triode at rest

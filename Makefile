@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/numpix.toml
 
-.PHONY: all function deps pytest brackets signoff test gds layout blocks nodeset loop-hold tolerance crossings sigma-breakdown clean
+.PHONY: all function deps pytest brackets signoff test gds layout layout-png blocks nodeset loop-hold tolerance crossings sigma-breakdown clean
 
 all: function
 
@@ -59,6 +59,10 @@ layout: gds
 	sed '/^\[\[cell\]\]/,/^extracted/d' signoff/numpix_core.toml > build/extract.toml
 	$(SIGNOFF) extract build/extract.toml numpix_core
 	$(PYTHON) layout/extracted_nqs.py build/extracted/numpix_core.spice build/extracted/numpix_core_nqs.spice
+
+# Plot the drawn core into doc/layout.png, with a Python that has the klayout module
+layout-png: layout
+	$${PYTHON_EXE:-python3} layout/plot_layout.py build/gds/numpix_core.gds doc/layout.png
 
 # Write the Newton start levels of the benches from the nominal operating points
 nodeset: build/kit.spiceinit

@@ -89,7 +89,7 @@ alterparam cdet_ff = 2
 alterparam qhit = 10000
 alterparam qinj = 0
 reset
-tran 5n 300u 0 50n
+tran 5n 300u 0 20n
 wrdata hit_large.txt v(hit)
 .endc
 .end

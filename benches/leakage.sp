@@ -8,6 +8,7 @@ numpix leakage tolerance
 
 .control
 * bisect the threshold with and without 3 pA of leakage
+* Steps are capped at 20 ns, as in the threshold bench.
 foreach leakage 0 3
   shell rm -f bisect_{$leakage}.txt
   alterparam ileak_pa = $leakage
@@ -20,7 +21,7 @@ foreach leakage 0 3
     let charge = (low + high) / 2
     alterparam qhit = $&charge
     reset
-    tran 5n 2.2u
+    tran 5n 2.2u 0 20n
     meas tran hit_peak max v(hit) from=1u to=2.2u
     meas tran supply avg v(vdd) from=0.5u to=1u
     let half = 0.5 * supply

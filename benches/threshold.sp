@@ -9,6 +9,9 @@ numpix threshold
 .control
 shell rm -f bisect.txt
 
+* Steps are capped at 20 ns rather than at the 5 ns print step, which gave the same bisection
+* about six times slower on the extracted core.
+
 * bisect the charge, 9 steps over a 1024 e- bracket
 let trip_level = 0
 let base_level = 0
@@ -19,7 +22,7 @@ while step lt 9
   let charge = (low + high) / 2
   alterparam qhit = $&charge
   reset
-  tran 5n 2.2u
+  tran 5n 2.2u 0 20n
   meas tran hit_peak max v(hit) from=1u to=2.2u
   meas tran supply avg v(vdd) from=0.5u to=1u
   let half = 0.5 * supply
@@ -48,7 +51,7 @@ echo "trip_gain_mv_per_e = $&trip_gain_mv_per_e"
 foreach charge $&low $&high
   alterparam qhit = $charge
   reset
-  tran 5n 2.2u
+  tran 5n 2.2u 0 20n
   meas tran hit_peak max v(hit) from=1u to=2.2u
   meas tran supply avg v(vdd) from=0.5u to=1u
   let half = 0.5 * supply

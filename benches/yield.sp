@@ -17,7 +17,9 @@ shell rm -f yield.txt
 option rshunt=1e13
 
 * quiet for 5 us, then 600 e-
-tran 5n 6.5u
+* Steps are capped at 20 ns rather than at the 5 ns print step: the same sample fired 1 ns later in
+* a quarter of the time.
+tran 5n 6.5u 0 20n
 
 * check the input device once settled
 let vsd_m1 = 1000 * (v(xcore.xamp.s1) - v(xcore.xamp.d))

@@ -223,3 +223,8 @@ cap_cmim with a rest-current loop and a rectifying restorer, tripping relative t
 discriminator with hysteresis switched by hitb; filtered bias lines and follower-driven reset mirrors with a
 vfb loop around copies of M7; and a speed bench that starts from a supply ramp with the non-quasi-static
 model on the long devices. The design notes give the sizes and figures of each.
+
+The drawn core changed two sizes of the second circuit, to bring the threshold on the extracted core back to
+300 e- (design notes, design failure 31): C_f is a drawn coupling of 0.2 fF from outa to in, and the stage-2
+MIM is 1.3 um square (2.74 fF). Every row of the specification now runs on the extracted core. These changes
+have not had a separate review.

@@ -178,6 +178,16 @@ mismatch (next section). Each was seen on a block bench or a `signoff sim` run o
     it as well, but its gate current raised IRESET by 35 % at tt and 1200 % at ff_hot, because the string
     on yr carries only 100 pA. The bank now draws 100 nA at tt, against the plan's first-cut budget of
     100 nA for the reference branches.
+31. **Threshold of 481 e- on the extracted core** against 293 e- on the schematic (tt). The drawn C_f came out
+    at 0.34 fF against the 0.25 fF estimate, 0.08 fF of it from outa's metal 2 riser beside in's end and
+    from the core's wiring, and x carried 1.03 fF of wiring to nets other than outa (0.43 fF to vss,
+    0.28 fF to iref_db, 0.14 fF to s12) against the 2.15 fF MIM, so the charge gain at the trip fell from
+    0.40 to 0.29 mV/e-. Edited copies of the extracted netlist showed the sensitivities (about 9 e- per
+    0.01 fF of C_f, 50 e- for the iref_db and vss loads on x). Fix: outa runs on metal 3 under in in the
+    reset cell (0.196 fF from in to outa in the core), vdb's riser and lines moved away from x and outa
+    (0.03 and 0.15 fF left), s12 joins MLIM on metal 1 under no x wiring, the x island is ringed with the
+    bottom plate's metal 5, and the MIM is 1.3 um square (2.74 fF). The extracted threshold is 299 e- at
+    tt. x still carries 0.86 fF to other nets, about 0.21 fF of it at the MIM's own edge.
 
 ## Second circuit
 
@@ -185,9 +195,9 @@ The second circuit was built for the corners and mismatch. Its blocks are:
 
 | block | change from the first circuit |
 |---|---|
-| input stage | M3 four 0.15/8 um segments in strong inversion, gate on s1, under M2 (0.15/9 um); M4 0.4 um long; C_f 0.25 fF drawn |
+| input stage | M3 four 0.15/8 um segments in strong inversion, gate on s1, under M2 (0.15/9 um); M4 0.4 um long; C_f drawn as a 0.2 fF coupling (0.25 fF before the layout, design failure 31) |
 | bank | vbp and vbn through ten weak pass devices in series (about 100 MOhm) into MOS capacitors; reset mirror of an nMOS 1:10 stage (0.15/40 um units, follower-driven input) and ten copies of M5/M6 driven by a pMOS follower; vfb from an amplifier that holds the sources of ten copies of M7 at vb, a follower of an M8 copy about 35 mV above M8's V_DSsat |
-| stage 2 | outa AC-coupled through the smallest cap_cmim to x, the gate of M12 (0.3/0.13 um) into the diode M13 (0.3/0.6 um); a loop (M16 against M17, a current-limited inverter, a restorer of four minimum nMOS at a twelfth of its bias) holds M12 near its rest current; MLIM caps the current in large hits |
+| stage 2 | outa AC-coupled through a cap_cmim (the smallest one before the layout, now 1.3 um square) to x, the gate of M12 (0.3/0.13 um) into the diode M13 (0.3/0.6 um); a loop (M16 against M17, a current-limited inverter, a restorer of four minimum nMOS at a twelfth of its bias) holds M12 near its rest current; MLIM caps the current in large hits |
 | discriminator | M14 0.5/1 um against IDB from the iref_db diode (0.5/8 um units), with a hysteresis unit switched by hitb, so hit releases near the baseline |
 
 The restorer rectifies. While x is above w2 (during a hit, when the rest loop pulls w2 down) it carries a
@@ -250,40 +260,45 @@ layout` into build/lvs/), and extraction. Magic's extracted netlist has no rfmod
 copy (layout/extracted_nqs.py) with the non-quasi-static switch on the 17 extracted devices that are longer
 than 2 um and touch a signal net, the same devices as in the schematic.
 
-On the extracted core (runs of 2026-12-23, `signoff sim signoff/numpix_core.toml BENCH`), the speed is 78.4,
-76.6, 91.7 and 94.1 ns at tt, ss_cold, ss_hot and ff_hot, and the ENC at ss_hot is 37.3 e- (37.9 e- at outa),
-against 37.5 to 45.2 ns and 34.9 e- on the schematic. The threshold at tt is 481 e- against 293 e- on the
-schematic: the charge gain at the trip falls from 0.40 to 0.29 mV/e-. Two drawn loads cause it. The wiring on
-x adds 1.38 fF to the 2.15 fF coupling capacitor, so less of outa's step reaches M12, and the drawn C_f is
-0.34 fF against 0.25 fF (0.246 fF in the reset cell alone; the rest appears once the injection cell is
-placed, and its cause was not found). In the extracted core, hit, hitb and outd couple less than 1 aF each to
-in. The rows of signoff/numpix.toml therefore stay on the schematic until stage 2 and the layout are
-re-centred on the extracted figures.
+Every row of signoff/numpix.toml runs on the extracted core, which is its listed leaf; the blocks stay
+schematics for the stability and bank-loop benches, which take them alone, and those benches carry the
+extracted wiring of in and outa (0.9 and 2.6 fF) as estimated loads. Before the layout was re-centred the
+extracted threshold was 481 e- (design failure 31); it is now 299 e- at tt, and the README gives every row
+from the CI run on the extracted core. The function, leakage and recovery benches print IRESET, IBIAS and
+M4's knee from replicas of M6, MIB and M4 in the bench, driven by copies of the pixel's node voltages,
+because the extracted devices lose their schematic names. On the nominal sample the replicas read the same
+as the extracted devices (9.79031 pA for M6 at tt; MIB 255.992 against 255.994 nA for its eight extracted
+fingers). They run on the nominal sample only, where those benches run.
 
 Layout failures met while drawing, with their fixes, are kept short here: PCell implants of neighbouring
 rows left pSD notches (one implant box now covers each row), a 0.175 um finger got no contacts from the
 PCell (the script adds them), wire ends and via pads left metal notches (pads as wide as the wires, ends
 extended by half a width), an ideal C_f line in the reset cell stopped LVS (the estimated wire loads are now
 named cwire_ and left out of the LVS netlists), and the first join of the reset cell's outa ran under the
-injection cell and raised the outa-to-in coupling to 0.455 fF (rerouted beside it).
+injection cell and raised the outa-to-in coupling to 0.455 fF (rerouted beside it). While the layout was re-centred
+(design failure 31), lowering the reset cell's metal 2 outa more than 0.94 um under in shorted it to vfb's
+via (outa now runs on metal 3), the join at M7's source left metal 2 and metal 3 notches (a metal 1 to 3
+via stack), stage 2's vss plate over MLIM came 0.18 um from the wide w wire (lowered by 0.1 um), and the
+reset cell's short metal 2 port piece broke the minimum area (the port is on metal 3).
 
 ## Open items
 
 - **ENC.** Attempts at the ENC row: (1) the first circuit, 108.6 e- at ss_hot, with stage 2 resting at about
   50 pA so that outb's pole was near 30 kHz and a 10 e- pulse did not pass; (2) an earlier pass of the second
   circuit, 31.8 e- at tt and 41.3 e- at ff_hot with no operating point at ss_hot; (3) the second circuit as
-  landed, 34.9 e- at ss_hot on the schematic and 37.3 e- on the extracted core. MIB is the largest
+  landed, 34.9 e- at ss_hot on the schematic and 37.3 e- on the extracted core; after the layout was
+  re-centred, 35.2 e- on the extracted core (the row's stretch limit is 25 e-). MIB is the largest
   contributor. At ss_hot it sits at a V_SD of 0.17 V against a V_DSsat of 0.14 V, so it cannot move further
   into strong inversion without lowering s1.
-- **35 pA and the 360 e- case.** The threshold rises with the reset current, so a pixel set for 300 e- at
-  10 pA does not fire on 360 e- at 35 pA at the hot corners. A 35 pA mode needs its own iref_db setting.
-- **Rows on the extracted core.** A study of `signoff extract` on the drawn amplifier showed what the benches
-  need before every row can run on the extracted core. Node probes keep working (signoff renames
-  v(xcore.xamp.s1) to the extracted net), but device probes (the printed reset current, IBIAS and M4's
-  V_DSsat for the knee) do not, because the extracted devices are numbered in Magic's order. A copy of the
-  device in the bench, driven by copies of its terminal voltages, read the same current on both netlists
-  in that study. The threshold must also be re-centred first (drawn core, above). Until then the rows of
-  the models configuration run on the schematic.
+- **35 pA and the 360 e- case.** The threshold rises with the reset current, so 360 e- (1.2 times the
+  nominal threshold) does not fire at 35 pA. After a hit at threshold the reset current discharges outa at
+  IRESET over C_f while stage 2 and the discriminator come to their trip, so the charge lost is IRESET times
+  that delay: 66 e- more at tt between 10 and 35 pA, about 0.4 us. Attempts: (1) the second circuit on the
+  schematic, 335, 367 and 377 e- at 35 pA at tt, ss_hot and ff_hot; (2) the re-centred extracted core,
+  365, 407 and 417 e- (threshold bench at 35 pA, nominal sample); (3) a faster stage 2 and discriminator
+  through iref_db, tried on the extracted core at 45, 60 and 90 nA against 30 nA: 354, 346 and 340 e- at tt,
+  394, 388 and 378 e- at ss_hot, so even three times the current leaves ss_hot above 360 e-. The case needs
+  a chain that trips within about 0.1 us at threshold, or a threshold that follows the reset current.
 - **Operating point.** Newton needs a start near the rest point (design failure 29).
 
 ## Threshold sigma by block
@@ -337,6 +352,13 @@ still inside the 1 ms of the start-up row, which is judged on outa.
 
 A run with abstol and gmin ten times lower (1e-17 A, 1e-16 S; `make tolerance`) gave the same figures at tt:
 tot_us 15.377 against 15.379 us, threshold 295 e-, leakage shift 18 e-.
+
+The transient benches cap their steps at 20 ns rather than at their print step (2 or 5 ns), which had set
+ngspice's largest step. On the extracted core a threshold sample gave the same bracket (320 and 322 e-) in
+7 s instead of 42 s, and a yield sample the same result with the hit 1 ns later in a quarter of the time; on
+the schematic the function bench gave the same pulses and a time over threshold within 0.1 % in 46 s
+instead of 470 s. A 50 ns cap on the function bench's 300 us run stopped with "timestep too small" at hit's
+falling edge in two of eight runs on the extracted core, so that run uses 20 ns as well.
 
 ## Input held by the loop
 

@@ -8,8 +8,8 @@ CONFIG := signoff/numpix.toml
 
 all: function
 
-# Run the function bench at the typical corner
-function:
+# Run the function bench at the typical corner, on the extracted core
+function: layout
 	$(SIGNOFF) sim $(CONFIG) function --corner tt
 
 # Install what the tests import
@@ -20,7 +20,7 @@ pytest: deps
 	$(PYTHON) -m pytest -q tests
 
 # Check that a mismatch sample keeps its threshold whatever the bisection bracket
-brackets:
+brackets: layout
 	$(SIGNOFF) sim $(CONFIG) threshold --corner tt --samples 4 --at bracket_low=0 --out build/brackets_0 >/dev/null
 	$(SIGNOFF) sim $(CONFIG) threshold --corner tt --samples 4 --at bracket_low=37 --out build/brackets_37 >/dev/null
 	$(PYTHON) extract/brackets.py build/brackets_0/spec/threshold build/brackets_37/spec/threshold
@@ -28,7 +28,7 @@ brackets:
 # Sign off every configuration and print what is still open
 # The configurations run side by side, so that the drawn core's runs fill the cores that the last long
 # runs of the models configuration leave idle; each log is printed whole when all have finished.
-signoff:
+signoff: layout
 	@mkdir -p build/logs; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  name=$$(basename $$config .toml); \

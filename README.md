@@ -82,7 +82,8 @@ SIGNOFF OPEN means that every failure is on the open list, `signoff/pending`.
 | `make tolerance` | recorded run: function, threshold and leakage with abstol and gmin ten times lower |
 | `make crossings` | recorded run: speed, stability, start-up and power at the corners where the ranges cross |
 | `make sigma-breakdown` | recorded run: threshold sigma with mismatch on one block at a time, 40 samples each |
-| `make layout` | draws the core with KLayout into `build/gds/` and writes the LVS netlists into `build/lvs/` |
+| `make layout` | draws the core with KLayout into `build/gds/`, writes the LVS netlists into `build/lvs/`, extracts the core and writes its netlist with the non-quasi-static switch into `build/extracted/` |
+| `make layout-png` | plots the drawn core into `doc/layout.png` (needs a Python with the klayout module, `$PYTHON_EXE`) |
 
 CI (`.ci/run`) calls `make test`. The whole run took 30 minutes (1808 s) on a clean clone on 8 cores
 (2026-12-23, commit 82997fa), with the two configurations signed off side by side. The 200-sample yield,
@@ -96,7 +97,7 @@ a CI run (an estimate; it was not run on 2 cores).
 |---|---|---|
 | vdd, vss | supply | 1.2 V nominal, 1.08 to 1.32 V |
 | in | analog | collection electrode |
-| inj | analog | test injection, through 2.15 fF |
+| inj | analog | test injection, through a 2.15 fF MIM (the extraction adds 0.34 fF of wiring from inj to in) |
 | hit | output | high while the signal is over threshold |
 | iref_bias | input current | 25 nA from vdd: IBIAS = 10 x, IBIASN = 1 x |
 | iref_db | input current | 30 nA from vdd at the nominal 300 e- threshold |
@@ -105,15 +106,16 @@ a CI run (an estimate; it was not run on 2 cores).
 ## Layout of the repository
 
 `cells/` holds one SPICE subcircuit for each block and `numpix_core.spice` above them; lines named `cwire_`
-are estimated wire loads, which the LVS netlists leave out. `benches/` holds the ngspice testbenches, the
+are wire loads estimated from the extraction for the benches that take a block alone, and the LVS netlists
+leave them out. `benches/` holds the ngspice testbenches, the
 sensor model (`sensor.spice`), the supply and references (`supply.spice`), the frames that most benches
 share (`frame.spice`, and `powerup.spice` for the benches that start from a supply ramp) and the generated
 Newton start levels (`nodeset.spice`, `nodeset_blocks.spice`). `benches/blocks/` holds the block benches,
 plain ngspice decks that `make blocks` runs with a generated `.spiceinit` pointing at the kit. `layout/`
-holds the KLayout script that draws the core and the script that puts the non-quasi-static switch into the
-extracted netlist. `extract/` is the Python extraction (ENC, threshold, yield, pulses) that the benches call,
+holds the KLayout script that draws the core, the script that puts the non-quasi-static switch into the
+extracted netlist and the script that plots the layout. `extract/` is the Python extraction (ENC, threshold, yield, pulses) that the benches call,
 with its tests in `tests/` and the planted faults in `tests/faults/`. `signoff/` holds the two
-configurations (`numpix.toml` for the rows on transistors, which still run on the schematic, and
-`numpix_core.toml` for the drawn core), the copies of the locked limits and the open list. `runs/` holds the
+configurations (`numpix.toml` for the rows on transistors, which run on the extracted core, and
+`numpix_core.toml` for the drawing), the copies of the locked limits and the open list. `runs/` holds the
 configurations and scripts of the recorded runs outside CI and the generator of the start levels. `doc/`
 holds the design notes and the design review.

@@ -299,6 +299,12 @@ reset cell's short metal 2 port piece broke the minimum area (the port is on met
   through iref_db, tried on the extracted core at 45, 60 and 90 nA against 30 nA: 354, 346 and 340 e- at tt,
   394, 388 and 378 e- at ss_hot, so even three times the current leaves ss_hot above 360 e-. The case needs
   a chain that trips within about 0.1 us at threshold, or a threshold that follows the reset current.
+- **IRESET at ff_hot on the extracted core.** With 35 pA set, the function bench prints 37.11 pA at ff_hot
+  (6.0 % high, against 35.61 pA on the schematic), so the bank's 5 % holds on the schematic but not on the
+  drawn core at that one point. An operating point of both netlists at ff_hot shows vrst 1.5 mV lower on the
+  extracted core (1.2296 against 1.2311 V) and iref_rst 3.6 mV higher. The drawn bank's devices match the
+  schematic in LVS, and no dummy sits on a node of the reset mirror other than the designed load MNL, so
+  the cause is not found yet. At 10 pA the extracted core reads 9.68 to 9.93 pA at every corner.
 - **Operating point.** Newton needs a start near the rest point (design failure 29).
 
 ## Threshold sigma by block

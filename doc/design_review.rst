@@ -104,21 +104,22 @@ with the fix and the test or run that covers it. "Not run yet" says why.
      - vbp and vbn filtered by ten weak pass devices into a MOS capacitor; the bank's share of the noise
        power at outa fell to 14 % (ss_hot) and 20 % (tt) on an earlier pass of the second circuit.
      - Noise bench prints the ENC at outa beside the ENC at outb and the five largest contributors at outb:
-       34.9 e- at outb and 39.1 e- at outa at ss_hot; the largest bank device is fifth.
+       35.2 e- at outb and 35.4 e- at outa at ss_hot on the extracted core (34.9 and 39.1 e- on the
+       schematic, where the largest bank device was fifth).
    * - 15
      - Stage 2 rests at about 50 pA, so outb's pole is a few kHz to 30 kHz and a 10 e- pulse does not pass
        (ENC 109 e- at ss_hot).
      - serious
      - Stage 2 AC-coupled from outa, resting at about 5 nA; outa to outb passes 186 kHz to 4.1 MHz at tt.
-     - ENC row at ss_hot: 34.9 e- on the schematic; project row core_enc on the extracted core: 37.3 e-.
+     - ENC row at ss_hot on the extracted core: 35.2 e-.
    * - 16
      - With the non-quasi-static model on M13 and M14 the speed is 195 to 257 ns.
      - serious
      - Stage 2's signal devices are 1 um or shorter. The speed bench starts from a supply ramp, so that the
        non-quasi-static channel charge starts consistent (design notes, failure 28), and runs rfmode=1 on
        M2, M3, M8, MLIM and the M15 sinks.
-     - Speed row at every corner with the non-quasi-static model: 37.5 to 45.2 ns on the schematic; row
-       core_speed on the extracted core, with the switch on its 17 long signal-path devices: 76.6 to 94.1 ns.
+     - Speed row at every corner on the extracted core, with the switch on its 17 long signal-path
+       devices: 60.8 to 71.9 ns (37.5 to 45.2 ns on the schematic).
    * - 17
      - IRESET spreads about 40 % from pixel to pixel; with 3 pA of leakage one pixel in 200 sticks with hit
        high.
@@ -130,17 +131,19 @@ with the fix and the test or run that covers it. "Not run yet" says why.
      - serious
      - Bank with follower-driven mirror inputs: IRESET within 3 % of its setting at every corner at 10 and
        35 pA.
-     - Leakage, function and recovery benches print ireset_meas_pa (9.72 to 9.94 pA at 10 pA).
+     - Leakage, function and recovery benches print ireset_meas_pa from a replica of M6: 9.68 to 9.93 pA
+       at 10 pA on the extracted core, and 34.5 to 37.1 pA at 35 pA, 6.0 % high at ff_hot (open).
    * - 19
      - Phase margin under 45 degrees in 8 of 60 samples at ss_cold and 35 pA.
      - serious
-     - Input stage with C_f 0.25 fF and the matched bank: 111 to 119 degrees at every corner.
-     - Project row stability_samples: 200 of 200 samples at ss_cold and 35 pA have 108 degrees or more.
+     - Input stage with a drawn C_f of 0.2 fF and the matched bank: 83.7 to 114.4 degrees at every corner
+       with the extracted wiring of in and outa as loads.
+     - Project row stability_samples: 200 of 200 samples at ss_cold and 35 pA have 74.2 degrees or more.
    * - 20
      - The vfb replica does not track at ff_hot; range 81 mV there.
      - serious
-     - M3 in strong inversion with its gate on s1, and vfb from a loop around copies of M7: 238 to 395 mV
-       of range, against a trip about 120 mV above the baseline.
+     - M3 in strong inversion with its gate on s1, and vfb from a loop around copies of M7: 237 to 401 mV
+       of range on the extracted core, against a trip about 120 mV above the baseline.
      - Function bench prints range_mv (knee minus baseline) at every corner.
    * - 21
      - Threshold moves -21 % to +23 % over process.
@@ -157,8 +160,8 @@ with the fix and the test or run that covers it. "Not run yet" says why.
      - moderate
      - Cases at 360 e- (1.2 times the nominal threshold) and 10000 e-, and with 20 aF from hit to in; a
        transient operating point fails the cases.
-     - Project row function_cases at every corner, 10 and 35 pA: only 360 e- at ss_hot and ff_hot at 35 pA
-       misses (pending).
+     - Project row function_cases at every corner, 10 and 35 pA: only 360 e- at 35 pA misses (pending, with
+       three recorded attempts), because the threshold at 35 pA is 365 to 417 e- on the extracted core.
    * - 24
      - Second circuit, stage 2: the restorer's nMOS string conducts freely in the direction that pulls x
        down and only weakly in the direction that restores it, so after one 2000 e- hit x recovers in
@@ -184,13 +187,14 @@ with the fix and the test or run that covers it. "Not run yet" says why.
        to one; the pair gives 20 to 38 e- before the sinks.
      - moderate
      - Not resized: M14 and M16 stay 0.5/1 um, because the measured sigma meets the row.
-     - Threshold sigma over 200 samples at tt: 20.9 e-.
+     - Threshold sigma over 200 samples at tt: 22.6 e- on the extracted core.
    * - 27
      - Second circuit: the quasi-static speed figure does not hold on the 41 um M2/M3 path (f_T about 2 MHz).
      - moderate
      - The speed bench runs the non-quasi-static model on M2 and M3 (and on M8, MLIM and the M15 sinks),
        starting from a supply ramp.
-     - Speed row: 37.5 ns at tt against 39.7 ns quasi-static.
+     - Speed row: 37.5 ns at tt on the schematic against 39.7 ns quasi-static; 60.8 ns on the extracted
+       core.
    * - 28
      - Second circuit: the bank's new loops (vfb amplifier, follower-driven mirror inputs, vb follower) and
        the stage-2 rest loop have no stability row; the nMOS 1:10 input has a pole near 24 kHz.

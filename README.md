@@ -25,45 +25,51 @@ less than a millivolt during one.
 
 ## Results
 
-The rows of the specification are judged by `signoff run signoff/numpix.toml` on the schematic (kit models,
-junction areas, estimated wire loads), and the drawn core by `signoff run signoff/numpix_core.toml` on its
-extracted netlist. Every figure below comes from those two runs in the CI run of commit 82997fa on a clean clone
-(2026-12-23), the same runs that `make test` makes.
+The rows of the specification are judged by `signoff run signoff/numpix.toml` on the extracted netlist of the
+drawn core: Magic's extraction of `make layout`, with the non-quasi-static switch on its 17 long signal-path
+devices. The stability and bank-loop benches take the blocks alone, as schematics, with the extracted wiring
+of in and outa as estimated loads. `signoff run signoff/numpix_core.toml` signs the drawing off (DRC, LVS and
+the drawn core's speed row). Every figure below comes from those two runs in the CI run of commit 2676f98 on a
+clean clone (2026-12-23), the same runs that `make test` makes.
 
 | row | limit | figure | worst corner | source | status |
 |---|---|---|---|---|---|
-| function at typical: one pulse per hit, none between, hit low at rest | 1 | 1 | tt, 10 and 35 pA | schematic | met |
-| function at every corner | 1 | 1 | all four, 10 and 35 pA | schematic | met |
-| function cases: 360 e-, 10000 e-, 20 aF from hit to in, no transient operating point (project row) | 1 | 0 | ss_hot and ff_hot at 35 pA (360 e-) | schematic | missed, open |
-| yield: 200 samples settle with M1 saturated, stay silent, fire on 600 e- within 1 us | at least 0.99 | 1.00 | ss_cold, ss_hot | schematic | met |
-| yield with 3 pA of sensor leakage (project row) | at least 0.99 | 1.00 | ss_hot | schematic | met |
-| speed: 1200 e- to hit, non-quasi-static model on the long devices | at most 150 ns | 45.2 ns (37.5 to 45.2) | ff_hot | schematic | met |
-| speed on the extracted core (drawn core's row) | at most 150 ns | 94.1 ns (76.6 to 94.1) | ff_hot | extracted layout | met |
-| nominal threshold | 285 to 315 e- | 293 e- | tt | schematic | met |
-| threshold at every corner (project row, no limit) | | 289 to 331 e- | ss_cold (289), ff_hot (331) | schematic | printed |
-| threshold sigma, 200 samples | at most 35 e- | 23.0 e- | tt | schematic | met |
-| threshold sigma, stretch | at most 20 e- | 23.0 e- | tt | schematic | missed (stretch) |
-| ENC at the discriminator input (outb) | at most 40 e- | 34.8 e- | ss_hot | schematic | met |
-| ENC on the extracted core (project row) | at most 40 e- | 37.3 e- | ss_hot | extracted layout | met |
-| ENC, stretch | at most 25 e- | 34.8 e- | ss_hot | schematic | missed (stretch) |
-| leakage: threshold shift from 3 pA at 70 C, reset 10 pA | at most 20 e- | 10 e- (8 to 10) | tt | schematic | met |
-| recovery after 2000 e- | at most 100 us | 32.5 us | ss_cold | schematic | met |
-| x back at rest after two 2000 e- hits 200 us apart (project row) | at most 2 mV | 0.0006 mV | ss_hot | schematic | met |
-| supply power, idle | at most 0.8 uW | 0.46 uW | tt | schematic | met |
-| phase margin of the reset loop, C_det 0.5 and 2 fF | at least 45 deg | 111.6 deg | tt, 35 pA | schematic | met |
-| phase margin in 200 samples at ss_cold, 35 pA (project row) | at least 0.99 with 45 deg | 1.00 (200 of 200) | ss_cold | schematic | met |
-| overshoot of the bank's loops after a current step (project row) | at most 20 % | 15.0 % | tt, 10 pA | schematic | met |
-| start-up from a 0 V supply ramp | at most 1000 us | 264 us | ss_hot | schematic | met |
+| function at typical: one pulse per hit, none between, hit low at rest | 1 | 1 | tt, 10 and 35 pA | extracted layout | met |
+| function at every corner | 1 | 1 | all four, 10 and 35 pA | extracted layout | met |
+| function cases: 360 e-, 10000 e-, 20 aF from hit to in, no transient operating point (project row) | 1 | 0 | every corner at 35 pA (360 e-) | extracted layout | missed, open |
+| yield: 200 samples settle with M1 saturated, stay silent, fire on 600 e- within 1 us | at least 0.99 | 1.00 | ss_cold, ss_hot | extracted layout | met |
+| yield with 3 pA of sensor leakage (project row) | at least 0.99 | 1.00 | ss_hot | extracted layout | met |
+| speed: 1200 e- to hit, non-quasi-static model on the long devices | at most 150 ns | 71.9 ns (60.8 to 71.9) | ff_hot | extracted layout | met |
+| speed, the drawn core's row | at most 150 ns | 71.9 ns (60.8 to 71.9) | ff_hot | extracted layout | met |
+| nominal threshold | 285 to 315 e- | 299 e- | tt | extracted layout | met |
+| threshold at every corner (project row, no limit) | | 299 to 341 e- | ff_hot (341) | extracted layout | printed |
+| threshold sigma, 200 samples | at most 35 e- | 22.6 e- | tt | extracted layout | met |
+| threshold sigma, stretch | at most 20 e- | 22.6 e- | tt | extracted layout | missed (stretch) |
+| ENC at the discriminator input (outb) | at most 40 e- | 35.2 e- (35.4 e- at outa) | ss_hot | extracted layout | met |
+| ENC, stretch | at most 25 e- | 35.2 e- | ss_hot | extracted layout | missed (stretch) |
+| leakage: threshold shift from 3 pA at 70 C, reset 10 pA | at most 20 e- | 14 e- (12 to 14) | tt, ss_hot | extracted layout | met |
+| recovery after 2000 e- | at most 100 us | 32.6 us | ss_cold | extracted layout | met |
+| x back at rest after two 2000 e- hits 200 us apart (project row) | at most 2 mV | 0.001 mV | tt | extracted layout | met |
+| supply power, idle | at most 0.8 uW | 0.46 uW | tt | extracted layout | met |
+| phase margin of the reset loop, C_det 0.5 and 2 fF | at least 45 deg | 83.7 deg | ss_cold, 35 pA | blocks (schematic) with extracted wiring loads | met |
+| phase margin in 200 samples at ss_cold, 35 pA (project row) | at least 0.99 with 45 deg | 1.00 (lowest 74.2 deg) | ss_cold | blocks (schematic) with extracted wiring loads | met |
+| overshoot of the bank's loops after a current step (project row) | at most 20 % | 15.1 % | tt, 10 pA | blocks (schematic) | met |
+| start-up from a 0 V supply ramp | at most 1000 us | 329 us | ss_hot | extracted layout | met |
 | model against transistors, time over threshold | at most 10 % | not measured | | model | open: no model yet |
-| core area against a 15 um pitch | at most 225 um2 | 2168 um2 (pixel cluster 610 um2, bank 1429 um2) | | layout | missed (stretch); the models configuration does not read the layout yet |
+| core area against a 15 um pitch | at most 225 um2 | 2168 um2 (pixel cluster 610 um2, bank 1429 um2) | | layout | missed (stretch) |
 
-The drawn core passes DRC with zero errors and matches its schematic in LVS, and both planted faults are caught
-(M14 drawn at half width fails the nominal threshold, and a missing via on the reset cell's outa fails LVS).
-The open items and their reasons are in `signoff/pending`. The most important one is that the rows of
-`signoff/numpix.toml` still run on the schematic: on the extracted core the threshold at tt is 481 e-, because
-the drawn wiring on x and the drawn C_f lower the charge gain at the trip (design notes, drawn core). The
-threshold bisection keeps its mismatch sample: `make brackets` bisects four samples from brackets that start
-at 0 and at 37 e-, and their thresholds agree within 1 e-.
+The drawn core passes DRC with zero errors and matches its schematic in LVS, and both planted faults are caught:
+M14 listed and drawn at half width raises the extracted threshold out of its row (the fault's build redraws and
+re-extracts the core), and a missing via on the reset cell's outa fails LVS. The open items and their reasons
+are in `signoff/pending`. The threshold bisection keeps its mismatch sample: `make brackets` bisects four
+samples from brackets that start at 0 and at 37 e-, and their thresholds agree within 1 e-.
+
+![Drawn core](doc/layout.png)
+
+The plot (`make layout-png`, from the layout of commit 2676f98) shows the bias bank on the left and the pixel
+cluster on the right: amplifier and reset cell below, injection capacitor on the reset cell, discriminator
+and stage 2 above. The core is 67.95 x 31.90 um (2168 um2); the pixel cluster alone is 610 um2 and the bank
+1429 um2, against the 225 um2 of a 15 um pitch.
 
 ## Use
 
@@ -85,11 +91,12 @@ SIGNOFF OPEN means that every failure is on the open list, `signoff/pending`.
 | `make layout` | draws the core with KLayout into `build/gds/`, writes the LVS netlists into `build/lvs/`, extracts the core and writes its netlist with the non-quasi-static switch into `build/extracted/` |
 | `make layout-png` | plots the drawn core into `doc/layout.png` (needs a Python with the klayout module, `$PYTHON_EXE`) |
 
-CI (`.ci/run`) calls `make test`. The whole run took 30 minutes (1808 s) on a clean clone on 8 cores
-(2026-12-23, commit 82997fa), with the two configurations signed off side by side. The 200-sample yield,
-threshold and stability runs, the function bench and the recovery bench make up most of it. It is about
-220 core-minutes, so a 2-core machine should need close to two hours, which is near the 120-minute limit of
-a CI run (an estimate; it was not run on 2 cores).
+CI (`.ci/run`) calls `make test`. The whole run took 23 minutes (1405 s) on a clean clone on 8 cores
+(2026-12-23, commit 2676f98, empty HOME), with the two configurations signed off side by side. It used about
+165 core-minutes. The 200-sample yield, threshold and stability runs make up most of it, and five stability
+samples at ss_cold that need the transient operating point take about eight minutes each, so the stability
+bench runs first. A 2-core machine should need about 85 minutes, inside the 120-minute limit of a CI run
+(an estimate; it was not run on 2 cores).
 
 ## Pins
 

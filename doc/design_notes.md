@@ -301,10 +301,15 @@ reset cell's short metal 2 port piece broke the minimum area (the port is on met
   a chain that trips within about 0.1 us at threshold, or a threshold that follows the reset current.
 - **IRESET at ff_hot on the extracted core.** With 35 pA set, the function bench prints 37.11 pA at ff_hot
   (6.0 % high, against 35.61 pA on the schematic), so the bank's 5 % holds on the schematic but not on the
-  drawn core at that one point. An operating point of both netlists at ff_hot shows vrst 1.5 mV lower on the
-  extracted core (1.2296 against 1.2311 V) and iref_rst 3.6 mV higher. The drawn bank's devices match the
-  schematic in LVS, and no dummy sits on a node of the reset mirror other than the designed load MNL, so
-  the cause is not found yet. At 10 pA the extracted core reads 9.68 to 9.93 pA at every corner.
+  drawn core at that one point. Operating points of both netlists at ff_hot put xi, the drain of the reset
+  mirror's input pair, 16 mV lower on the extracted core (86.6 against 102.7 mV), which leaves that pair at
+  under 3 U_T and moves vrst by 1.5 mV. MCI, which holds xi under vfb, is drawn as five 1.5 um fingers and
+  listed as one 7.5 um finger, and at ff_hot, where its V_GS is negative, the kit's model gives the narrow
+  fingers less current. On edited copies of the extracted netlist nine fingers (13.5 um) restore xi and give
+  34.4 to 35.5 pA at 35 pA and 9.68 to 9.80 pA at 10 pA at the four corners, while a shorter channel does not
+  help (0.5 um: 37.2 pA at ff_hot). The four extra fingers need room in the bank's follower row, which has
+  about 2.9 um free beside MCI, so the fix waits for the next layout pass. The schematic should then list
+  MCI finger by finger, as drawn.
 - **Operating point.** Newton needs a start near the rest point (design failure 29).
 
 ## Threshold sigma by block

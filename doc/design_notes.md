@@ -308,8 +308,11 @@ reset cell's short metal 2 port piece broke the minimum area (the port is on met
   fingers less current. On edited copies of the extracted netlist nine fingers (13.5 um) restore xi and give
   34.4 to 35.5 pA at 35 pA and 9.68 to 9.80 pA at 10 pA at the four corners, while a shorter channel does not
   help (0.5 um: 37.2 pA at ff_hot). The four extra fingers need room in the bank's follower row, which has
-  about 2.9 um free beside MCI, so the fix waits for the next layout pass. The schematic should then list
-  MCI finger by finger, as drawn.
+  about 2.9 um free beside MCI. Five 1.9 um fingers (9.5 um), as tall as the row allows under its iref_rst
+  track and listed finger by finger, pass DRC and LVS and give 34.5 to 36.3 pA at 35 pA and 9.67 to 9.86 pA
+  at 10 pA at the four corners (operating points of the extracted core). In the CI run of that change the
+  start-up bench stopped at ss_cold with "timestep too small" at 254 us under its 50 ns steps; a run of the
+  same deck by hand with a 20 ns cap finished (3.7 minutes). That change is not landed yet.
 - **Operating point.** Newton needs a start near the rest point (design failure 29).
 
 ## Threshold sigma by block

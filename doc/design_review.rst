@@ -230,5 +230,6 @@ model on the long devices. The design notes give the sizes and figures of each.
 
 The drawn core changed two sizes of the second circuit, to bring the threshold on the extracted core back to
 300 e- (design notes, design failure 31): C_f is a drawn coupling of 0.2 fF from outa to in, and the stage-2
-MIM is 1.3 um square (2.74 fF). Every row of the specification now runs on the extracted core. These changes
-have not had a separate review.
+MIM is 1.3 um square (2.74 fF). Every row of the specification now runs on the extracted core, except the
+phase-margin rows, whose bench takes the blocks alone as schematics with the extracted wiring of in and outa.
+These changes have not had a separate review.

@@ -125,6 +125,8 @@ def transfer_table(record, base_v, charge_e, reset_pa):
     rate = reset_pa * 1e-12 / ELECTRON
     settled = HIT_TIME + 1e-6
     charges = np.array([q for q in TRANSFER_CHARGES if q < charge_e - rate * (settled - HIT_TIME)], float)
+    if charges.size == 0:
+        raise ExtractError(f"{charge_e:g} e- is discharged within the microsecond the amplifier takes to settle")
     times = HIT_TIME + (charge_e - charges) / rate
     if times.max() > t[-1]:
         raise ExtractError(f"{record.name} ends at {t[-1]:g} s, before the charge is back at {times.max():g} s")
@@ -155,7 +157,10 @@ def time_constant(peaking_ns, charge_e, ireset_pa):
         tau = (low + high) / 2
         peak = tau * math.log(1 + charge_e / (rate_per_ns * tau))
         low, high = (tau, high) if peak < peaking_ns else (low, tau)
-    return (low + high) / 2
+    tau = (low + high) / 2
+    if abs(tau * math.log(1 + charge_e / (rate_per_ns * tau)) - peaking_ns) > 0.01 * peaking_ns:
+        raise ExtractError(f"no first-order lag peaks at {peaking_ns:g} ns on {charge_e:g} e-")
+    return tau
 
 
 def peak_table(figures):

@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/numpix.toml
 
-.PHONY: all function deps pytest brackets signoff test gds layout layout-png blocks nodeset loop-hold tolerance crossings sigma-breakdown clean
+.PHONY: all function deps pytest brackets signoff test gds layout layout-png blocks nodeset loop-hold tolerance crossings sigma-breakdown scurves map plots clean
 
 all: function
 
@@ -96,6 +96,23 @@ crossings:
 
 sigma-breakdown:
 	$(PYTHON) runs/sigma_breakdown.py --samples 40
+
+# Recorded runs on the model: the thresholds of 200 samples and the ENC give each pixel of the S-curves
+scurves: layout
+	$(SIGNOFF) sim $(CONFIG) threshold noise model --corner tt --samples 200 --out build/scurves/sim
+	$(PYTHON) model/scurves.py --sim build/scurves/sim --out build/scurves
+
+map: layout
+	$(SIGNOFF) sim $(CONFIG) model --corner tt,ss_hot,ff_hot --out build/map/sim
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --at qhit=600,2000,5000,10000,20000 --out build/map/charges
+	$(PYTHON) model/map.py --sim build/map/sim --charges build/map/charges --out build/map
+
+# Datasheet plots from the transient bench and the outputs of make scurves and make map
+plots: layout
+	$(PYTHON) -m pip install --no-cache-dir --quiet --root-user-action=ignore matplotlib
+	$(SIGNOFF) sim runs/plots.toml transient --corner tt --out build/plots/sim
+	$(PYTHON) runs/plots.py --transient build/plots/sim/spec/transient/tt --map build/map --scurves build/scurves \
+	  --run "commit $$(git rev-parse --short HEAD), $$(date +%F)"
 
 clean:
 	rm -rf build

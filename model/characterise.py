@@ -210,7 +210,8 @@ def run_model(folder, parameters_file, stimulus_rows):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="numpix model parameters from block benches, and its agreement")
-    parser.add_argument("--charge", type=float, default=1200, help="hit for the agreement, e-")
+    parser.add_argument("--charge", type=float, default=float(os.environ.get("SIGNOFF_QHIT", 1200)),
+                        help="hit for the agreement, e- (default $SIGNOFF_QHIT, else 1200)")
     parser.add_argument("--minutes", type=float, default=20, help="time-out of each simulation")
     args = parser.parse_args(argv)
     try:
@@ -263,7 +264,8 @@ def main(argv=None):
                         ["ireset_core_pa", "tot_transistor_us", "delay_core_ns"], args.minutes)
 
         tot_transistor_us = core["tot_transistor_us"]
-        figures = {"tot_error_pct": 100 * abs(tot_model_us - tot_transistor_us) / tot_transistor_us,
+        figures = {"charge_e": args.charge,
+                   "tot_error_pct": 100 * abs(tot_model_us - tot_transistor_us) / tot_transistor_us,
                    "tot_model_us": tot_model_us, "tot_transistor_us": tot_transistor_us,
                    "reset_pa": reset_pa, "ireset_pa": amp["ireset_pa"], "ireset_core_pa": core["ireset_core_pa"],
                    "peaking_ns": amp["peaking_ns"], "tau_ns": tau_ns,

@@ -127,7 +127,7 @@ module numpix_model #(
       $fatal(1, "numpix_model: %s: reset_pa, tau_ns and step_ns must be positive", path);
     if (vrelease_mv >= vtrip_mv || vtrip_mv >= peak_v[peaks-1])
       $fatal(1, "numpix_model: %s: release below trip below the highest peak, got %f, %f, %f", path,
-             vrelease_mv, vtrip_mv, transfer_v[points-1]);
+             vrelease_mv, vtrip_mv, peak_v[peaks-1]);
   endtask
 
   function logic idle();
@@ -156,7 +156,9 @@ module numpix_model #(
   // Collected charge, with the front end's noise referred to the input
   always @(posedge inject) begin
     if (power_on === 1'b1) begin
+      // a downward noise draw on a small hit leaves no negative charge behind
       q_held += charge_e + enc_e * gaussian();
+      if (q_held < 0.0) q_held = 0.0;
       -> wake;
     end
   end
@@ -190,7 +192,8 @@ module numpix_model #(
     level = vrelease_mv + droop_mv_per_us * ($realtime - t_on) * 1e-3;
     if (!edge_pending && (hit ? outa_mv < level : q_amp > trip_charge_e)) begin
       edge_pending = 1'b1;
-      t_edge = $realtime + delay_ns;
+      // the release level is taken where hit falls, so only the trip waits for the chain's delay
+      t_edge = $realtime + (hit ? 0.0 : delay_ns);
     end
     if (edge_pending && $realtime >= t_edge) begin
       edge_pending = 1'b0;

@@ -3,6 +3,8 @@
 .include frame.spice
 .include replicas.spice
 .param qhit=1200 thit=2u
+* long enough for the hit to be discharged at 8 pA
+.csparam tstop={thit+qhit*20n+20u}
 .save v(hit) v(vdd)
 
 .control
@@ -10,7 +12,7 @@ op
 let ireset_core_pa = 1e12 * @n.xreset_m6.nsg13_lv_pmos[ids]
 echo "ireset_core_pa = $&ireset_core_pa"
 
-tran 5n 40u 0 20n
+tran 5n $&tstop 0 20n
 meas tran supply avg v(vdd) from=0.5u to=1.9u
 let half = 0.5 * supply
 meas tran t_on when v(hit)=$&half rise=1

@@ -99,13 +99,15 @@ sigma-breakdown:
 
 # Recorded runs on the model: the thresholds of 200 samples and the ENC give each pixel of the S-curves
 scurves: layout
-	$(SIGNOFF) sim $(CONFIG) threshold noise model --corner tt --samples 200 --out build/scurves/sim
-	$(PYTHON) model/scurves.py --sim build/scurves/sim --out build/scurves
+	$(SIGNOFF) sim $(CONFIG) threshold --corner tt --samples 200 --out build/scurves/threshold
+	$(SIGNOFF) sim $(CONFIG) noise model --corner tt --samples 0 --out build/scurves/nominal
+	$(PYTHON) model/scurves.py --threshold build/scurves/threshold --nominal build/scurves/nominal --out build/scurves
 
 map: layout
 	$(SIGNOFF) sim $(CONFIG) model --corner tt,ss_hot,ff_hot --out build/map/sim
 	$(SIGNOFF) sim $(CONFIG) model --corner tt --at qhit=600,2000,5000,10000,20000 --out build/map/charges
-	$(PYTHON) model/map.py --sim build/map/sim --charges build/map/charges --out build/map
+	$(SIGNOFF) sim $(CONFIG) model --corner ss_hot,ff_hot --at qhit=10000 --out build/map/hot
+	$(PYTHON) model/map.py --sim build/map/sim --charges build/map/charges build/map/hot --out build/map
 
 # Datasheet plots from the transient bench and the outputs of make scurves and make map
 plots: layout

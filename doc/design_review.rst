@@ -233,3 +233,10 @@ The drawn core changed two sizes of the second circuit, to bring the threshold o
 MIM is 1.3 um square (2.74 fF). Every row of the specification now runs on the extracted core, except the
 phase-margin rows, whose bench takes the blocks alone as schematics with the extracted wiring of in and outa.
 These changes have not had a separate review.
+
+The chip-level model added a part without changing a circuit: a real-number model whose figures come from
+block benches of the schematics, compared at every corner with the extracted core's time over threshold at
+1200 e- (row model_agreement) and held to the nominal threshold window at tt (row model_threshold). Its one
+departure from a single transfer, a trip on the fast peak and a release on the slow output (design notes,
+failure 33), has not had a separate review.
+

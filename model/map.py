@@ -30,7 +30,8 @@ def figures_of(log):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="map of firing and ToT against charge on the model")
     parser.add_argument("--sim", type=Path, required=True, help="signoff sim folder of the model bench")
-    parser.add_argument("--charges", type=Path, required=True, help="signoff sim folder of the bench at other charges")
+    parser.add_argument("--charges", type=Path, nargs="+", required=True,
+                        help="signoff sim folders of the bench at other charges")
     parser.add_argument("--corners", default="tt,ss_hot,ff_hot")
     parser.add_argument("--out", type=Path, required=True)
     args = parser.parse_args(argv)
@@ -49,14 +50,14 @@ def main(argv=None):
 
         # Compare with every transistor run of the model bench found below the folder
         compared = []
-        logs = [log for folder in (args.sim, args.charges) for log in sorted(folder.glob("spec/model/**/command.log"))]
+        logs = [log for folder in (args.sim, *args.charges) for log in sorted(folder.glob("spec/model/**/command.log"))]
         for log in logs:
             found = figures_of(log)
             if "tot_transistor_us" in found:
                 compared.append((log.parent.name, found["charge_e"], found["tot_model_us"],
                                  found["tot_transistor_us"], found["tot_error_pct"]))
         if not compared:
-            raise ExtractError(f"no transistor run of the model bench under {args.sim} or {args.charges}")
+            raise ExtractError(f"no transistor run of the model bench under {args.sim} and the charge folders")
         (args.out / "compared.txt").write_text("# run charge_e tot_model_us tot_transistor_us error_pct\n" + "".join(
             f"{run} {q:g} {model:.3f} {transistors:.3f} {error:.2f}\n" for run, q, model, transistors, error in compared))
         for run, q, model, transistors, error in compared:

@@ -48,18 +48,19 @@ def noiseless_threshold(folder, parameters, centre):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="S-curves of the model's pixels, fitted and checked")
-    parser.add_argument("--sim", type=Path, required=True, help="signoff sim folder with threshold, noise and model")
+    parser.add_argument("--threshold", type=Path, required=True, help="signoff sim folder of the threshold samples")
+    parser.add_argument("--nominal", type=Path, required=True, help="signoff sim folder of the noise and model benches")
     parser.add_argument("--out", type=Path, required=True, help="work folder")
     parser.add_argument("--samples", type=int, default=200)
     parser.add_argument("--trials", type=int, default=50)
     parser.add_argument("--jobs", type=int, default=4)
     args = parser.parse_args(argv)
     try:
-        spec = args.sim / "spec"
-        parameters = spec / "model" / "tt" / "numpix_params.txt"
-        enc_e = figure(spec / "noise" / "tt" / "post.log", "enc_e")
-        thresholds = sample_thresholds(spec / "threshold", args.samples)
-        model_thr_e = figure(spec / "model" / "tt" / "command.log", "thr_model_e")
+        nominal = args.nominal / "spec"
+        parameters = nominal / "model" / "tt" / "numpix_params.txt"
+        enc_e = figure(nominal / "noise" / "tt" / "post.log", "enc_e")
+        thresholds = sample_thresholds(args.threshold / "spec" / "threshold", args.samples)
+        model_thr_e = figure(nominal / "model" / "tt" / "command.log", "thr_model_e")
         args.out.mkdir(parents=True, exist_ok=True)
         waveform.progress(SCRIPT, f"{len(thresholds)} pixels, sigma {np.std(thresholds):.1f} e-, ENC {enc_e:.1f} e-")
 

@@ -58,10 +58,12 @@ def tot_against_charge(folder, run, path):
         axis.plot(rows[fired, 0], rows[fired, 2], linewidth=1, label=f"model, {corner}")
     compared = [line.split() for line in (folder / "compared.txt").read_text().splitlines()
                 if not line.startswith("#")]
-    tt = np.array([[float(row[1]), float(row[3])] for row in compared if row[0].startswith("tt")])
-    if tt.size == 0:
-        raise ExtractError(f"{folder / 'compared.txt'} has no transistor run at tt")
-    axis.plot(tt[:, 0], tt[:, 1], "ko", markersize=4, label="extracted core, tt")
+    for corner, marker, colour in (("tt", "o", "tab:blue"), ("ss_hot", "s", "tab:orange"), ("ff_hot", "^", "tab:green")):
+        points = np.array([[float(row[1]), float(row[3])] for row in compared if row[0].startswith(corner)])
+        if points.size == 0:
+            raise ExtractError(f"{folder / 'compared.txt'} has no transistor run at {corner}")
+        axis.plot(points[:, 0], points[:, 1], marker, color=colour, markeredgecolor="black", markersize=5,
+                  label=f"extracted core, {corner}")
     axis.set_xscale("log")
     axis.set_yscale("log")
     axis.set_xlabel("charge (e-)")
@@ -75,7 +77,7 @@ def tot_against_charge(folder, run, path):
 
 
 def threshold_histogram(folder, run, path):
-    thresholds = scurves.sample_thresholds(folder / "sim" / "spec" / "threshold", 200)
+    thresholds = scurves.sample_thresholds(folder / "threshold" / "spec" / "threshold", 200)
     figure, axis = plt.subplots(figsize=(6, 3.5))
     axis.hist(thresholds, bins=25, color="tab:blue", edgecolor="white")
     axis.set_xlabel("threshold (e-)")

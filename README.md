@@ -55,12 +55,17 @@ clean clone (2026-12-23), the same runs that `make test` makes.
 | phase margin in 200 samples at ss_cold, 35 pA (project row) | at least 0.99 with 45 deg | 1.00 (lowest 74.2 deg) | ss_cold | blocks (schematic) with extracted wiring loads | met |
 | overshoot of the bank's loops after a current step (project row) | at most 20 % | 15.1 % | tt, 10 pA | blocks (schematic) | met |
 | start-up from a 0 V supply ramp | at most 1000 us | 329 us | ss_hot | extracted layout | met |
-| model against transistors, time over threshold | at most 10 % | not measured | | model | open: no model yet |
+| model against transistors, time over threshold at 1200 e- | at most 10 % | 3.5 % (1.3 to 3.5 %) | tt | model and extracted layout | met (`make map`, 0146603) |
+| model threshold, nominal (project row) | 285 to 315 e- | 294 e- | tt | model | met (`make map`, 0146603) |
 | core area against a 15 um pitch | at most 225 um2 | 2168 um2 (pixel cluster 610 um2, bank 1429 um2) | | layout | missed (stretch) |
 
-The drawn core passes DRC with zero errors and matches its schematic in LVS, and both planted faults are caught:
-M14 listed and drawn at half width raises the extracted threshold out of its row (the fault's build redraws and
-re-extracts the core), and a missing via on the reset cell's outa fails LVS. The open items and their reasons
+The drawn core passes DRC with zero errors and matches its schematic in LVS, and the three planted faults are
+caught: M14 listed and drawn at half width raises the extracted threshold out of its row (the fault's build
+redraws and re-extracts the core), a missing via on the reset cell's outa fails LVS, and the reset cell's
+estimated in-to-outa coupling entered at twice its extracted value lowers the block benches' charge gain and
+moves the model's threshold out of its row (466 e- in a run by hand at tt). The model's own Icarus testbench
+(`model/numpix_model_tb.sv`) checks power-up, a known charge, the threshold, leakage and a threshold shift
+against answers computed from its equations, and runs in `make test`. The open items and their reasons
 are in `signoff/pending`. The threshold bisection keeps its mismatch sample: `make brackets` bisects four
 samples from brackets that start at 0 and at 37 e-, and their thresholds agree within 1 e-.
 
@@ -73,8 +78,9 @@ and stage 2 above. The core is 67.95 x 31.90 um (2168 um2); the pixel cluster al
 
 ## Use
 
-You need ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11, KLayout, Magic and Netgen, and the
-`signoff` command. The project's sign-off is `signoff`: only its last line, SIGNOFF PASS, is a sign-off.
+You need ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11, Icarus Verilog, KLayout, Magic
+and Netgen, and the `signoff` command. The datasheet for a chip team is `doc/datasheet.md`; it describes the
+pins, the operating conditions, every figure with its source, and the chip-level model. The project's sign-off is `signoff`: only its last line, SIGNOFF PASS, is a sign-off.
 SIGNOFF OPEN means that every failure is on the open list, `signoff/pending`.
 
 | command | what it does |
@@ -90,6 +96,9 @@ SIGNOFF OPEN means that every failure is on the open list, `signoff/pending`.
 | `make sigma-breakdown` | recorded run: threshold sigma with mismatch on one block at a time, 40 samples each |
 | `make layout` | draws the core with KLayout into `build/gds/`, writes the LVS netlists into `build/lvs/`, extracts the core and writes its netlist with the non-quasi-static switch into `build/extracted/` |
 | `make layout-png` | plots the drawn core into `doc/layout.png` (needs a Python with the klayout module, `$PYTHON_EXE`) |
+| `make scurves` | recorded run: thresholds of 200 samples, the ENC and the model's figures at tt, then S-curves of the 200 pixels on the model, fitted and compared with their inputs |
+| `make map` | recorded run: firing and time over threshold against charge (0 to 20000 e-) on the model at tt, ss_hot and ff_hot, beside the extracted core at 600 to 20000 e- |
+| `make plots` | the datasheet's plots in `doc/`, from the transient bench and the outputs of `make scurves` and `make map` (installs matplotlib) |
 
 CI (`.ci/run`) calls `make test`. The whole run took 23 minutes (1405 s) on a clean clone on 8 cores
 (2026-12-23, commit 2676f98, empty HOME), with the two configurations signed off side by side. It used about
@@ -124,5 +133,8 @@ extracted netlist and the script that plots the layout. `extract/` is the Python
 with its tests in `tests/` and the planted faults in `tests/faults/`. `signoff/` holds the two
 configurations (`numpix.toml` for the rows on transistors, which run on the extracted core, and
 `numpix_core.toml` for the drawing), the copies of the locked limits and the open list. `runs/` holds the
-configurations and scripts of the recorded runs outside CI and the generator of the start levels. `doc/`
-holds the design notes and the design review.
+configurations and scripts of the recorded runs outside CI, the generator of the start levels and the plot
+script. `model/` holds the real-number model of the pixel (`numpix_model.sv`), its self-checking Icarus
+testbench, the charge-scan bench that the model bench, `make scurves` and `make map` drive, and the model bench
+itself (`characterise.py`), whose decks are in `benches/model/`. `doc/` holds the datasheet, the design notes,
+the design review and the plots.

@@ -281,6 +281,47 @@ via (outa now runs on metal 3), the join at M7's source left metal 2 and metal 3
 via stack), stage 2's vss plate over MLIM came 0.18 um from the wide w wire (lowered by 0.1 um), and the
 reset cell's short metal 2 port piece broke the minimum area (the port is on metal 3).
 
+## Chip-level model
+
+The model (model/numpix_model.sv) takes its figures from the blocks' schematics at each corner and is compared
+with the extracted core at 1200 e- (the model bench, model/characterise.py, with its decks in benches/model/).
+The datasheet describes its equations and ports. Failures met while it was built:
+
+32. **Model 17 % short at ff_hot.** The first bench took the reset slope from M6's operating-point current
+    (9.80 pA), and the extracted core's ToT at ff_hot was 15.5 us against 19.8 us at tt. About 1.2 pA more than
+    M6 carries reaches the input node at ff_hot (the leakage of the devices on in is the likely source; it was
+    not simulated on its own). Fix: the bench takes the reset current from how much later a 3000 e- hit is
+    discharged than a 2000 e- one, at 100 mV above the baseline (11.0 pA at ff_hot, 10.0 pA at tt), and maps
+    the discharge of the larger hit to the slow transfer with that current. The model is now 1.3 % short at
+    ff_hot.
+33. **Model threshold 236 e- at tt** against 299 e- on transistors, once the slow transfer was in. A fast hit
+    peaks well below the slow transfer (152 against 185 mV at 300 e-): outa keeps rising for microseconds
+    after the hit, about 6 mV/us at 1200 e-, which points to the bias lines recovering from the hit. Fix: the
+    bench also records the peaks of sixteen fast hits, and the model trips on the charge whose fast hit
+    reaches the trip level (294 e- at tt) while it releases on the slow transfer.
+34. **Schematic-only slip refused by the sign-off.** A planted fault that changed M5 in the reset cell's
+    schematic alone stopped the bench with "not an extraction of this cell", because the tool compares the
+    extracted core with its schematic. Fix: the model's fault enters the estimated in-to-outa coupling
+    (cwire_f, which the LVS netlists leave out) at twice its value, which moves the model's threshold to
+    466 e- at tt and is caught by the model-threshold row.
+35. **Model scan stalled after its first hit.** The scan bench waited for an output below 1 uV while the model
+    stopped stepping once its charge was under 1e-3 e-, which leaves about 1.2 uV. Fix: the model zeroes its
+    output when it goes idle and the bench waits for exactly zero.
+36. **Release counted the chain's delay twice.** The release level is read where hit falls on a ramp, so it
+    already holds the delay; the model also delayed hit's fall by 40 ns. The self-checking testbench caught
+    it. Fix: only the trip waits for the delay.
+
+The model's ToT is 0.6 to 0.7 us short of the extracted core's at tt from 600 to 1200 e- (6.9 % at 600 e-) and
+within 2 % from 2000 to 10000 e-. At 20000 e- the core's ToT is 204.5 us against the model's 315.8 us, because
+the input node is driven below its rest level far enough for part of the charge to leave through the
+junctions (runs of `make map` on commit 0146603). At ff_hot and 10000 e- the core's ToT is 76.7 us against
+160.8 us at ss_hot: x droops by about 5 mV/us while hit is high there (a 10 us hold of a 300 mV step at outa in
+the model's stage-2 deck took x from 330 to 280 mV), so the pulse ends while outa is still at its top. The
+model gives 66.2 us (13.7 % short). This is the droop of the design review's finding 31, seen here on the ToT
+of large hits; it is left to the restorer's redesign. The datasheet limits ToT as a charge measurement to
+10000 e-. The 200 threshold samples behind the S-curves ran on commit df190fe, whose circuits and threshold
+bench are those of 0146603.
+
 ## Open items
 
 - **ENC.** Attempts at the ENC row: (1) the first circuit, 108.6 e- at ss_hot, with stage 2 resting at about

@@ -1,0 +1,208 @@
+# numpix datasheet
+
+numpix is a continuously active charge-sensing front end for one pixel of a monolithic vertex-detector sensor,
+on IHP SG13G2 with the sg13_lv devices. It takes a collection electrode of under 2 fF and gives a digital hit
+pulse whose width, the time over threshold (ToT), grows with the collected charge. The input node is held by the
+pixel itself: an nMOS reset device carrying a picoamp current closes the loop from the amplifier's output back
+to the electrode, so the input sits wherever the input device conducts its bias current in saturation. The same
+current restores the baseline after a hit and absorbs the sensor's leakage. Nothing is trimmed.
+
+A hit pulls the input down, the charge amplifier raises outa by about 0.5 mV/e-, stage 2 (AC-coupled through a
+MIM capacitor) pulls outb down, and the current discriminator raises hit through two sg13g2_inv_1. The reset
+current then discharges the feedback capacitance at a constant rate, so outa falls linearly and hit stays high
+for about (Q - Q_release) / IRESET.
+
+![Hits of 600 and 1200 e-](transient.png)
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| vdd, vss | supply | 1.2 V nominal, 1.08 to 1.32 V; vss is the substrate |
+| in | analog | collection electrode, under 2 fF |
+| inj | analog | test injection through a 2.15 fF MIM (the extraction adds 0.34 fF of wiring from inj to in) |
+| hit | output | high while the signal is over threshold |
+| iref_bias | input current | 25 nA drawn from vdd: the amplifier's bias is 10 times this current |
+| iref_db | input current | 30 nA drawn from vdd: the threshold and stage-2 reference, for 300 e- |
+| iref_rst | input current | 100 times the reset current: 1 nA for 10 pA, 3.5 nA for 35 pA |
+
+## Operating conditions
+
+| quantity | min | typical | max | unit |
+|---|---|---|---|---|
+| supply | 1.08 | 1.2 | 1.32 | V |
+| temperature | 0 | 27 | 70 | C |
+| electrode capacitance | 0.5 | 2 | 2 | fF |
+| sensor leakage | 0 | | 3 | pA |
+| reset current (iref_rst / 100) | 10 | 10 | 35 | pA |
+| iref_bias | | 25 | | nA |
+| iref_db | | 30 | | nA |
+
+Every bench reference is a current source from vdd with at least 1 TOhm across it. At 35 pA the nominal
+threshold rises to about 365 e- at tt (next section), because the chain discharges some charge before it trips.
+
+## Figures
+
+Each figure gives its worst corner over tt, ss_cold (ss, 1.08 V, 0 C), ss_hot (ss, 1.08 V, 70 C) and ff_hot
+(ff, 1.32 V, 70 C), and its source. "Extracted" is the drawn core after Magic's extraction, with the kit's
+non-quasi-static model on its 17 long signal-path devices; "model" is the real-number model described below.
+The transistor figures come from the CI run of commit 2676f98 (2026-12-23), the model figures from the
+`signoff sim` runs named in the last column; each row is re-run in every CI run.
+
+| row | limit | figure | worst corner | source | run |
+|---|---|---|---|---|---|
+| function: one pulse per hit, none between, at 10 and 35 pA | 1 | 1 | every corner | extracted | CI, 2676f98 |
+| function cases: 360 e- at 35 pA, 10000 e-, 20 aF from hit to in | 1 | 0 | 360 e- at 35 pA, every corner | extracted | CI, 2676f98 |
+| yield: 200 samples settle with M1 saturated, stay silent, fire on 600 e- within 1 us | at least 0.99 | 1.00 | ss_cold, ss_hot | extracted | CI, 2676f98 |
+| yield with 3 pA of leakage | at least 0.99 | 1.00 | ss_hot | extracted | CI, 2676f98 |
+| speed: 1200 e- to hit | at most 150 ns | 71.9 ns | ff_hot | extracted | CI, 2676f98 |
+| nominal threshold | 285 to 315 e- | 299 e- | tt | extracted | CI, 2676f98 |
+| threshold over the corners (no limit) | | 299 to 341 e- | ff_hot | extracted | CI, 2676f98 |
+| threshold sigma, 200 samples | at most 35 e- (stretch 20) | 22.6 e- | tt | extracted | CI, 2676f98 |
+| ENC at the discriminator input | at most 40 e- (stretch 25) | 35.2 e- | ss_hot | extracted | CI, 2676f98 |
+| leakage: threshold shift from 3 pA at 70 C, 10 pA | at most 20 e- | 14 e- | tt, ss_hot | extracted | CI, 2676f98 |
+| recovery after 2000 e- | at most 100 us | 32.6 us | ss_cold | extracted | CI, 2676f98 |
+| supply power, idle | at most 0.8 uW | 0.46 uW | tt | extracted | CI, 2676f98 |
+| phase margin of the reset loop, C_det 0.5 and 2 fF | at least 45 deg | 83.7 deg | ss_cold, 35 pA | blocks with extracted wiring loads | CI, 2676f98 |
+| start-up from a 0 V supply ramp | at most 1000 us | 329 us | ss_hot | extracted | CI, 2676f98 |
+| model against transistors, ToT at 1200 e- | at most 10 % | 3.5 % | tt | model and extracted | `make map`, 0146603 |
+| model threshold, nominal | 285 to 315 e- | 294 e- | tt | model | `make map`, 0146603 |
+| core area against a 15 um pitch (stretch) | at most 225 um2 | 2168 um2 | | layout | `make layout` |
+
+The 360 e- case at 35 pA, the stretch rows and the area are missed. Their reasons and the attempts made are in
+the project's open list, `signoff/pending`.
+
+## Time over threshold
+
+At 10 pA a hit stays high for about 16 ns for each electron above the release point. The ToT at 1200 e- is
+19.8 us at tt, 20.0 us at ss_hot and 15.5 us at ff_hot on the extracted core. It is shorter at ff_hot because
+about 1.2 pA more than the reset source carries reaches the input node there (11.0 pA in all against 9.8 pA
+through M6), most likely the leakage of the devices on the input.
+
+![ToT against charge](tot_charge.png)
+
+| charge (e-) | 600 | 1200 | 2000 | 5000 | 10000 | 20000 |
+|---|---|---|---|---|---|---|
+| ToT, extracted core, tt (us) | 10.26 | 19.83 | 32.48 | 79.72 | 155.2 | 204.5 |
+| ToT, model, tt (us) | 9.55 | 19.13 | 31.89 | 79.39 | 158.1 | 315.8 |
+| difference | -6.9 % | -3.5 % | -1.8 % | -0.4 % | +1.9 % | +54 % |
+
+Above about 10000 e- the input node is pulled far enough below its rest level that part of the charge leaves
+through the junctions of the input devices, so the transistors' ToT grows more slowly than the charge. The
+model does not describe this. At ff_hot the stage-2 coupling node droops by about 5 mV/us while hit is high,
+so a long pulse ends while outa is still at its top: at 10000 e- the extracted core gives 76.7 us at ff_hot
+against 160.8 us at ss_hot, and the model 66.2 us (13.7 % short). Use ToT as a charge measurement up to
+10000 e- at tt and the slow corners, and up to about 4000 e- at the fast, hot corner.
+
+## Threshold
+
+The threshold is set by iref_db. Over 200 mismatch samples at tt it has a sigma of 22.6 e- (CI run of
+2676f98); the histogram below is from the 200-sample run of `make scurves` on commit 0146603 (mean 294 e-,
+sigma 22.6 e-). The ENC at tt is 37.6 e- in the same run.
+
+![Threshold histogram](threshold_histogram.png)
+
+## Chip-level model
+
+model/numpix_model.sv is a real-number SystemVerilog model of one pixel for matrix and readout simulation in
+Icarus Verilog (`iverilog -g2012`). Its ports:
+
+| port | type | function |
+|---|---|---|
+| power_on | input logic | supply up; low clears the pixel and holds hit low |
+| inject | input logic | a rising edge deposits charge_e on the input |
+| charge_e | input real | collected charge of the next hit, e- |
+| enc_e | input real | input-referred noise, e- rms, drawn once per hit |
+| leakage_pa | input real | sensor leakage, pA |
+| threshold_shift_e | input real | the pixel's own threshold offset, e- |
+| hit | output logic | high while over threshold |
+| outa_mv | output real | amplifier output above its baseline, mV |
+
+The model holds the collected charge and takes it back at the reset current less the leakage. The amplifier
+follows the held charge with a first-order lag, and its output is the measured charge-to-output transfer,
+whose gain rises towards the trip and falls past the knee. The discriminator trips on the peak that a fast hit
+of the held charge reaches, and releases on the slow output. A fast hit peaks lower than the slow transfer
+because the bias lines take a few microseconds to recover from the hit (152 against 185 mV at 300 e-, tt).
+While hit is high the release level rises at the stage-2 restorer's droop rate. hit rises the chain's delay
+after the trip.
+
+The figures come from one file, named by the plusarg `+numpix_params=FILE`:
+
+| name | meaning | tt | ss_hot | ff_hot |
+|---|---|---|---|---|
+| reset_pa | reset current at the input node, junction leakage included | 10.03 | 9.84 | 10.99 |
+| tau_ns | amplifier lag | 52.7 | 60.6 | 68.0 |
+| delay_ns | chain delay from the trip to hit | 39.8 | 43.1 | 44.0 |
+| vtrip_mv | trip of stage 2 and the discriminator at outa | 140.3 | 151.1 | 157.4 |
+| vrelease_mv | release at outa, before the droop | 2.9 | 12.9 | -27.2 |
+| droop_mv_per_us | rise of the release level while hit is high | 0.44 | 0.22 | 8.84 |
+| step_ns | simulation step | 10 | 10 | 10 |
+| transfer, peak | tables of output (mV) against charge (e-) | | | |
+
+The model bench (`signoff sim signoff/numpix.toml model --corner CORNER`) writes this file in its run folder
+at each corner. It simulates the amplifier with its reset loop and the bank (reset current, fast peaks, the
+slow transfer from two discharged hits), and stage 2 with the discriminator and its inverters driven from a
+source at outa (trip, release, droop and delay), all from the blocks' schematics with their estimated wire
+loads. It then runs the model in Icarus and the whole extracted core at 1200 e-, and prints both ToTs.
+
+Parameters at 1200 e- and 10 pA, nominal sample (runs of `make map` on commit 0146603):
+
+| corner | ToT model (us) | ToT extracted core (us) | difference | model threshold (e-) |
+|---|---|---|---|---|
+| tt | 19.13 | 19.83 | 3.5 % | 294 |
+| ss_cold | 19.68 | 19.94 | 1.3 % | 290 |
+| ss_hot | 19.48 | 20.05 | 2.8 % | 326 |
+| ff_hot | 15.34 | 15.54 | 1.3 % | 356 |
+
+The ss_cold row comes from a run of the same bench during the model's development, before the chain's delay was
+removed from hit's falling edge (it then read 40 ns longer).
+
+## S-curves
+
+`make scurves` scans each of the 200 pixels of a 200-sample threshold run on the model, with its threshold
+offset from that run and the ENC of the noise bench, over its threshold plus and minus four ENC (17 charges, 50
+hits each). It fits an error function to each pixel and compares the fit with what the model was given.
+
+![S-curves](scurves.png)
+
+Run on commit 0146603 (tt, ENC 37.6 e-, input threshold spread 22.6 e-):
+
+| figure | value |
+|---|---|
+| fitted threshold, mean and sigma | 292.8 e-, 23.2 e- |
+| fitted noise, mean | 37.2 e- |
+| threshold error against the input, rms and largest | 2.8 e-, 6.7 e- |
+| noise error against the input, largest | 17.5 % |
+
+With 50 hits at 17 charges, the statistical error of one pixel's threshold is about 2.5 e- and that of its
+noise about 7 %, so the errors above are those of the sampling.
+
+## Threshold map
+
+`make map` gives firing and ToT against charge from 0 to 20000 e- on the model at tt, ss_hot and ff_hot, with
+transistor points at tt (600 to 20000 e-) and at ss_hot and ff_hot (1200 and 10000 e-). Every charge from
+400 e- up fires at each corner. At ff_hot the stage-2 restorer's droop (8.8 mV/us referred to outa) ends the
+pulse while outa is still at its top for hits above about 7000 e-, so the model's ToT stops near 66 us there;
+the extracted core stops near 77 us (previous section).
+
+## Layout
+
+The drawn core is 67.95 x 31.90 um (2168 um2): the pixel cluster is 610 um2 and the mirror bank 1429 um2,
+against 225 um2 for a 15 um pitch. It passes DRC with zero errors and matches its schematic in LVS.
+
+![Drawn core](layout.png)
+
+## Known limits
+
+- 360 e- (1.2 times the nominal threshold) does not fire at 35 pA: the threshold at 35 pA is 365 to 417 e-.
+- IRESET at ff_hot with 35 pA set is 6 % high on the extracted core (37.1 pA).
+- The area is ten times the 15 um pitch, mostly the mirror bank, which a column could share.
+- ENC (35.2 e-) and threshold sigma (22.6 e-) miss their stretch limits of 25 and 20 e-.
+- The model's ToT is 0.6 to 0.7 us short of the transistors' near threshold and does not describe the loss
+  of charge through the input junctions above about 10000 e-.
+- The model's timing figures come from quasi-static runs of the blocks; the speed row uses the kit's
+  non-quasi-static model.
+- At ff_hot the ToT stops growing above about 5000 e- (76.7 us at 10000 e- on the extracted core), because
+  stage 2's coupling node droops while hit is high.
+- The model keeps no memory between hits: the stage-2 droop is reset when hit falls, while on transistors x
+  takes about 100 us to come back after a large hit.

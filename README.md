@@ -29,7 +29,7 @@ The rows of the specification are judged by `signoff run signoff/numpix.toml` on
 drawn core: Magic's extraction of `make layout`, with the non-quasi-static switch on its 17 long signal-path
 devices. The stability and bank-loop benches take the blocks alone, as schematics, with the extracted wiring
 of in and outa as estimated loads. `signoff run signoff/numpix_core.toml` signs the drawing off (DRC, LVS and
-the drawn core's speed row). Every figure below comes from those two runs in the CI run of commit 2676f98 on a
+the drawn core's speed row). Every figure below comes from those two runs in the CI run of commit e154e51 on a
 clean clone (2026-12-23), the same runs that `make test` makes.
 
 | row | limit | figure | worst corner | source | status |
@@ -42,7 +42,7 @@ clean clone (2026-12-23), the same runs that `make test` makes.
 | speed: 1200 e- to hit, non-quasi-static model on the long devices | at most 150 ns | 71.9 ns (60.8 to 71.9) | ff_hot | extracted layout | met |
 | speed, the drawn core's row | at most 150 ns | 71.9 ns (60.8 to 71.9) | ff_hot | extracted layout | met |
 | nominal threshold | 285 to 315 e- | 299 e- | tt | extracted layout | met |
-| threshold at every corner (project row, no limit) | | 299 to 341 e- | ff_hot (341) | extracted layout | printed |
+| threshold at every corner (project row, no limit) | | 299 to 339 e- | ff_hot (339) | extracted layout | printed |
 | threshold sigma, 200 samples | at most 35 e- | 22.6 e- | tt | extracted layout | met |
 | threshold sigma, stretch | at most 20 e- | 22.6 e- | tt | extracted layout | missed (stretch) |
 | ENC at the discriminator input (outb) | at most 40 e- | 35.2 e- (35.4 e- at outa) | ss_hot | extracted layout | met |
@@ -55,8 +55,8 @@ clean clone (2026-12-23), the same runs that `make test` makes.
 | phase margin in 200 samples at ss_cold, 35 pA (project row) | at least 0.99 with 45 deg | 1.00 (lowest 74.2 deg) | ss_cold | blocks (schematic) with extracted wiring loads | met |
 | overshoot of the bank's loops after a current step (project row) | at most 20 % | 15.1 % | tt, 10 pA | blocks (schematic) | met |
 | start-up from a 0 V supply ramp | at most 1000 us | 329 us | ss_hot | extracted layout | met |
-| model against transistors, time over threshold at 1200 e- | at most 10 % | 3.5 % (1.3 to 3.5 %) | tt | model and extracted layout | met (`make map`, 0146603) |
-| model threshold, nominal (project row) | 285 to 315 e- | 294 e- | tt | model | met (`make map`, 0146603) |
+| model against transistors, time over threshold at 1200 e- | at most 10 % | 3.5 % (1.3 to 3.5 %) | tt | model and extracted layout | met |
+| model threshold, nominal (project row) | 285 to 315 e- | 294 e- | tt | model | met |
 | core area against a 15 um pitch | at most 225 um2 | 2168 um2 (pixel cluster 610 um2, bank 1429 um2) | | layout | missed (stretch) |
 
 The drawn core passes DRC with zero errors and matches its schematic in LVS, and the three planted faults are
@@ -100,12 +100,16 @@ SIGNOFF OPEN means that every failure is on the open list, `signoff/pending`.
 | `make map` | recorded run: firing and time over threshold against charge (0 to 20000 e-) on the model at tt, ss_hot and ff_hot, beside the extracted core at 600 to 20000 e- |
 | `make plots` | the datasheet's plots in `doc/`, from the transient bench and the outputs of `make scurves` and `make map` (installs matplotlib) |
 
-CI (`.ci/run`) calls `make test`. The whole run took 23 minutes (1405 s) on a clean clone on 8 cores
-(2026-12-23, commit 2676f98, empty HOME), with the two configurations signed off side by side. It used about
-165 core-minutes. The 200-sample yield, threshold and stability runs make up most of it, and five stability
-samples at ss_cold that need the transient operating point take about eight minutes each, so the stability
-bench runs first. A 2-core machine should need about 85 minutes, inside the 120-minute limit of a CI run
-(an estimate; it was not run on 2 cores).
+CI (`.ci/run`) calls `make test`. The whole run took 23 minutes (1378 s) on a clean clone on 8 cores
+(2026-12-23, commit e154e51, empty HOME), with the two configurations signed off side by side. The 200-sample
+yield, threshold and stability runs make up most of it, and five stability samples at ss_cold that need the
+transient operating point take about eight minutes each, so the stability bench runs first. The model bench
+takes about a minute and a half a corner. The CPU time of this run was not measured; the run of 2676f98, which
+had no model bench, used about 165 core-minutes, so a 2-core machine should need about 90 minutes, inside the
+120-minute limit of a CI run (an estimate; it was not run on 2 cores).
+
+`signoff` labels the model's rows "on the schematic", because the model takes its figures from the blocks'
+schematics. The transistors that its time over threshold is compared with are the extracted core.
 
 ## Pins
 

@@ -46,27 +46,27 @@ threshold rises to about 365 e- at tt (next section), because the chain discharg
 Each figure gives its worst corner over tt, ss_cold (ss, 1.08 V, 0 C), ss_hot (ss, 1.08 V, 70 C) and ff_hot
 (ff, 1.32 V, 70 C), and its source. "Extracted" is the drawn core after Magic's extraction, with the kit's
 non-quasi-static model on its 17 long signal-path devices; "model" is the real-number model described below.
-The transistor figures come from the CI run of commit 2676f98 (2026-12-23), the model figures from the
-`signoff sim` runs named in the last column; each row is re-run in every CI run.
+Every figure comes from the CI run of commit e154e51 on a clean clone (2026-12-23), which re-runs each row,
+except the area, which `make layout` reports.
 
 | row | limit | figure | worst corner | source | run |
 |---|---|---|---|---|---|
-| function: one pulse per hit, none between, at 10 and 35 pA | 1 | 1 | every corner | extracted | CI, 2676f98 |
-| function cases: 360 e- at 35 pA, 10000 e-, 20 aF from hit to in | 1 | 0 | 360 e- at 35 pA, every corner | extracted | CI, 2676f98 |
-| yield: 200 samples settle with M1 saturated, stay silent, fire on 600 e- within 1 us | at least 0.99 | 1.00 | ss_cold, ss_hot | extracted | CI, 2676f98 |
-| yield with 3 pA of leakage | at least 0.99 | 1.00 | ss_hot | extracted | CI, 2676f98 |
-| speed: 1200 e- to hit | at most 150 ns | 71.9 ns | ff_hot | extracted | CI, 2676f98 |
-| nominal threshold | 285 to 315 e- | 299 e- | tt | extracted | CI, 2676f98 |
-| threshold over the corners (no limit) | | 299 to 341 e- | ff_hot | extracted | CI, 2676f98 |
-| threshold sigma, 200 samples | at most 35 e- (stretch 20) | 22.6 e- | tt | extracted | CI, 2676f98 |
-| ENC at the discriminator input | at most 40 e- (stretch 25) | 35.2 e- | ss_hot | extracted | CI, 2676f98 |
-| leakage: threshold shift from 3 pA at 70 C, 10 pA | at most 20 e- | 14 e- | tt, ss_hot | extracted | CI, 2676f98 |
-| recovery after 2000 e- | at most 100 us | 32.6 us | ss_cold | extracted | CI, 2676f98 |
-| supply power, idle | at most 0.8 uW | 0.46 uW | tt | extracted | CI, 2676f98 |
-| phase margin of the reset loop, C_det 0.5 and 2 fF | at least 45 deg | 83.7 deg | ss_cold, 35 pA | blocks with extracted wiring loads | CI, 2676f98 |
-| start-up from a 0 V supply ramp | at most 1000 us | 329 us | ss_hot | extracted | CI, 2676f98 |
-| model against transistors, ToT at 1200 e- | at most 10 % | 3.5 % | tt | model and extracted | `make map`, 0146603 |
-| model threshold, nominal | 285 to 315 e- | 294 e- | tt | model | `make map`, 0146603 |
+| function: one pulse per hit, none between, at 10 and 35 pA | 1 | 1 | every corner | extracted | CI, e154e51 |
+| function cases: 360 e- at 35 pA, 10000 e-, 20 aF from hit to in | 1 | 0 | 360 e- at 35 pA, every corner | extracted | CI, e154e51 |
+| yield: 200 samples settle with M1 saturated, stay silent, fire on 600 e- within 1 us | at least 0.99 | 1.00 | ss_cold, ss_hot | extracted | CI, e154e51 |
+| yield with 3 pA of leakage | at least 0.99 | 1.00 | ss_hot | extracted | CI, e154e51 |
+| speed: 1200 e- to hit | at most 150 ns | 71.9 ns | ff_hot | extracted | CI, e154e51 |
+| nominal threshold | 285 to 315 e- | 299 e- | tt | extracted | CI, e154e51 |
+| threshold over the corners (no limit) | | 299 to 339 e- | ff_hot | extracted | CI, e154e51 |
+| threshold sigma, 200 samples | at most 35 e- (stretch 20) | 22.6 e- | tt | extracted | CI, e154e51 |
+| ENC at the discriminator input | at most 40 e- (stretch 25) | 35.2 e- | ss_hot | extracted | CI, e154e51 |
+| leakage: threshold shift from 3 pA at 70 C, 10 pA | at most 20 e- | 14 e- | tt, ss_hot | extracted | CI, e154e51 |
+| recovery after 2000 e- | at most 100 us | 32.6 us | ss_cold | extracted | CI, e154e51 |
+| supply power, idle | at most 0.8 uW | 0.46 uW | tt | extracted | CI, e154e51 |
+| phase margin of the reset loop, C_det 0.5 and 2 fF | at least 45 deg | 83.7 deg | ss_cold, 35 pA | blocks with extracted wiring loads | CI, e154e51 |
+| start-up from a 0 V supply ramp | at most 1000 us | 329 us | ss_hot | extracted | CI, e154e51 |
+| model against transistors, ToT at 1200 e- | at most 10 % | 3.5 % | tt | model and extracted | CI, e154e51 |
+| model threshold, nominal | 285 to 315 e- | 294 e- | tt | model | CI, e154e51 |
 | core area against a 15 um pitch (stretch) | at most 225 um2 | 2168 um2 | | layout | `make layout` |
 
 The 360 e- case at 35 pA, the stretch rows and the area are missed. Their reasons and the attempts made are in
@@ -97,7 +97,7 @@ against 160.8 us at ss_hot, and the model 66.2 us (13.7 % short). Use ToT as a c
 ## Threshold
 
 The threshold is set by iref_db. Over 200 mismatch samples at tt it has a sigma of 22.6 e- (CI run of
-2676f98); the histogram below is from the 200-sample run of `make scurves` on commit 0146603 (mean 294 e-,
+e154e51); the histogram below is from the 200-sample run of `make scurves` on commit 0146603 (mean 294 e-,
 sigma 22.6 e-). The ENC at tt is 37.6 e- in the same run.
 
 ![Threshold histogram](threshold_histogram.png)
@@ -145,17 +145,17 @@ slow transfer from two discharged hits), and stage 2 with the discriminator and 
 source at outa (trip, release, droop and delay), all from the blocks' schematics with their estimated wire
 loads. It then runs the model in Icarus and the whole extracted core at 1200 e-, and prints both ToTs.
 
-Parameters at 1200 e- and 10 pA, nominal sample (runs of `make map` on commit 0146603):
+The model against the extracted core at 1200 e- and 10 pA, nominal sample (CI run of commit e154e51):
 
 | corner | ToT model (us) | ToT extracted core (us) | difference | model threshold (e-) |
 |---|---|---|---|---|
 | tt | 19.13 | 19.83 | 3.5 % | 294 |
-| ss_cold | 19.68 | 19.94 | 1.3 % | 290 |
+| ss_cold | 19.64 | 19.94 | 1.5 % | 290 |
 | ss_hot | 19.48 | 20.05 | 2.8 % | 326 |
 | ff_hot | 15.34 | 15.54 | 1.3 % | 356 |
 
-The ss_cold row comes from a run of the same bench during the model's development, before the chain's delay was
-removed from hit's falling edge (it then read 40 ns longer).
+The model's threshold follows the transistors' over the corners within 17 e- (the extracted core gives 299,
+299, 337 and 339 e- at tt, ss_cold, ss_hot and ff_hot in the same run). Its row holds the nominal window at tt only.
 
 ## S-curves
 

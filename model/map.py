@@ -50,14 +50,18 @@ def main(argv=None):
 
         # Compare with every transistor run of the model bench found below the folder
         compared = []
-        logs = [log for folder in (args.sim, *args.charges) for log in sorted(folder.glob("spec/model/**/command.log"))]
+        logs = []
+        for folder in (args.sim, *args.charges):
+            found = sorted(folder.glob("spec/model/**/command.log"))
+            if not found:
+                raise ExtractError(f"no run of the model bench under {folder}")
+            logs += found
         for log in logs:
             found = figures_of(log)
-            if "tot_transistor_us" in found:
-                compared.append((log.parent.name, found["charge_e"], found["tot_model_us"],
-                                 found["tot_transistor_us"], found["tot_error_pct"]))
-        if not compared:
-            raise ExtractError(f"no transistor run of the model bench under {args.sim} and the charge folders")
+            if "tot_transistor_us" not in found:
+                raise ExtractError(f"{log}: the run printed no time over threshold")
+            compared.append((log.parent.name, found["charge_e"], found["tot_model_us"],
+                             found["tot_transistor_us"], found["tot_error_pct"]))
         (args.out / "compared.txt").write_text("# run charge_e tot_model_us tot_transistor_us error_pct\n" + "".join(
             f"{run} {q:g} {model:.3f} {transistors:.3f} {error:.2f}\n" for run, q, model, transistors, error in compared))
         for run, q, model, transistors, error in compared:

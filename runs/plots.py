@@ -82,7 +82,7 @@ def threshold_histogram(folder, run, path):
     axis.hist(thresholds, bins=25, color="tab:blue", edgecolor="white")
     axis.set_xlabel("threshold (e-)")
     axis.set_ylabel("samples")
-    axis.set_title(f"Threshold over 200 mismatch samples, extracted core, tt: mean {thresholds.mean():.0f} e-, "
+    axis.set_title(f"Threshold of 200 mismatch samples, extracted core, tt\nmean {thresholds.mean():.0f} e-, "
                    f"sigma {thresholds.std():.1f} e-", fontsize=9)
     footer(figure, run)
     figure.tight_layout(rect=(0, 0.03, 1, 1))

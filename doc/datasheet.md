@@ -55,15 +55,18 @@ except the area, which `make layout` reports.
 | function cases: 360 e- at 35 pA, 10000 e-, 20 aF from hit to in | 1 | 0 | 360 e- at 35 pA, every corner | extracted | CI, e154e51 |
 | yield: 200 samples settle with M1 saturated, stay silent, fire on 600 e- within 1 us | at least 0.99 | 1.00 | ss_cold, ss_hot | extracted | CI, e154e51 |
 | yield with 3 pA of leakage | at least 0.99 | 1.00 | ss_hot | extracted | CI, e154e51 |
-| speed: 1200 e- to hit | at most 150 ns | 71.9 ns | ff_hot | extracted | CI, e154e51 |
+| speed: 1200 e- to hit, also the drawn core's own row | at most 150 ns | 71.9 ns | ff_hot | extracted | CI, e154e51 |
 | nominal threshold | 285 to 315 e- | 299 e- | tt | extracted | CI, e154e51 |
 | threshold over the corners (no limit) | | 299 to 339 e- | ff_hot | extracted | CI, e154e51 |
 | threshold sigma, 200 samples | at most 35 e- (stretch 20) | 22.6 e- | tt | extracted | CI, e154e51 |
 | ENC at the discriminator input | at most 40 e- (stretch 25) | 35.2 e- | ss_hot | extracted | CI, e154e51 |
 | leakage: threshold shift from 3 pA at 70 C, 10 pA | at most 20 e- | 14 e- | tt, ss_hot | extracted | CI, e154e51 |
 | recovery after 2000 e- | at most 100 us | 32.6 us | ss_cold | extracted | CI, e154e51 |
+| x back at rest after two 2000 e- hits 200 us apart (project row) | at most 2 mV | 0.001 mV | tt | extracted | CI, e154e51 |
 | supply power, idle | at most 0.8 uW | 0.46 uW | tt | extracted | CI, e154e51 |
 | phase margin of the reset loop, C_det 0.5 and 2 fF | at least 45 deg | 83.7 deg | ss_cold, 35 pA | blocks with extracted wiring loads | CI, e154e51 |
+| phase margin in 200 samples at ss_cold, 35 pA (project row) | at least 0.99 with 45 deg | 1.00 | ss_cold | blocks with extracted wiring loads | CI, e154e51 |
+| overshoot of the bank's loops after a current step (project row) | at most 20 % | 15.1 % | tt, 10 pA | blocks | CI, e154e51 |
 | start-up from a 0 V supply ramp | at most 1000 us | 329 us | ss_hot | extracted | CI, e154e51 |
 | model against transistors, ToT at 1200 e- | at most 10 % | 3.5 % | tt | model and extracted | CI, e154e51 |
 | model threshold, nominal | 285 to 315 e- | 294 e- | tt | model | CI, e154e51 |
@@ -87,6 +90,10 @@ through M6), most likely the leakage of the devices on the input.
 | ToT, model, tt (us) | 9.55 | 19.13 | 31.89 | 79.39 | 158.1 | 315.8 |
 | difference | -6.9 % | -3.5 % | -1.8 % | -0.4 % | +1.9 % | +54 % |
 
+The transistor and model figures of this section and of the S-curves below come from `make map`, `make
+scurves` and `make plots` on a clean clone of commit bd8b0a1. The same benches and scripts, run one by one on
+commit 0146603, gave the same figures.
+
 Above about 10000 e- the input node is pulled far enough below its rest level that part of the charge leaves
 through the junctions of the input devices, so the transistors' ToT grows more slowly than the charge. The
 model does not describe this. At ff_hot the stage-2 coupling node droops by about 5 mV/us while hit is high,
@@ -97,8 +104,7 @@ against 160.8 us at ss_hot, and the model 66.2 us (13.7 % short). Use ToT as a c
 ## Threshold
 
 The threshold is set by iref_db. Over 200 mismatch samples at tt it has a sigma of 22.6 e- (CI run of
-e154e51); the histogram below is from the 200-sample run of `make scurves` on commit 0146603 (mean 294 e-,
-sigma 22.6 e-). The ENC at tt is 37.6 e- in the same run.
+e154e51); the histogram below is from the 200-sample run of `make scurves` (mean 302 e-, sigma 22.6 e-). The ENC at tt is 37.6 e- in the same run.
 
 ![Threshold histogram](threshold_histogram.png)
 
@@ -165,7 +171,7 @@ hits each). It fits an error function to each pixel and compares the fit with wh
 
 ![S-curves](scurves.png)
 
-Run on commit 0146603 (tt, ENC 37.6 e-, input threshold spread 22.6 e-):
+Results at tt (ENC 37.6 e-, input threshold spread 22.6 e-):
 
 | figure | value |
 |---|---|

@@ -314,13 +314,13 @@ The datasheet describes its equations and ports. Failures met while it was built
 The model's ToT is 0.6 to 0.7 us short of the extracted core's at tt from 600 to 1200 e- (6.9 % at 600 e-) and
 within 2 % from 2000 to 10000 e-. At 20000 e- the core's ToT is 204.5 us against the model's 315.8 us, because
 the input node is driven below its rest level far enough for part of the charge to leave through the
-junctions (runs of `make map` on commit 0146603). At ff_hot and 10000 e- the core's ToT is 76.7 us against
+junctions (`make map` on a clean clone of commit bd8b0a1, and the same runs by hand on 0146603). At ff_hot and 10000 e- the core's ToT is 76.7 us against
 160.8 us at ss_hot: x droops by about 5 mV/us while hit is high there (a 10 us hold of a 300 mV step at outa in
 the model's stage-2 deck took x from 330 to 280 mV), so the pulse ends while outa is still at its top. The
 model gives 66.2 us (13.7 % short). This is the droop of the design review's finding 31, seen here on the ToT
 of large hits; it is left to the restorer's redesign. The datasheet limits ToT as a charge measurement to
-10000 e-. The 200 threshold samples behind the S-curves ran on commit df190fe, whose circuits and threshold
-bench are those of 0146603.
+10000 e-. `make scurves` on the same clean clone took 11 minutes on 8 cores and gave the figures of the datasheet;
+`make map` took 4 minutes.
 
 ## Open items
 

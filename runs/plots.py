@@ -119,7 +119,8 @@ def main(argv=None):
     try:
         transient(args.transient, f"transient bench of make plots, plotted at {args.run}", args.out / "transient.png")
         tot_against_charge(args.map, f"runs of make map, plotted at {args.run}", args.out / "tot_charge.png")
-        threshold_histogram(args.scurves, f"runs of make scurves, plotted at {args.run}", args.out / "threshold_histogram.png")
+        threshold_histogram(args.scurves, f"runs of make scurves, plotted at {args.run}",
+                            args.out / "threshold_histogram.png")
         scurve_plot(args.scurves, f"runs of make scurves, plotted at {args.run}", args.out / "scurves.png")
     except (ExtractError, OSError) as error:
         waveform.fail(SCRIPT, error)

@@ -21,6 +21,7 @@ ELECTRON = 1.602176634e-19
 HIT_TIME = 1e-6 + 1.5e-9
 TRANSFER_CHARGES = [*range(5, 100, 5), *range(100, 3000, 100)]
 DISCHARGE_LEVEL_MV = 100
+FAST_STEP_V = 0.28
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 MODEL_SOURCES = [ROOT / "model" / "numpix_model.sv", ROOT / "model" / "numpix_scan.sv"]
 
@@ -152,13 +153,15 @@ def interpolate(x, xs, ys):
 def time_constant(peaking_ns, charge_e, ireset_pa):
     """First-order lag whose output peaks at peaking_ns on a charge discharged at IRESET."""
     rate_per_ns = ireset_pa * 1e-12 / ELECTRON * 1e-9
+
+    def peak(tau):
+        return tau * math.log(1 + charge_e / (rate_per_ns * tau))
     low, high = 1e-3, peaking_ns
     for _ in range(100):
         tau = (low + high) / 2
-        peak = tau * math.log(1 + charge_e / (rate_per_ns * tau))
-        low, high = (tau, high) if peak < peaking_ns else (low, tau)
+        low, high = (tau, high) if peak(tau) < peaking_ns else (low, tau)
     tau = (low + high) / 2
-    if abs(tau * math.log(1 + charge_e / (rate_per_ns * tau)) - peaking_ns) > 0.01 * peaking_ns:
+    if abs(peak(tau) - peaking_ns) > 0.01 * peaking_ns:
         raise ExtractError(f"no first-order lag peaks at {peaking_ns:g} ns on {charge_e:g} e-")
     return tau
 
@@ -180,6 +183,24 @@ def write_parameters(path, parameters, charges, volts_mv, peak_charges, peak_mv)
     lines += [f"transfer {q:g} {v:.4f}" for q, v in zip(charges, volts_mv)]
     lines += [f"peak {q:g} {v:.4f}" for q, v in zip(peak_charges, peak_mv)]
     path.write_text("\n".join(lines) + "\n")
+
+
+def bench_figures(log):
+    """Every 'name = value' line of a bench's log."""
+    found = {}
+    for line, words in waveform.read_lines(log):
+        if len(words) == 3 and words[1] == "=":
+            found[words[0]] = waveform.number(words[2], log, line)
+    return found
+
+
+def first_firing(charges, rows):
+    """Lowest charge of a noiseless scan that fires, where every higher one fires too."""
+    fired = rows[:, 5] > 0
+    if fired.all() or not fired.any() or not fired[np.argmax(fired):].all():
+        raise ExtractError(f"the model's threshold is not inside {charges[0]:g} to {charges[-1]:g} e- "
+                           "or it fires unevenly")
+    return float(charges[np.argmax(fired)])
 
 
 def run_model(folder, parameters_file, stimulus_rows):
@@ -234,11 +255,12 @@ def main(argv=None):
                                          - interpolate(q_low - 20, charges, volts_mv)) / 40
 
         # Stage 2 and discriminator: trip, release, droop, delay
-        trip = simulate(folder, "trip", {"base": amp["outa_base_v"], "slope": slope_mv_per_us},
+        trip = simulate(folder, "trip", {"base": amp["outa_base_v"], "slope": slope_mv_per_us, "fast": FAST_STEP_V},
                         ["delay_ns", "trip_mv", "release_seen_mv", "high_us", "droop_mv_per_us", "coupling"],
                         args.minutes)
-        if trip["trip_mv"] > 0.9 * 280:
-            raise ExtractError(f"trip at {trip['trip_mv']:.1f} mV is too close to the 280 mV fast step")
+        if trip["trip_mv"] > 0.9 * 1000 * FAST_STEP_V:
+            raise ExtractError(f"trip at {trip['trip_mv']:.1f} mV is too close to the {1000 * FAST_STEP_V:g} mV "
+                               "fast step")
         release_mv = trip["release_seen_mv"] - trip["droop_mv_per_us"] * trip["high_us"]
 
         parameters = {"reset_pa": reset_pa, "tau_ns": tau_ns, "delay_ns": trip["delay_ns"],
@@ -253,10 +275,7 @@ def main(argv=None):
         tot_model_us = rows[0, 6]
         if rows[0, 5] != 1:
             raise ExtractError(f"the model did not fire on {args.charge:g} e-")
-        fired = rows[1:, 5] > 0
-        if fired.all() or not fired.any() or not np.all(fired[np.argmax(fired):]):
-            raise ExtractError("the model's threshold is not inside 100 to 800 e- or it fires unevenly")
-        thr_model_e = float(scan[np.argmax(fired)])
+        thr_model_e = first_firing(scan, rows[1:])
 
         # Whole core on transistors at the same corner
         write_core_frame(folder, netlist)

@@ -4,8 +4,6 @@ import argparse
 import sys
 from pathlib import Path
 
-import numpy as np
-
 import characterise
 from characterise import ROOT
 
@@ -16,15 +14,6 @@ from waveform import ExtractError  # noqa: E402
 
 SCRIPT = "map"
 CHARGES = [*range(0, 1000, 20), *range(1000, 2000, 100), *range(2000, 5000, 500), *range(5000, 20001, 1000)]
-
-
-def figures_of(log):
-    """Every 'name = value' line of a bench log."""
-    found = {}
-    for line, words in waveform.read_lines(log):
-        if len(words) == 3 and words[1] == "=":
-            found[words[0]] = waveform.number(words[2], log, line)
-    return found
 
 
 def main(argv=None):
@@ -57,7 +46,7 @@ def main(argv=None):
                 raise ExtractError(f"no run of the model bench under {folder}")
             logs += found
         for log in logs:
-            found = figures_of(log)
+            found = characterise.bench_figures(log)
             if "tot_transistor_us" not in found:
                 raise ExtractError(f"{log}: the run printed no time over threshold")
             compared.append((log.parent.name, found["charge_e"], found["tot_model_us"],

@@ -22,11 +22,11 @@ CHARGES = 17
 
 
 def figure(log, name):
-    """One 'name = value' figure of a bench's log."""
-    for line, words in waveform.read_lines(log):
-        if len(words) == 3 and words[0] == name and words[1] == "=":
-            return waveform.number(words[2], log, line)
-    raise ExtractError(f"{log}: no figure {name}")
+    """One figure of a bench's log."""
+    found = characterise.bench_figures(log)
+    if name not in found:
+        raise ExtractError(f"{log}: no figure {name}")
+    return found[name]
 
 
 def sample_thresholds(folder, count):
@@ -40,10 +40,7 @@ def noiseless_threshold(folder, parameters, centre):
     """The model's own threshold to 0.5 e-, from a fine scan around the bench's figure."""
     charges = np.arange(centre - 20, centre + 20.5, 0.5)
     rows = characterise.run_model(folder, parameters, [f"0 0 0 {q:g} 1" for q in charges])
-    fired = rows[:, 5] > 0
-    if fired.all() or not fired.any() or not fired[np.argmax(fired):].all():
-        raise ExtractError(f"the model's threshold is not inside {charges[0]:g} to {charges[-1]:g} e-")
-    return float(charges[np.argmax(fired)]) - 0.25
+    return characterise.first_firing(charges, rows) - 0.25
 
 
 def main(argv=None):

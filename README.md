@@ -101,7 +101,9 @@ SIGNOFF OPEN means that every failure is on the open list, `signoff/pending`.
 | `make plots` | the datasheet's plots in `doc/`, from the transient bench and the outputs of `make scurves` and `make map` (installs matplotlib) |
 
 CI (`.ci/run`) calls `make test`. The whole run took 23 minutes (1378 s) on a clean clone on 8 cores
-(2026-12-23, commit e154e51, empty HOME), with the two configurations signed off side by side. The 200-sample
+(2026-12-23, commit e154e51, empty HOME), with the two configurations signed off side by side, and 28 minutes
+(1678 s) on a clean clone of commit 70ea603, whose model scripts share their log reader, with the same
+figures. The 200-sample
 yield, threshold and stability runs make up most of it, and five stability samples at ss_cold that need the
 transient operating point take about eight minutes each, so the stability bench runs first. The model bench
 takes about a minute and a half a corner. The CPU time of this run was not measured; the run of 2676f98, which

@@ -11,4 +11,4 @@ rinj inj_source inj 1k
 * start Newton near the rest point
 .include benches/nodeset.spice
 
-xcore vdd 0 in inj hit iref_bias iref_db iref_rst numpix_core
+xcore vdd 0 in inj hit iref_bias iref_db iref_thr iref_rst numpix_core

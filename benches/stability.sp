@@ -6,12 +6,12 @@ numpix reset loop stability
 
 * blocks one by one, the loop opened at outa between the amplifier and the reset
 xsensor in 0 numpix_sensor cdet={cdet_ff*1f} ileak=0 q=0
-xbias iref_bias iref_db iref_rst vdd 0 vbp vbn vfb vrst numpix_bias
+xbias iref_bias iref_db iref_thr iref_rst vdd 0 vbp vbn vfb vrst numpix_bias
 xamp in outa_amp vdd 0 vbp vbn numpix_amp
 xrst in outa vdd 0 vfb vrst numpix_rst
 xinj 0 in numpix_inj
 xgain2 outa outb vdd 0 iref_db numpix_gain2
-xdisc outb outd hitb vdd 0 iref_db numpix_disc
+xdisc outb outd hitb vdd 0 iref_db iref_thr numpix_disc
 xinv1 hitb outd vdd 0 sg13g2_inv_1
 
 * wiring of the drawn core outside the blocks' own estimates, from its extraction

@@ -2,6 +2,7 @@ numpix threshold
 .include benches/sensor.spice
 .include cells/numpix_core.spice
 .include benches/frame.spice
+.include benches/replicas.spice
 .param thit=1u bracket_low=0
 .csparam bracket_low={bracket_low}
 .save v(hit) v(vdd) v(xcore.outa)
@@ -58,5 +59,10 @@ foreach charge $&low $&high
   let fired = hit_peak gt half
   echo "$charge $&fired" >> bisect.txt
 end
+
+* measured reset current
+op
+let ireset_meas_pa = 1e12 * @n.xreset_m6.nsg13_lv_pmos[ids]
+echo "ireset_meas_pa = $&ireset_meas_pa"
 .endc
 .end

@@ -4,7 +4,7 @@ numpix threshold against its setting
 .include benches/frame.spice
 .include benches/replicas.spice
 .param thit=1u ireset_pa=10
-.csparam default_na={iref_db_na}
+.csparam default_na={iref_thr_na}
 .save v(hit) v(vdd)
 
 .control
@@ -16,7 +16,7 @@ echo "setting_default_na = $&base_na"
 foreach scale 0.5 1 2
   shell rm -f bisect_{$scale}.txt
   let setting = $scale * base_na
-  alterparam iref_db_na = $&setting
+  alterparam iref_thr_na = $&setting
   let low = 0
   let high = 1024
   let step = 0
@@ -40,7 +40,7 @@ foreach scale 0.5 1 2
 end
 
 * measured reset current at the default setting
-alterparam iref_db_na = $&base_na
+alterparam iref_thr_na = $&base_na
 reset
 op
 let ireset_meas_pa = 1e12 * @n.xreset_m6.nsg13_lv_pmos[ids]

@@ -1,5 +1,5 @@
 * numpix mirror bank
-.subckt numpix_bias iref_bias iref_db iref_rst vdd vss vbp vbn vfb vrst
+.subckt numpix_bias iref_bias iref_db iref_thr iref_rst vdd vss vbp vbn vfb vrst
 
 * take iref_bias into the IBIASN diode, whose gate bias_n stays free for other copies
 XMGN iref_bias iref_bias bias_n vss sg13_lv_nmos w=1.5u l=4u ad=0.51p as=0.51p pd=3.68u ps=3.68u
@@ -38,11 +38,14 @@ XMRP9 mrp9 gate_p mrp8 vdd sg13_lv_pmos w=0.15u l=2u ad=0.051p as=0.051p pd=0.98
 XMRP10 vbp gate_p mrp9 vdd sg13_lv_pmos w=0.15u l=2u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMCP vdd vbp vdd vdd sg13_lv_pmos w=3u l=3u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 
-* threshold reference: the iref_db diode's node is the gate line of the stage-2 rest sink, the
-* current limit and the discriminator's IDB sink
+* stage-2 reference: the iref_db diode's node is the gate line of the stage-2 rest sink, the
+* current limit, the restorer bias and the discriminator's release sink
 * Two 0.5/8 um fingers. Every copy is built from the same unit, and the long channel keeps vdb
 * above 0.11 V at ff_hot, so the copies stay within 5 % of their ratio at every corner.
 XMDB iref_db iref_db vss vss sg13_lv_nmos w=1u l=8u ng=2 ad=0.12p as=0.18p pd=1.6u ps=2.4u
+
+* threshold reference, the gate line of the discriminator's trip unit
+XMTH iref_thr iref_thr vss vss sg13_lv_nmos w=1u l=8u ad=0.34p as=0.34p pd=2.68u ps=2.68u   $ a copy of M15H
 
 * sink iref_rst in two long units
 * Long nMOS carry about 1 nA at V_GS = 0 on ff_hot, so the input cannot be a diode. A follower

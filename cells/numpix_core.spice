@@ -1,8 +1,8 @@
 * numpix front-end core
-.subckt numpix_core vdd vss in inj hit iref_bias iref_db iref_rst
+.subckt numpix_core vdd vss in inj hit iref_bias iref_db iref_thr iref_rst
 
-* bias bank; the iref_db diode node is the threshold line of stage 2 and the discriminator
-xbias iref_bias iref_db iref_rst vdd vss vbp vbn vfb vrst numpix_bias
+* bias bank; the reference diodes' nodes are the gate lines of stage 2 and the discriminator
+xbias iref_bias iref_db iref_thr iref_rst vdd vss vbp vbn vfb vrst numpix_bias
 
 * charge amplifier with its reset loop
 xamp in outa vdd vss vbp vbn numpix_amp
@@ -11,7 +11,7 @@ xinj inj in numpix_inj
 
 * second stage and discriminator
 xgain2 outa outb vdd vss iref_db numpix_gain2
-xdisc outb outd hitb vdd vss iref_db numpix_disc
+xdisc outb outd hitb vdd vss iref_db iref_thr numpix_disc
 
 * output buffers
 xinv1 hitb outd vdd vss sg13g2_inv_1

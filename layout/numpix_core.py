@@ -139,6 +139,16 @@ def port(cell, layer, name, x1, y1, x2, y2):
     cell.shapes(layout.layer(*LAYERS[layer + "pin"])).insert(text)
 
 
+def port_centre(cell, layer, name):
+    """Centre of a port's label in its cell."""
+    layout = cell.layout()
+    for shape in cell.shapes(layout.layer(*LAYERS[layer + "pin"])).each():
+        if shape.is_text() and shape.text_string == name:
+            position = shape.dtext.trans.disp
+            return position.x, position.y
+    raise ValueError(f"{cell.name} has no port {name}")
+
+
 def label(cell, layer, name, x, y):
     layout = cell.layout()
     text = pya.DText(name, pya.DTrans(x, y))
@@ -272,8 +282,9 @@ def draw_numpix_bias(layout):
     left_bus, right_bus = 0.7, 44.1
     well = 22.05
 
-    # place the threshold reference diode along the bottom edge
+    # place the stage-2 and threshold reference diodes along the bottom edge
     db = Device(bank.cell, nmos, 2.0, 0.4, 1, 8, ng=2)
+    th = Device(bank.cell, nmos, 21.0, 0.4, 1, 8, ng=2)
 
     # stack the reset mirror on one gate_r column: dummy, NO1, NO2, NI1, NO3, NI2, NO4, NO5, dummy
     reset, reset_low, reset_high = bank.stack(nmos, 0.15, 40, 2.0, 1.6, 7, contact=3)
@@ -354,6 +365,8 @@ def draw_numpix_bias(layout):
     x, y = pad(db, 0)
     bank.stub(left_bus, y, x)
     rect(bank.cell, "m1", db.stubs[2].left, db.stubs[2].top, db.stubs[2].right, reset_low[1])
+    for box in (th.stubs[0], th.stubs[2]):
+        rect(bank.cell, "m1", box.left, box.top, box.right, reset_low[1])
     vss_low = 9.0
     wire(bank.cell, "m1", [(left_bus, vss_low), (right_bus, vss_low)], 0.3)
     shared = nl.stubs[1]
@@ -673,6 +686,14 @@ def draw_numpix_bias(layout):
     rect(bank.cell, "m1", db.stubs[1].left, centre, db.stubs[1].right, db.stubs[1].bottom)
     via(bank.cell, x, y + 0.1, top_pad=0.29)
     wire(bank.cell, "m2", [(x, y + 0.1), (x, 0.1)])
+
+    # close the iref_thr diode and take it to the bottom edge
+    x_th, y_th = pad(th, 1)
+    centre = bank.gate_below(th, x_th)
+    rect(bank.cell, "m1", th.stubs[1].left, centre, th.stubs[1].right, th.stubs[1].bottom)
+    via(bank.cell, x_th, y_th + 0.1, top_pad=0.29)
+    wire(bank.cell, "m2", [(x_th, y_th + 0.1), (x_th, 0.1)])
+    label(bank.cell, "m2", "iref_thr", x_th, 0.1)
 
     # place the yr capacitor over the M7 copies, bottom plate to the vss strap
     x_cap, y_cap, island = 39.6, 18.2, (43.4, 21.0)
@@ -1200,25 +1221,35 @@ def draw_numpix_disc(layout):
 
     substrate_rail(cell, width)
 
-    # stack M15b, M15a and M15H on one vdb gate
-    # Strips from the bottom: M15b twice (n15, vss), M15a (n15, outd), M15H twice (nh, outd).
-    sinks = strips(cell, "nmos", 0.5, 0.82, 0.5, 8.0, 5)
+    # stack M15b and M15a on one vdb gate
+    # Strips from the bottom: M15b twice (n15, vss), M15a (n15, outd).
+    sinks = strips(cell, "nmos", 0.5, 0.82, 0.5, 8.0, 3)
     extend(cell, sinks[0].stubs[1], 0.3)
     join(cell, sinks[0].stubs[1], sinks[1].stubs[1])
-    join(cell, sinks[2].stubs[1], sinks[4].stubs[1])
     join(cell, sinks[0].stubs[0], sinks[2].stubs[0])
-    join(cell, sinks[3].stubs[0], sinks[4].stubs[0])
 
-    # contact vdb clear of the nh and outd columns
-    bar = sinks[-1].active.top + 0.18
-    left, right = gate_contacts(cell, sinks[-1].gates[0], bar, limit=20)
-    rect(cell, "m1", left, bar, right, bar + 0.16)
-    via(cell, 4.5, bar + 0.08)
-    rect(cell, "m2", 4.4, 0, 4.6, bar + 0.08)
+    # contact vdb above M15a
+    low_bar = sinks[-1].active.top + 0.18
+    left, right = gate_contacts(cell, sinks[-1].gates[0], low_bar, limit=3, at=4.5)
+    rect(cell, "m1", left, low_bar, right, low_bar + 0.16)
+    via(cell, 4.5, low_bar + 0.08)
+    rect(cell, "m2", 4.4, 0, 4.6, low_bar + 0.08)
     port(cell, "m2", "vdb", 4.4, 0, 4.6, 0.3)
 
+    # place M15H on its own vthr gate above, clear of the vdb poly
+    trip = Device(cell, "nmos", 0.5, low_bar + 0.61, 1.0, 8.0)
+    join(cell, sinks[2].stubs[1], trip.stubs[1])
+
+    # contact vthr at the left, clear of the outd bar and the M14 gate
+    bar = trip.active.top + 0.18
+    left, right = gate_contacts(cell, trip.gates[0], bar, limit=3, at=2.5)
+    rect(cell, "m1", left, bar, right, bar + 0.16)
+    via(cell, 2.5, bar + 0.08)
+    rect(cell, "m2", 2.4, 0, 2.6, bar + 0.08)
+    port(cell, "m2", "vthr", 2.4, 0, 2.6, 0.3)
+
     # place the hysteresis switch over nh
-    nh = sinks[4].stubs[0]
+    nh = trip.stubs[0]
     switch = Device(cell, "nmos", 0.5, bar + 0.56, 0.15, 0.13)
     extend(cell, nh, switch.stubs[0].top)
     vss = switch.stubs[1]
@@ -1237,7 +1268,7 @@ def draw_numpix_disc(layout):
     m14 = Device(cell, "pmos", dummy.active.left - 0.21 - 3.06, row, 1.0, 1.0, ng=2)
     well = m14.active.left - 0.35
     tap_y = row + 1.0
-    rect(cell, "nwell", well, sinks[-1].active.top + 0.34, width, tap_y + 0.54)
+    rect(cell, "nwell", well, trip.active.top + 0.34, width, tap_y + 0.54)
     rect(cell, "psd", m14.active.left - 0.18, row - 0.3, dummy.active.right + 0.18, m14.active.top + 0.3)
 
     # bring outb in level with the stage 2 port
@@ -1249,7 +1280,7 @@ def draw_numpix_disc(layout):
     port(cell, "m2", "outb", width - 0.3, row - 0.575, width, row - 0.265)
 
     # join outd and take it to the left edge
-    outd = sinks[4].stubs[1]
+    outd = trip.stubs[1]
     drain = m14.stubs[2]
     outd_y = bar + 0.34
     extend(cell, outd, outd_y + 0.16)
@@ -1389,6 +1420,19 @@ def draw_numpix_core(layout):
         via(cell, x, vdb_y, "m2", "m3")
         wire(cell, "m2", [(x, vdb_y), (x, upper + 0.1)], 0.2)
 
+    # bring iref_thr from the bank's bottom row up the bank's right edge to the discriminator
+    th_x, th_y, trunk_x = 29.53, 1.1, 44.6
+    disc_thr_x, disc_thr_y = disc_x + port_centre(blocks["disc"], "m2", "vthr")[0], outa_y + 1.6
+    wire(cell, "m2", [(th_x, 0.6), (th_x, th_y)], 0.2)
+    via(cell, th_x, th_y, "m2", "m3")
+    wire(cell, "m3", [(th_x, th_y), (trunk_x, th_y)], 0.2)
+    via(cell, trunk_x, th_y, "m3", "m4")
+    wire(cell, "m4", [(trunk_x, th_y), (trunk_x, disc_thr_y)], 0.2)
+    via(cell, trunk_x, disc_thr_y, "m3", "m4")
+    wire(cell, "m3", [(trunk_x, disc_thr_y), (disc_thr_x, disc_thr_y)], 0.2)
+    via(cell, disc_thr_x, disc_thr_y, "m2", "m3")
+    wire(cell, "m2", [(disc_thr_x, disc_thr_y), (disc_thr_x, upper + 0.1)], 0.2)
+
     # wire outd and hitb up to the inverters over the discriminator's left end
     # hitb leaves on metal 3 because outd's row lies between its port and the inverters.
     outd_x, hitb_x = inv1_x + 0.47, inv1_x + 0.97
@@ -1396,8 +1440,9 @@ def draw_numpix_core(layout):
     via(cell, outd_x, upper + 6.355)
     wire(cell, "m2", [(outd_x, upper + 6.355), (outd_x, pin_y)], 0.2)
     via(cell, outd_x, pin_y)
-    via(cell, disc_x + 0.15, upper + 5.52, "m2", "m3")
-    wire(cell, "m3", [(disc_x + 0.15, upper + 5.52), (disc_x + 0.15, hop_y), (inv2_x + 0.47, hop_y),
+    hitb_y = upper + port_centre(blocks["disc"], "m2", "hitb")[1]
+    via(cell, disc_x + 0.15, hitb_y, "m2", "m3")
+    wire(cell, "m3", [(disc_x + 0.15, hitb_y), (disc_x + 0.15, hop_y), (inv2_x + 0.47, hop_y),
                       (inv2_x + 0.47, pin_y)], 0.2)
     via(cell, hitb_x, hop_y, "m1", "m3")
     via(cell, inv2_x + 0.47, pin_y, "m1", "m3")
@@ -1429,7 +1474,8 @@ def draw_numpix_core(layout):
             ("m2", "vdd", vdd_x, 20.0), ("m1", "vss", 45.0, 3.37),
             ("m2", "in", rst_x + 1.0, IN_Y), ("m2", "inj", rst_x + 2.195, HEIGHT + 2.325),
             ("m1", "hit", inv2_x + 0.97, inv_y + 2.0), ("m2", "iref_bias", 20.0, 0.1),
-            ("m2", "iref_rst", 8.0, 0.1), ("m2", "iref_db", 10.53, 0.3)):
+            ("m2", "iref_rst", 8.0, 0.1), ("m2", "iref_db", 10.53, 0.3),
+            ("m2", "iref_thr", 29.53, 0.3)):
         rect(cell, layer, x - 0.05, y - 0.05, x + 0.05, y + 0.05)
         port(cell, layer, name, x - 0.05, y - 0.05, x + 0.05, y + 0.05)
     for layer, name, x, y in (

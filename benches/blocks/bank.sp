@@ -13,10 +13,10 @@ Mirror bank with the pixel loads on every line
 .include benches/supply.spice
 
 * bank and its loads: MIB and M8, M5 to M7, M15
-xbias iref_bias iref_db iref_rst vdd 0 vbp vbn vfb vrst numpix_bias
+xbias iref_bias iref_db iref_thr iref_rst vdd 0 vbp vbn vfb vrst numpix_bias
 xamp amp_in amp_out vdd 0 vbp vbn numpix_amp
 xrst in outa vdd 0 vfb vrst numpix_rst
-xdisc outb outd hitb vdd 0 iref_db numpix_disc
+xdisc outb outd hitb vdd 0 iref_db iref_thr numpix_disc
 
 * hold the pixel nodes at their rest levels; outa follows the replica's obr
 vamp_in amp_in 0 0.39

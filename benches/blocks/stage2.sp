@@ -8,7 +8,7 @@ Stage 2 and discriminator bench
 .temp 27
 .options abstol=1e-16 gmin=1e-15 reltol=1e-4 method=gear
 
-.param vsup=1.2 idb=30n vbase=0.19 rate=40k nqs=0
+.param vsup=1.2 idb=30n ithr=30n vbase=0.19 rate=40k nqs=0
 
 * supplies, split so each block's current reads alone
 Vgain2 vdd_gain2 0 {vsup}
@@ -21,16 +21,18 @@ Vin in 0 dc {vbase} ac 1 pwl(0 {vbase} 2u {vbase} 7u {vbase+0.2} 12u {vbase+0.2}
 Rin in outa 1k
 Cout outa 0 3f
 
-* threshold current
+* stage-2 and threshold currents
 Idb vdd_bank vdb {idb}
 Rdb vdd_bank vdb 1e12
+Ithr vdd_bank vthr {ithr}
+Rthr vdd_bank vthr 1e12
 Ibias vdd_bank iref_bias 25n
 Irst vdd_bank iref_rst 1n
-Xbias iref_bias vdb iref_rst vdd_bank 0 vbp vbn vfb vrst numpix_bias
+Xbias iref_bias vdb vthr iref_rst vdd_bank 0 vbp vbn vfb vrst numpix_bias
 
 * blocks under test
 Xgain2 outa outb vdd_gain2 0 vdb numpix_gain2
-Xdisc outb outd hitb vdd_disc 0 vdb numpix_disc
+Xdisc outb outd hitb vdd_disc 0 vdb vthr numpix_disc
 Xinv1 hitb outd vdd_logic 0 sg13g2_inv_1
 Xinv2 hit hitb vdd_logic 0 sg13g2_inv_1
 Cwb outb 0 0.3f

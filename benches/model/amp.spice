@@ -10,7 +10,7 @@ xsensor in 0 numpix_sensor cdet={cdet_ff*1f} ileak={ileak_pa*1p} q={qhit} t0={th
 rinj inj 0 1k
 
 * bank, amplifier and reset loop, with stage 2 as the load of outa
-xbias iref_bias iref_db iref_rst vdd 0 vbp vbn vfb vrst numpix_bias
+xbias iref_bias iref_db iref_thr iref_rst vdd 0 vbp vbn vfb vrst numpix_bias
 xamp in outa vdd 0 vbp vbn numpix_amp
 xrst in outa vdd 0 vfb vrst numpix_rst
 xinj inj in numpix_inj

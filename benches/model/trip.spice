@@ -11,9 +11,9 @@ vdrive drive 0 pwl(0 {base} 2u {base} 2.005u {base+fast} 3u {base+fast} 3.005u {
 rdrive drive outa 10k
 
 * bank, stage 2, discriminator and the two inverters
-xbias iref_bias iref_db iref_rst vdd 0 vbp vbn vfb vrst numpix_bias
+xbias iref_bias iref_db iref_thr iref_rst vdd 0 vbp vbn vfb vrst numpix_bias
 xgain2 outa outb vdd 0 iref_db numpix_gain2
-xdisc outb outd hitb vdd 0 iref_db numpix_disc
+xdisc outb outd hitb vdd 0 iref_db iref_thr numpix_disc
 xinv1 hitb outd vdd 0 sg13g2_inv_1
 xinv2 hit hitb vdd 0 sg13g2_inv_1
 .save v(outa) v(hit) v(vdd) v(xgain2.x)

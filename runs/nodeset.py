@@ -76,7 +76,7 @@ def main():
         points = {corner: operating_point(corner, Path(name), spiceinit) for corner in CORNERS}
 
     nodes = sorted(set.intersection(*(set(levels) for levels in points.values())))
-    nodes = [node for node in nodes if node.startswith("xcore.") or node in ("in", "hit", "iref_bias", "iref_db", "iref_thr", "iref_rst")]
+    nodes = [node for node in nodes if node.startswith("xcore.") or node in ("in", "hit", "iref_bias", "iref_db", "iref_rst")]
 
     # Skip the nodes inside the kit's own subcircuits (a capacitor's x.1), whose names the kit owns
     nodes = [node for node in nodes if not node.rsplit(".", 1)[-1].isdigit()]

@@ -209,6 +209,11 @@ with the fix and the test or run that covers it. "Not run yet" says why.
      - No bypass: from a supply ramp vbp settles in 15 to 45 us and vbn in 10 to 20 us at tt and at the
        five crossing corners, well inside the start-up limit. The pixel's area apart from the bank waits for the layout.
      - Start-up bench prints vbp_settle_us and vbn_settle_us.
+   * - 32
+     - Drawn core: all trip sinks copied the stage-2 reference, so iref_db did not set the threshold.
+     - serious
+     - M15H copies its own reference, iref_thr, while the release sink stays on iref_db.
+     - Rows threshold_setting and threshold_35pa, function cases at 35 pA.
 
 
 Changes to the plan
@@ -239,4 +244,6 @@ block benches of the schematics, compared at every corner with the extracted cor
 1200 e- (row model_agreement) and held to the nominal threshold window at tt (row model_threshold). Its one
 departure from a single transfer, a trip on the fast peak and a release on the slow output (design notes,
 failure 33), has not had a separate review.
+
+The core now has a fourth bench current, iref_thr, which feeds only the discriminator's trip unit (row 32).
 

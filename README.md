@@ -14,9 +14,9 @@ baseline after a hit and absorbs the sensor's leakage. Every other block is plai
                  └──◄──[numpix_rst: M7 (gate vfb), C_f, IRESET source M5/M6]◄────────┤
                                                                                      │
   outa ─┤cap_cmim├─ x ─[numpix_gain2: M12, diode M13, rest loop and restorer on x]─ outb
-  outb ─[numpix_disc: M14 against IDB, hysteresis switched by hitb]─ outd
+  outb ─[numpix_disc: M14 against a release sink and a trip unit switched by hitb]─ outd
   outd ─[sg13g2_inv_1]─ hitb ─[sg13g2_inv_1]─ hit      (on a hit: in -, outa +, x +, outb -, outd +, hit +)
-  iref_bias, iref_db, iref_rst ─[numpix_bias: filtered mirror bank, vfb loop on copies of M7]─ bias lines
+  iref_bias, iref_db, iref_thr, iref_rst ─[numpix_bias: filtered mirror bank, vfb loop on copies of M7]─ bias lines
 ```
 
 Stage 2 is AC-coupled, so the discriminator trips at a fixed step above the pixel's own baseline. A slow loop
@@ -122,7 +122,8 @@ schematics. The transistors that its time over threshold is compared with are th
 | inj | analog | test injection, through a 2.15 fF MIM (the extraction adds 0.34 fF of wiring from inj to in) |
 | hit | output | high while the signal is over threshold |
 | iref_bias | input current | 25 nA from vdd: IBIAS = 10 x, IBIASN = 1 x |
-| iref_db | input current | 30 nA from vdd at the nominal 300 e- threshold |
+| iref_db | input current | 30 nA from vdd: stage 2's rest current and the discriminator's release sink |
+| iref_thr | input current | from vdd, sets the threshold: 32 nA for 300 e- at 10 pA, 15.5 nA for 300 e- at 35 pA |
 | iref_rst | input current | 100 x IRESET: 1 nA for 10 pA, 3.5 nA for 35 pA |
 
 ## Layout of the repository
@@ -130,7 +131,8 @@ schematics. The transistors that its time over threshold is compared with are th
 `cells/` holds one SPICE subcircuit for each block and `numpix_core.spice` above them; lines named `cwire_`
 are wire loads estimated from the extraction for the benches that take a block alone, and the LVS netlists
 leave them out. `benches/` holds the ngspice testbenches, the
-sensor model (`sensor.spice`), the supply and references (`supply.spice`), the frames that most benches
+sensor model (`sensor.spice`), the supply and references (`supply.spice`) with their settings
+(`settings.spice`, where each reset current has its iref_thr), the frames that most benches
 share (`frame.spice`, and `powerup.spice` for the benches that start from a supply ramp) and the generated
 Newton start levels (`nodeset.spice`, `nodeset_blocks.spice`). `benches/blocks/` holds the block benches,
 plain ngspice decks that `make blocks` runs with a generated `.spiceinit` pointing at the kit. `layout/`

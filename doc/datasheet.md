@@ -23,7 +23,8 @@ for about (Q - Q_release) / IRESET.
 | inj | analog | test injection through a 2.15 fF MIM (the extraction adds 0.34 fF of wiring from inj to in) |
 | hit | output | high while the signal is over threshold |
 | iref_bias | input current | 25 nA drawn from vdd: the amplifier's bias is 10 times this current |
-| iref_db | input current | 30 nA drawn from vdd: the threshold and stage-2 reference, for 300 e- |
+| iref_db | input current | 30 nA drawn from vdd: stage 2's rest current and the discriminator's release sink |
+| iref_thr | input current | drawn from vdd, sets the threshold (section Threshold): 32 nA at 10 pA, 15.5 nA at 35 pA for 300 e- |
 | iref_rst | input current | 100 times the reset current: 1 nA for 10 pA, 3.5 nA for 35 pA |
 
 ## Operating conditions
@@ -37,9 +38,11 @@ for about (Q - Q_release) / IRESET.
 | reset current (iref_rst / 100) | 10 | 10 | 35 | pA |
 | iref_bias | | 25 | | nA |
 | iref_db | | 30 | | nA |
+| iref_thr at 10 pA reset current | | 32 | | nA |
+| iref_thr at 35 pA reset current | | 15.5 | | nA |
 
-Every bench reference is a current source from vdd with at least 1 TOhm across it. At 35 pA the nominal
-threshold rises to about 365 e- at tt (next section), because the chain discharges some charge before it trips.
+Every bench reference is a current source from vdd with at least 1 TOhm across it. A higher reset current
+discharges outa for longer before the chain trips, so each reset current has its own iref_thr setting.
 
 ## Figures
 
@@ -103,8 +106,24 @@ against 160.8 us at ss_hot, and the model 66.2 us (13.7 % short). Use ToT as a c
 
 ## Threshold
 
-The threshold is set by iref_db. Over 200 mismatch samples at tt it has a sigma of 22.6 e- (CI run of
-e154e51); the histogram below is from the 200-sample run of `make scurves` (mean 302 e-, sigma 22.6 e-). The ENC at tt is 37.6 e- in the same run.
+The threshold is set by iref_thr. The discriminator trips when stage 2's current exceeds a release sink, a
+fixed copy of iref_db, plus a trip unit that copies iref_thr and is switched off while hit is high, so the
+threshold rises with iref_thr and the trip unit's current is the hysteresis. A higher reset current
+discharges outa for longer before the chain trips, so each reset current has its own setting, chosen at tt on
+the nominal sample:
+
+| reset current | iref_thr | threshold at tt, nominal sample |
+|---|---|---|
+| 10 pA | 32 nA | @THR10@ e- |
+| 35 pA | 15.5 nA | @THR35@ e- |
+
+At 10 pA the threshold is @HALF@, @DEFAULT@ and @TWICE@ e- at 16, 32 and 64 nA of iref_thr (tt, nominal sample).
+Away from tt the threshold is untrimmed (threshold over the corners, under Figures). Keep iref_db at 30 nA,
+because it sets stage 2's rest current and the release sink, which must stay above that rest current for
+hit to fall again.
+
+Over 200 mismatch samples at tt the threshold has a sigma of @SIGMA@ e-. The histogram below is from the
+200-sample run of `make scurves` (mean @MEAN@ e-, sigma @SSIGMA@ e-), in which the ENC at tt is @ENC@ e-.
 
 ![Threshold histogram](threshold_histogram.png)
 

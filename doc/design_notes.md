@@ -198,7 +198,7 @@ The second circuit was built for the corners and mismatch. Its blocks are:
 | input stage | M3 four 0.15/8 um segments in strong inversion, gate on s1, under M2 (0.15/9 um); M4 0.4 um long; C_f drawn as a 0.2 fF coupling (0.25 fF before the layout, design failure 31) |
 | bank | vbp and vbn through ten weak pass devices in series (about 100 MOhm) into MOS capacitors; reset mirror of an nMOS 1:10 stage (0.15/40 um units, follower-driven input) and ten copies of M5/M6 driven by a pMOS follower; vfb from an amplifier that holds the sources of ten copies of M7 at vb, a follower of an M8 copy about 35 mV above M8's V_DSsat |
 | stage 2 | outa AC-coupled through a cap_cmim (the smallest one before the layout, now 1.3 um square) to x, the gate of M12 (0.3/0.13 um) into the diode M13 (0.3/0.6 um); a loop (M16 against M17, a current-limited inverter, a restorer of four minimum nMOS at a twelfth of its bias) holds M12 near its rest current; MLIM caps the current in large hits |
-| discriminator | M14 0.5/1 um against IDB from the iref_db diode (0.5/8 um units), with a hysteresis unit switched by hitb, so hit releases near the baseline |
+| discriminator | M14 0.5/1 um against a release sink on iref_db (0.5/8 um units) and a trip unit switched by hitb, a copy of iref_thr (design failure 37), so hit releases near the baseline |
 
 The restorer rectifies. While x is above w2 (during a hit, when the rest loop pulls w2 down) it carries a
 twelfth of its bias, 0.7 to 1.3 pA, so x droops by well under a millivolt over a 30 us pulse. Below w2 it
@@ -223,9 +223,9 @@ Its nominal figures, from `signoff sim signoff/numpix.toml BENCH --samples 0` on
 
 The speed figure with the quasi-static model is 39.7 ns at tt, so the long channels cost nothing
 measurable there. At ss_hot the five largest noise contributors at outb are MIB (5.1 mV), M1 (1.9 mV), M8
-(1.7 mV), M6 (1.3 mV) and the last pass device of the vbp filter (1.2 mV), out of 7.4 mV in all. The 360 e-
-case of the function bench does not fire at ss_hot and ff_hot at 35 pA, where the threshold is above 360 e-
-(335, 367 and 377 e- at tt, ss_hot and ff_hot, from the threshold bench at 35 pA).
+(1.7 mV), M6 (1.3 mV) and the last pass device of the vbp filter (1.2 mV), out of 7.4 mV in all. Before the
+threshold current (design failure 37) the 360 e- case did not fire at ss_hot and ff_hot at 35 pA, where the
+threshold was 335, 367 and 377 e- at tt, ss_hot and ff_hot.
 
 The bank's own loops close inside numpix_bias, so they are shown by a step bench (`bank_loops`) rather
 than a loop-gain probe. Its row takes the overshoot of a current step into vfb, the ringing of a step into
@@ -322,6 +322,27 @@ of large hits; it is left to the restorer's redesign. The datasheet limits ToT a
 10000 e-. `make scurves` on the same clean clone took 11 minutes on 8 cores and gave the figures of the datasheet;
 `make map` took 4 minutes.
 
+## Threshold current
+
+37. **The threshold did not follow its bench current.** The trip sinks (M15a, M15b and the hysteresis unit
+    M15H), the stage-2 rest sink, MIS and MLIM all copied the one iref_db diode, so the trip was a fixed ratio
+    of the rest current and the drawn sizes held the threshold. On the extracted core at tt and 10 pA it was
+    317, 299 and 289 e- at 15, 30 and 60 nA of iref_db, and no setting of any bench current brought the 35 pA
+    threshold down from 365 e-, so the 360 e- case could not fire there. Fix: M15H, the unit that hitb
+    switches, copies a fourth bench current, iref_thr, through its own diode MTH in the bank, while the
+    release sink and stage 2 stay on iref_db. The trip is then the release sink plus iref_thr, and the release
+    sink still sits about twice above the rest current, so hit falls at any setting. On the extracted core at
+    tt the threshold is 233, 291 and 381 e- at 15, 30 and 60 nA (threshold_setting bench). The settings were
+    chosen once at tt on the nominal sample with the threshold bench: 32 nA gives 299 e- at 10 pA and 15.5 nA
+    gives 301 e- at 35 pA. The function bench with its cases then passes at every corner at both currents.
+    M15H is one 1 um strip rather than two 0.5 um ones, because the gap between the vdb and vthr gates had to
+    fit under the M14 row.
+38. **One sample at tt fell back to the transient operating point at every bisection step.** With a Newton
+    start level on iref_thr, mismatch sample 89 of the threshold bench failed Newton, gmin and source
+    stepping and spent minutes in the 2 ms transient operating point at each of its eleven steps. Fix: no
+    start level on iref_thr, whose diode Newton finds by itself. Every one of the 200 samples then converges
+    from the levels at tt (operating points of the extracted core, run one by one).
+
 ## Open items
 
 - **ENC.** Attempts at the ENC row: (1) the first circuit, 108.6 e- at ss_hot, with stage 2 resting at about
@@ -331,15 +352,6 @@ of large hits; it is left to the restorer's redesign. The datasheet limits ToT a
   re-centred, 35.2 e- on the extracted core (the row's stretch limit is 25 e-). MIB is the largest
   contributor. At ss_hot it sits at a V_SD of 0.17 V against a V_DSsat of 0.14 V, so it cannot move further
   into strong inversion without lowering s1.
-- **35 pA and the 360 e- case.** The threshold rises with the reset current, so 360 e- (1.2 times the
-  nominal threshold) does not fire at 35 pA. After a hit at threshold the reset current discharges outa at
-  IRESET over C_f while stage 2 and the discriminator come to their trip, so the charge lost is IRESET times
-  that delay: 66 e- more at tt between 10 and 35 pA, about 0.4 us. Attempts: (1) the second circuit on the
-  schematic, 335, 367 and 377 e- at 35 pA at tt, ss_hot and ff_hot; (2) the re-centred extracted core,
-  365, 407 and 417 e- (threshold bench at 35 pA, nominal sample); (3) a faster stage 2 and discriminator
-  through iref_db, tried on the extracted core at 45, 60 and 90 nA against 30 nA: 354, 346 and 340 e- at tt,
-  394, 388 and 378 e- at ss_hot, so even three times the current leaves ss_hot above 360 e-. The case needs
-  a chain that trips within about 0.1 us at threshold, or a threshold that follows the reset current.
 - **IRESET at ff_hot on the extracted core.** With 35 pA set, the function bench prints 37.11 pA at ff_hot
   (6.0 % high, against 35.61 pA on the schematic), so the bank's 5 % holds on the schematic but not on the
   drawn core at that one point. Operating points of both netlists at ff_hot put xi, the drain of the reset

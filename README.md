@@ -26,7 +26,7 @@ less than a millivolt during one.
 ## Results
 
 The rows of the specification are judged by `signoff run signoff/numpix.toml` on the extracted netlist of the
-drawn core: Magic's extraction of `make layout`, with the non-quasi-static switch on its 17 long signal-path
+drawn core: Magic's extraction of `make layout`, with the non-quasi-static switch on its 16 long signal-path
 devices. The stability and bank-loop benches take the blocks alone, as schematics, with the extracted wiring
 of in and outa as estimated loads. `signoff run signoff/numpix_core.toml` signs the drawing off (DRC, LVS and
 the drawn core's speed row). Every figure below comes from those two runs in the CI run of commit e154e51 on a

@@ -48,7 +48,7 @@ discharges outa for longer before the chain trips, so each reset current has its
 
 Each figure gives its worst corner over tt, ss_cold (ss, 1.08 V, 0 C), ss_hot (ss, 1.08 V, 70 C) and ff_hot
 (ff, 1.32 V, 70 C), and its source. "Extracted" is the drawn core after Magic's extraction, with the kit's
-non-quasi-static model on its 17 long signal-path devices; "model" is the real-number model described below.
+non-quasi-static model on its 16 long signal-path devices; "model" is the real-number model described below.
 Every figure comes from the CI run of commit e154e51 on a clean clone (2026-12-23), which re-runs each row,
 except the area, which `make layout` reports.
 

@@ -1250,7 +1250,7 @@ def draw_numpix_disc(layout):
 
     # place the hysteresis switch over nh
     nh = trip.stubs[0]
-    switch = Device(cell, "nmos", 0.5, bar + 0.56, 0.15, 0.13)
+    switch = Device(cell, "nmos", 0.5, bar + 0.4, 0.15, 0.13)
     extend(cell, nh, switch.stubs[0].top)
     vss = switch.stubs[1]
     rect(cell, "m1", vss.left, 0.3, vss.right, vss.top)
@@ -1423,7 +1423,7 @@ def draw_numpix_core(layout):
     # bring iref_thr from the bank's bottom row up the bank's right edge to the discriminator
     th_x, th_y, trunk_x = 29.53, 1.1, 44.6
     disc_thr_x, disc_thr_y = disc_x + port_centre(blocks["disc"], "m2", "vthr")[0], outa_y + 1.6
-    wire(cell, "m2", [(th_x, 0.6), (th_x, th_y)], 0.2)
+    rect(cell, "m2", th_x - 0.155, 0.6, th_x + 0.155, th_y + 0.155)
     via(cell, th_x, th_y, "m2", "m3")
     wire(cell, "m3", [(th_x, th_y), (trunk_x, th_y)], 0.2)
     via(cell, trunk_x, th_y, "m3", "m4")

@@ -342,6 +342,10 @@ of large hits; it is left to the restorer's redesign. The datasheet limits ToT a
     stepping and spent minutes in the 2 ms transient operating point at each of its eleven steps. Fix: no
     start level on iref_thr, whose diode Newton finds by itself. Every one of the 200 samples then converges
     from the levels at tt (operating points of the extracted core, run one by one).
+39. **Two DRC spacing errors after the gate split.** Raising M15H by the gap between the two gate lines
+    lifted the hysteresis switch and the hitb via to 0.15 um under the outd via, and the iref_thr riser's
+    two via pads left a Metal2 notch. LVS passed, so only the sign-off's DRC found them. Fix: the switch sits
+    0.16 um lower, still 0.22 um of poly clear of M15H, and one Metal2 plate covers both pads.
 
 ## Open items
 

@@ -346,6 +346,13 @@ of large hits; it is left to the restorer's redesign. The datasheet limits ToT a
     lifted the hysteresis switch and the hitb via to 0.15 um under the outd via, and the iref_thr riser's
     two via pads left a Metal2 notch. LVS passed, so only the sign-off's DRC found them. Fix: the switch sits
     0.16 um lower, still 0.22 um of poly clear of M15H, and one Metal2 plate covers both pads.
+40. **A yield sample ran past the 30-minute limit.** After the DRC fix, Newton failed on yield sample 125 at
+    ss_hot, whose neighbours in the drawing before it had converged, and its 2 ms transient operating
+    point with 20 ns steps had not finished after 30 minutes, so the CI run stopped the yield bench. Newton
+    on these samples stops at its 100-iteration limit near the solution: with 1000 iterations seven of the
+    nine slow-corner samples that failed converge directly, sample 125 among them, and give the same hit
+    level as the transient. Fix: itl1=1000 for every bench of the rows. Steps of 50 or 100 ns for the
+    transient operating point were tried as well and stopped as too small at ss_cold.
 
 ## Open items
 

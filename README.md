@@ -29,34 +29,36 @@ The rows of the specification are judged by `signoff run signoff/numpix.toml` on
 drawn core: Magic's extraction of `make layout`, with the non-quasi-static switch on its 16 long signal-path
 devices. The stability and bank-loop benches take the blocks alone, as schematics, with the extracted wiring
 of in and outa as estimated loads. `signoff run signoff/numpix_core.toml` signs the drawing off (DRC, LVS and
-the drawn core's speed row). Every figure below comes from those two runs in the CI run of commit e154e51 on a
-clean clone (2026-12-23), the same runs that `make test` makes.
+the drawn core's speed row). Every figure below comes from those two runs in the CI run of commit f508873 on a
+clean clone (2026-12-24), the same runs that `make test` makes.
 
 | row | limit | figure | worst corner | source | status |
 |---|---|---|---|---|---|
 | function at typical: one pulse per hit, none between, hit low at rest | 1 | 1 | tt, 10 and 35 pA | extracted layout | met |
 | function at every corner | 1 | 1 | all four, 10 and 35 pA | extracted layout | met |
-| function cases: 360 e-, 10000 e-, 20 aF from hit to in, no transient operating point (project row) | 1 | 0 | every corner at 35 pA (360 e-) | extracted layout | missed, open |
+| function cases: 360 e-, 10000 e-, 20 aF from hit to in, no transient operating point (project row) | 1 | 1 | all four, 10 and 35 pA | extracted layout | met |
 | yield: 200 samples settle with M1 saturated, stay silent, fire on 600 e- within 1 us | at least 0.99 | 1.00 | ss_cold, ss_hot | extracted layout | met |
 | yield with 3 pA of sensor leakage (project row) | at least 0.99 | 1.00 | ss_hot | extracted layout | met |
-| speed: 1200 e- to hit, non-quasi-static model on the long devices | at most 150 ns | 71.9 ns (60.8 to 71.9) | ff_hot | extracted layout | met |
-| speed, the drawn core's row | at most 150 ns | 71.9 ns (60.8 to 71.9) | ff_hot | extracted layout | met |
-| nominal threshold | 285 to 315 e- | 299 e- | tt | extracted layout | met |
-| threshold at every corner (project row, no limit) | | 299 to 339 e- | ff_hot (339) | extracted layout | printed |
-| threshold sigma, 200 samples | at most 35 e- | 22.6 e- | tt | extracted layout | met |
-| threshold sigma, stretch | at most 20 e- | 22.6 e- | tt | extracted layout | missed (stretch) |
+| speed: 1200 e- to hit, non-quasi-static model on the long devices | at most 150 ns | 70.1 ns (60.4 to 70.1) | ss_hot | extracted layout | met |
+| speed, the drawn core's row | at most 150 ns | 70.1 ns (60.4 to 70.1) | ss_hot | extracted layout | met |
+| nominal threshold (iref_thr 32 nA) | 285 to 315 e- | 297 e- | tt | extracted layout | met |
+| threshold at 35 pA with iref_thr at 15.5 nA (project row) | 285 to 315 e- | 299 e- | tt | extracted layout | met |
+| threshold rise from 16 to 32 and from 32 to 64 nA of iref_thr, the smaller (project row) | at least 2 e- | 60 e- (237, 297 and 393 e-) | tt | extracted layout | met |
+| threshold at every corner (project row, no limit) | | 297 to 351 e- | ss_hot (351) | extracted layout | printed |
+| threshold sigma, 200 samples | at most 35 e- | 23.7 e- | tt | extracted layout | met |
+| threshold sigma, stretch | at most 20 e- | 23.7 e- | tt | extracted layout | missed (stretch) |
 | ENC at the discriminator input (outb) | at most 40 e- | 35.2 e- (35.4 e- at outa) | ss_hot | extracted layout | met |
 | ENC, stretch | at most 25 e- | 35.2 e- | ss_hot | extracted layout | missed (stretch) |
-| leakage: threshold shift from 3 pA at 70 C, reset 10 pA | at most 20 e- | 14 e- (12 to 14) | tt, ss_hot | extracted layout | met |
+| leakage: threshold shift from 3 pA at 70 C, reset 10 pA | at most 20 e- | 12 e- | tt, ss_hot, ff_hot | extracted layout | met |
 | recovery after 2000 e- | at most 100 us | 32.6 us | ss_cold | extracted layout | met |
-| x back at rest after two 2000 e- hits 200 us apart (project row) | at most 2 mV | 0.001 mV | tt | extracted layout | met |
-| supply power, idle | at most 0.8 uW | 0.46 uW | tt | extracted layout | met |
+| x back at rest after two 2000 e- hits 200 us apart (project row) | at most 2 mV | 0.0024 mV | ss_hot | extracted layout | met |
+| supply power, idle | at most 0.8 uW | 0.50 uW | tt | extracted layout | met |
 | phase margin of the reset loop, C_det 0.5 and 2 fF | at least 45 deg | 83.7 deg | ss_cold, 35 pA | blocks (schematic) with extracted wiring loads | met |
 | phase margin in 200 samples at ss_cold, 35 pA (project row) | at least 0.99 with 45 deg | 1.00 (lowest 74.2 deg) | ss_cold | blocks (schematic) with extracted wiring loads | met |
 | overshoot of the bank's loops after a current step (project row) | at most 20 % | 15.1 % | tt, 10 pA | blocks (schematic) | met |
-| start-up from a 0 V supply ramp | at most 1000 us | 329 us | ss_hot | extracted layout | met |
-| model against transistors, time over threshold at 1200 e- | at most 10 % | 3.5 % (1.3 to 3.5 %) | tt | model and extracted layout | met |
-| model threshold, nominal (project row) | 285 to 315 e- | 294 e- | tt | model | met |
+| start-up from a 0 V supply ramp | at most 1000 us | 328 us | ss_hot | extracted layout | met |
+| model against transistors, time over threshold at 1200 e- | at most 10 % | 3.4 % (1.1 to 3.4 %) | tt | model and extracted layout | met |
+| model threshold, nominal (project row) | 285 to 315 e- | 300 e- | tt | model | met |
 | core area against a 15 um pitch | at most 225 um2 | 2168 um2 (pixel cluster 610 um2, bank 1429 um2) | | layout | missed (stretch) |
 
 The drawn core passes DRC with zero errors and matches its schematic in LVS, and the three planted faults are
@@ -71,7 +73,7 @@ samples from brackets that start at 0 and at 37 e-, and their thresholds agree w
 
 ![Drawn core](doc/layout.png)
 
-The plot (`make layout-png`, from the layout of commit 2676f98) shows the bias bank on the left and the pixel
+The plot (`make layout-png`, from the layout of commit f508873) shows the bias bank on the left and the pixel
 cluster on the right: amplifier and reset cell below, injection capacitor on the reset cell, discriminator
 and stage 2 above. The core is 67.95 x 31.90 um (2168 um2); the pixel cluster alone is 610 um2 and the bank
 1429 um2, against the 225 um2 of a 15 um pitch.
@@ -100,15 +102,14 @@ SIGNOFF OPEN means that every failure is on the open list, `signoff/pending`.
 | `make map` | recorded run: firing and time over threshold against charge (0 to 20000 e-) on the model at tt, ss_hot and ff_hot, beside the extracted core at 600 to 20000 e- |
 | `make plots` | the datasheet's plots in `doc/`, from the transient bench and the outputs of `make scurves` and `make map` (installs matplotlib) |
 
-CI (`.ci/run`) calls `make test`. The whole run took 23 minutes (1378 s) on a clean clone on 8 cores
-(2026-12-23, commit e154e51, empty HOME), with the two configurations signed off side by side, and 28 minutes
-(1678 s) on a clean clone of commit 70ea603, whose model scripts share their log reader, with the same
-figures. The 200-sample
-yield, threshold and stability runs make up most of it, and five stability samples at ss_cold that need the
-transient operating point take about eight minutes each, so the stability bench runs first. The model bench
-takes about a minute and a half a corner. The CPU time of this run was not measured; the run of 2676f98, which
-had no model bench, used about 165 core-minutes, so a 2-core machine should need about 90 minutes, inside the
-120-minute limit of a CI run (an estimate; it was not run on 2 cores).
+CI (`.ci/run`) calls `make test`. The whole run took 30 minutes (1807 s) on a clean clone on 8 cores
+(2026-12-24, commit f508873, empty HOME), with the two configurations signed off side by side, just over the
+30-minute aim. The 200-sample yield, threshold and stability runs make up most of it. Samples whose operating
+point Newton cannot find fall back to a 2 ms transient: one yield sample with 3 pA of leakage at ss_hot spent
+about ten minutes there, and five stability samples at ss_cold take minutes each, so the stability bench runs
+first. The model bench takes about a minute and a half a corner. The CPU time of this run was not measured;
+the run of 2676f98, which had no model bench, used about 165 core-minutes, so a 2-core machine should need
+about 90 to 100 minutes, inside the 120-minute limit of a CI run (an estimate; it was not run on 2 cores).
 
 `signoff` labels the model's rows "on the schematic", because the model takes its figures from the blocks'
 schematics. The transistors that its time over threshold is compared with are the extracted core.

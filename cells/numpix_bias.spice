@@ -45,7 +45,7 @@ XMCP vdd vbp vdd vdd sg13_lv_pmos w=3u l=3u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 XMDB iref_db iref_db vss vss sg13_lv_nmos w=1u l=8u ng=2 ad=0.12p as=0.18p pd=1.6u ps=2.4u
 
 * threshold reference, the gate line of the discriminator's trip unit
-XMTH iref_thr iref_thr vss vss sg13_lv_nmos w=1u l=8u ad=0.34p as=0.34p pd=2.68u ps=2.68u   $ a copy of M15H
+XMTH iref_thr iref_thr vss vss sg13_lv_nmos w=1u l=8u ng=2 ad=0.12p as=0.18p pd=1.6u ps=2.4u   $ same unit as MDB
 
 * sink iref_rst in two long units
 * Long nMOS carry about 1 nA at V_GS = 0 on ff_hot, so the input cannot be a diode. A follower

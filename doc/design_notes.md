@@ -353,6 +353,11 @@ of large hits; it is left to the restorer's redesign. The datasheet limits ToT a
     nine slow-corner samples that failed converge directly, sample 125 among them, and give the same hit
     level as the transient. Fix: itl1=1000 for every bench of the rows. Steps of 50 or 100 ns for the
     transient operating point were tried as well and stopped as too small at ss_cold.
+41. **Model threshold 49 e- high at ff_hot.** MTH was listed as one 1 um finger and drawn as two 0.5 um
+    fingers, which LVS merges, so the block benches' trip unit copied iref_thr at a different ratio from
+    the drawn one. The model's threshold was 300, 296, 334 and 366 e- at tt, ss_cold, ss_hot and ff_hot
+    against 297, 317, 351 and 317 e- on the extracted core (CI run of f508873). Fix: MTH listed as drawn,
+    the unit of MDB. The model bench then gives 294 e- at tt and 334 e- at ff_hot.
 
 ## Open items
 
@@ -377,10 +382,6 @@ of large hits; it is left to the restorer's redesign. The datasheet limits ToT a
   at 10 pA at the four corners (operating points of the extracted core). In the CI run of that change the
   start-up bench stopped at ss_cold with "timestep too small" at 254 us under its 50 ns steps; a run of the
   same deck by hand with a 20 ns cap finished (3.7 minutes). That change is not landed yet.
-- **Model threshold away from tt.** Since the trip unit copies iref_thr, the model's threshold is 300, 296,
-  334 and 366 e- at tt, ss_cold, ss_hot and ff_hot against 297, 317, 351 and 317 e- on the extracted core
-  (CI run of f508873), 49 e- apart at ff_hot where the landed core gave 17 e- at most. The cause has not
-  been traced. The model's threshold row is judged at tt only.
 - **Operating point.** Newton needs a start near the rest point (design failure 29).
 
 ## Threshold sigma by block

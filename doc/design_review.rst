@@ -118,8 +118,8 @@ with the fix and the test or run that covers it. "Not run yet" says why.
      - Stage 2's signal devices are 1 um or shorter. The speed bench starts from a supply ramp, so that the
        non-quasi-static channel charge starts consistent (design notes, failure 28), and runs rfmode=1 on
        M2, M3, M8, MLIM and the M15 sinks.
-     - Speed row at every corner on the extracted core, with the switch on its 17 long signal-path
-       devices: 60.8 to 71.9 ns (37.5 to 45.2 ns on the schematic).
+     - Speed row at every corner on the extracted core, with the switch on its 16 long signal-path
+       devices: 60.4 to 70.1 ns (37.5 to 45.2 ns on the schematic).
    * - 17
      - IRESET spreads about 40 % from pixel to pixel; with 3 pA of leakage one pixel in 200 sticks with hit
        high.
@@ -160,8 +160,8 @@ with the fix and the test or run that covers it. "Not run yet" says why.
      - moderate
      - Cases at 360 e- (1.2 times the nominal threshold) and 10000 e-, and with 20 aF from hit to in; a
        transient operating point fails the cases.
-     - Project row function_cases at every corner, 10 and 35 pA: only 360 e- at 35 pA misses (pending, with
-       three recorded attempts), because the threshold at 35 pA is 365 to 417 e- on the extracted core.
+     - Project row function_cases at every corner, 10 and 35 pA: met, each reset current with its own
+       iref_thr setting (row 32).
    * - 24
      - Second circuit, stage 2: the restorer's nMOS string conducts freely in the direction that pulls x
        down and only weakly in the direction that restores it, so after one 2000 e- hit x recovers in
@@ -187,7 +187,7 @@ with the fix and the test or run that covers it. "Not run yet" says why.
        to one; the pair gives 20 to 38 e- before the sinks.
      - moderate
      - Not resized: M14 and M16 stay 0.5/1 um, because the measured sigma meets the row.
-     - Threshold sigma over 200 samples at tt: 22.6 e- on the extracted core.
+     - Threshold sigma over 200 samples at tt: 23.7 e- on the extracted core.
    * - 27
      - Second circuit: the quasi-static speed figure does not hold on the 41 um M2/M3 path (f_T about 2 MHz).
      - moderate

@@ -29,7 +29,7 @@ The rows of the specification are judged by `signoff run signoff/numpix.toml` on
 drawn core: Magic's extraction of `make layout`, with the non-quasi-static switch on its 16 long signal-path
 devices. The stability and bank-loop benches take the blocks alone, as schematics, with the extracted wiring
 of in and outa as estimated loads. `signoff run signoff/numpix_core.toml` signs the drawing off (DRC, LVS and
-the drawn core's speed row). Every figure below comes from those two runs in the CI run of commit f508873 on a
+the drawn core's speed row). Every figure below comes from those two runs in the CI run of commit 1846745 on a
 clean clone (2026-12-24), the same runs that `make test` makes.
 
 | row | limit | figure | worst corner | source | status |
@@ -57,8 +57,8 @@ clean clone (2026-12-24), the same runs that `make test` makes.
 | phase margin in 200 samples at ss_cold, 35 pA (project row) | at least 0.99 with 45 deg | 1.00 (lowest 74.2 deg) | ss_cold | blocks (schematic) with extracted wiring loads | met |
 | overshoot of the bank's loops after a current step (project row) | at most 20 % | 15.1 % | tt, 10 pA | blocks (schematic) | met |
 | start-up from a 0 V supply ramp | at most 1000 us | 328 us | ss_hot | extracted layout | met |
-| model against transistors, time over threshold at 1200 e- | at most 10 % | 3.4 % (1.1 to 3.4 %) | tt | model and extracted layout | met |
-| model threshold, nominal (project row) | 285 to 315 e- | 300 e- | tt | model | met |
+| model against transistors, time over threshold at 1200 e- | at most 10 % | 3.4 % (0.7 to 3.4 %) | tt | model and extracted layout | met |
+| model threshold, nominal (project row) | 285 to 315 e- | 294 e- | tt | model | met |
 | core area against a 15 um pitch | at most 225 um2 | 2168 um2 (pixel cluster 610 um2, bank 1429 um2) | | layout | missed (stretch) |
 
 The drawn core passes DRC with zero errors and matches its schematic in LVS, and the three planted faults are
@@ -73,7 +73,7 @@ samples from brackets that start at 0 and at 37 e-, and their thresholds agree w
 
 ![Drawn core](doc/layout.png)
 
-The plot (`make layout-png`, from the layout of commit f508873) shows the bias bank on the left and the pixel
+The plot (`make layout-png`, from the layout of commit 1846745) shows the bias bank on the left and the pixel
 cluster on the right: amplifier and reset cell below, injection capacitor on the reset cell, discriminator
 and stage 2 above. The core is 67.95 x 31.90 um (2168 um2); the pixel cluster alone is 610 um2 and the bank
 1429 um2, against the 225 um2 of a 15 um pitch.
@@ -102,9 +102,8 @@ SIGNOFF OPEN means that every failure is on the open list, `signoff/pending`.
 | `make map` | recorded run: firing and time over threshold against charge (0 to 20000 e-) on the model at tt, ss_hot and ff_hot, beside the extracted core at 600 to 20000 e- |
 | `make plots` | the datasheet's plots in `doc/`, from the transient bench and the outputs of `make scurves` and `make map` (installs matplotlib) |
 
-CI (`.ci/run`) calls `make test`. The whole run took 30 minutes (1807 s) on a clean clone on 8 cores
-(2026-12-24, commit f508873, empty HOME), with the two configurations signed off side by side, just over the
-30-minute aim. The 200-sample yield, threshold and stability runs make up most of it. Samples whose operating
+CI (`.ci/run`) calls `make test`. The whole run took 28 minutes (1700 s) on a clean clone on 8 cores
+(2026-12-24, commit 1846745, empty HOME), with the two configurations signed off side by side. The 200-sample yield, threshold and stability runs make up most of it. Samples whose operating
 point Newton cannot find fall back to a 2 ms transient: one yield sample with 3 pA of leakage at ss_hot spent
 about ten minutes there, and five stability samples at ss_cold take minutes each, so the stability bench runs
 first. The model bench takes about a minute and a half a corner. The CPU time of this run was not measured;

@@ -49,32 +49,32 @@ discharges outa for longer before the chain trips, so each reset current has its
 Each figure gives its worst corner over tt, ss_cold (ss, 1.08 V, 0 C), ss_hot (ss, 1.08 V, 70 C) and ff_hot
 (ff, 1.32 V, 70 C), and its source. "Extracted" is the drawn core after Magic's extraction, with the kit's
 non-quasi-static model on its 16 long signal-path devices; "model" is the real-number model described below.
-Every figure comes from the CI run of commit f508873 on a clean clone (2026-12-24), which re-runs each row,
+Every figure comes from the CI run of commit 1846745 on a clean clone (2026-12-24), which re-runs each row,
 except the area, which `make layout` reports.
 
 | row | limit | figure | worst corner | source | run |
 |---|---|---|---|---|---|
-| function: one pulse per hit, none between, at 10 and 35 pA | 1 | 1 | every corner | extracted | CI, f508873 |
-| function cases: 360 e-, 10000 e-, 20 aF from hit to in, at 10 and 35 pA | 1 | 1 | every corner | extracted | CI, f508873 |
-| yield: 200 samples settle with M1 saturated, stay silent, fire on 600 e- within 1 us | at least 0.99 | 1.00 | ss_cold, ss_hot | extracted | CI, f508873 |
-| yield with 3 pA of leakage | at least 0.99 | 1.00 | ss_hot | extracted | CI, f508873 |
-| speed: 1200 e- to hit, also the drawn core's own row | at most 150 ns | 70.1 ns | ss_hot | extracted | CI, f508873 |
-| nominal threshold, iref_thr 32 nA | 285 to 315 e- | 297 e- | tt | extracted | CI, f508873 |
-| threshold at 35 pA, iref_thr 15.5 nA | 285 to 315 e- | 299 e- | tt | extracted | CI, f508873 |
-| threshold rise with iref_thr, the smaller of 16 to 32 and 32 to 64 nA | at least 2 e- | 60 e- | tt | extracted | CI, f508873 |
-| threshold over the corners (no limit) | | 297 to 351 e- | ss_hot | extracted | CI, f508873 |
-| threshold sigma, 200 samples | at most 35 e- (stretch 20) | 23.7 e- | tt | extracted | CI, f508873 |
-| ENC at the discriminator input | at most 40 e- (stretch 25) | 35.2 e- | ss_hot | extracted | CI, f508873 |
-| leakage: threshold shift from 3 pA at 70 C, 10 pA | at most 20 e- | 12 e- | tt, ss_hot, ff_hot | extracted | CI, f508873 |
-| recovery after 2000 e- | at most 100 us | 32.6 us | ss_cold | extracted | CI, f508873 |
-| x back at rest after two 2000 e- hits 200 us apart (project row) | at most 2 mV | 0.0024 mV | ss_hot | extracted | CI, f508873 |
-| supply power, idle | at most 0.8 uW | 0.50 uW | tt | extracted | CI, f508873 |
-| phase margin of the reset loop, C_det 0.5 and 2 fF | at least 45 deg | 83.7 deg | ss_cold, 35 pA | blocks with extracted wiring loads | CI, f508873 |
-| phase margin in 200 samples at ss_cold, 35 pA (project row) | at least 0.99 with 45 deg | 1.00 | ss_cold | blocks with extracted wiring loads | CI, f508873 |
-| overshoot of the bank's loops after a current step (project row) | at most 20 % | 15.1 % | tt, 10 pA | blocks | CI, f508873 |
-| start-up from a 0 V supply ramp | at most 1000 us | 328 us | ss_hot | extracted | CI, f508873 |
-| model against transistors, ToT at 1200 e- | at most 10 % | 3.4 % | tt | model and extracted | CI, f508873 |
-| model threshold, nominal | 285 to 315 e- | 300 e- | tt | model | CI, f508873 |
+| function: one pulse per hit, none between, at 10 and 35 pA | 1 | 1 | every corner | extracted | CI, 1846745 |
+| function cases: 360 e-, 10000 e-, 20 aF from hit to in, at 10 and 35 pA | 1 | 1 | every corner | extracted | CI, 1846745 |
+| yield: 200 samples settle with M1 saturated, stay silent, fire on 600 e- within 1 us | at least 0.99 | 1.00 | ss_cold, ss_hot | extracted | CI, 1846745 |
+| yield with 3 pA of leakage | at least 0.99 | 1.00 | ss_hot | extracted | CI, 1846745 |
+| speed: 1200 e- to hit, also the drawn core's own row | at most 150 ns | 70.1 ns | ss_hot | extracted | CI, 1846745 |
+| nominal threshold, iref_thr 32 nA | 285 to 315 e- | 297 e- | tt | extracted | CI, 1846745 |
+| threshold at 35 pA, iref_thr 15.5 nA | 285 to 315 e- | 299 e- | tt | extracted | CI, 1846745 |
+| threshold rise with iref_thr, the smaller of 16 to 32 and 32 to 64 nA | at least 2 e- | 60 e- | tt | extracted | CI, 1846745 |
+| threshold over the corners (no limit) | | 297 to 351 e- | ss_hot | extracted | CI, 1846745 |
+| threshold sigma, 200 samples | at most 35 e- (stretch 20) | 23.7 e- | tt | extracted | CI, 1846745 |
+| ENC at the discriminator input | at most 40 e- (stretch 25) | 35.2 e- | ss_hot | extracted | CI, 1846745 |
+| leakage: threshold shift from 3 pA at 70 C, 10 pA | at most 20 e- | 12 e- | tt, ss_hot, ff_hot | extracted | CI, 1846745 |
+| recovery after 2000 e- | at most 100 us | 32.6 us | ss_cold | extracted | CI, 1846745 |
+| x back at rest after two 2000 e- hits 200 us apart (project row) | at most 2 mV | 0.0024 mV | ss_hot | extracted | CI, 1846745 |
+| supply power, idle | at most 0.8 uW | 0.50 uW | tt | extracted | CI, 1846745 |
+| phase margin of the reset loop, C_det 0.5 and 2 fF | at least 45 deg | 83.7 deg | ss_cold, 35 pA | blocks with extracted wiring loads | CI, 1846745 |
+| phase margin in 200 samples at ss_cold, 35 pA (project row) | at least 0.99 with 45 deg | 1.00 | ss_cold | blocks with extracted wiring loads | CI, 1846745 |
+| overshoot of the bank's loops after a current step (project row) | at most 20 % | 15.1 % | tt, 10 pA | blocks | CI, 1846745 |
+| start-up from a 0 V supply ramp | at most 1000 us | 328 us | ss_hot | extracted | CI, 1846745 |
+| model against transistors, ToT at 1200 e- | at most 10 % | 3.4 % | tt | model and extracted | CI, 1846745 |
+| model threshold, nominal | 285 to 315 e- | 294 e- | tt | model | CI, 1846745 |
 | core area against a 15 um pitch (stretch) | at most 225 um2 | 2168 um2 | | layout | `make layout` |
 
 The stretch rows and the core area are missed, and the design notes give the attempts on the ENC. The
@@ -91,19 +91,18 @@ through M6), most likely the leakage of the devices on the input.
 
 | charge (e-) | 600 | 1200 | 2000 | 5000 | 10000 | 20000 |
 |---|---|---|---|---|---|---|
-| ToT, extracted core, tt (us) | 10.24 | 19.82 | 32.47 | 79.71 | 155.2 | 204.5 |
+| ToT, extracted core, tt (us) | 10.22 | 19.80 | 32.45 | 79.69 | 155.2 | 204.5 |
 | ToT, model, tt (us) | 9.55 | 19.12 | 31.89 | 79.40 | 158.1 | 315.8 |
-| difference | -6.7 % | -3.5 % | -1.8 % | -0.4 % | +1.9 % | +54 % |
+| difference | -6.6 % | -3.4 % | -1.7 % | -0.4 % | +1.9 % | +54 % |
 
 The transistor and model figures of this section and of the S-curves below come from `make map`, `make
-scurves` and `make plots` at commit 99e9e7e, whose circuit differs from that of the CI run only in the
-hysteresis switch's position.
+scurves` and `make plots` at commit 1846745, the commit of the CI run.
 
 Above about 10000 e- the input node is pulled far enough below its rest level that part of the charge leaves
 through the junctions of the input devices, so the transistors' ToT grows more slowly than the charge. The
 model does not describe this. At ff_hot the stage-2 coupling node droops by about 5 mV/us while hit is high,
 so a long pulse ends while outa is still at its top: at 10000 e- the extracted core gives 76.7 us at ff_hot
-against 160.8 us at ss_hot, and the model 66.2 us (13.7 % short). Use ToT as a charge measurement up to
+against 160.8 us at ss_hot, and the model 66.5 us (13.3 % short). Use ToT as a charge measurement up to
 10000 e- at tt and the slow corners, and up to about 4000 e- at the fast, hot corner.
 
 ## Threshold
@@ -119,7 +118,7 @@ the nominal sample:
 | 10 pA | 32 nA | 297 e- |
 | 35 pA | 15.5 nA | 299 e- |
 
-The thresholds in this section come from the CI run of commit f508873 unless named.
+The thresholds in this section come from the CI run of commit 1846745 unless named.
 
 At 10 pA the threshold is 237, 297 and 393 e- at 16, 32 and 64 nA of iref_thr (tt, nominal sample).
 Away from tt the threshold is untrimmed (threshold over the corners, under Figures). Keep iref_db at 30 nA,
@@ -127,7 +126,7 @@ because it sets stage 2's rest current and the release sink, which must stay abo
 hit to fall again.
 
 Over 200 mismatch samples at tt the threshold has a sigma of 23.7 e-. The histogram below is from the
-200-sample run of `make scurves` at commit 99e9e7e (mean 301 e-, sigma 22.9 e-), in which the ENC at tt is
+200-sample run of `make scurves` at commit 1846745 (mean 300 e-, sigma 23.6 e-), in which the ENC at tt is
 37.6 e-.
 
 ![Threshold histogram](threshold_histogram.png)
@@ -162,9 +161,9 @@ The figures come from one file, named by the plusarg `+numpix_params=FILE`:
 |---|---|---|---|---|
 | reset_pa | reset current at the input node, junction leakage included | 10.03 | 9.84 | 10.99 |
 | tau_ns | amplifier lag | 52.7 | 60.6 | 68.0 |
-| delay_ns | chain delay from the trip to hit | 44.3 | 48.0 | 48.8 |
-| vtrip_mv | trip of stage 2 and the discriminator at outa, iref_thr at its 10 pA setting | 143.8 | 155.1 | 162.2 |
-| vrelease_mv | release at outa, before the droop | 2.0 | 12.4 | -27.2 |
+| delay_ns | chain delay from the trip to hit | 43.1 | 49.7 | 44.5 |
+| vtrip_mv | trip of stage 2 and the discriminator at outa, iref_thr at its 10 pA setting | 140.2 | 159.4 | 146.7 |
+| vrelease_mv | release at outa, before the droop | 1.9 | 12.4 | -30.1 |
 | droop_mv_per_us | rise of the release level while hit is high | 0.44 | 0.22 | 8.84 |
 | step_ns | simulation step | 10 | 10 | 10 |
 | transfer, peak | tables of output (mV) against charge (e-) | | | |
@@ -175,19 +174,17 @@ slow transfer from two discharged hits), and stage 2 with the discriminator and 
 source at outa (trip, release, droop and delay), all from the blocks' schematics with their estimated wire
 loads. It then runs the model in Icarus and the whole extracted core at 1200 e-, and prints both ToTs.
 
-The model against the extracted core at 1200 e- and 10 pA, nominal sample (CI run of commit f508873):
+The model against the extracted core at 1200 e- and 10 pA, nominal sample (CI run of commit 1846745):
 
 | corner | ToT model (us) | ToT extracted core (us) | difference | model threshold (e-) | extracted threshold (e-) |
 |---|---|---|---|---|---|
-| tt | 19.12 | 19.80 | 3.4 % | 300 | 297 |
-| ss_cold | 19.63 | 19.89 | 1.3 % | 296 | 317 |
-| ss_hot | 19.49 | 20.00 | 2.6 % | 334 | 351 |
-| ff_hot | 15.34 | 15.52 | 1.1 % | 366 | 317 |
+| tt | 19.12 | 19.80 | 3.4 % | 294 | 297 |
+| ss_cold | 19.63 | 19.89 | 1.3 % | 308 | 317 |
+| ss_hot | 19.49 | 20.00 | 2.6 % | 342 | 351 |
+| ff_hot | 15.41 | 15.52 | 0.7 % | 334 | 317 |
 
-The model's threshold row holds the nominal window at tt only. Away from tt the model's threshold is 21 e-
-low at ss_cold and 49 e- high at ff_hot. Its trip comes from the blocks' schematics, and why the two part
-at these corners has not been traced. Use the model for threshold scans at tt, and take thresholds at the
-other corners from the extracted core.
+The model's threshold follows the extracted core's over the corners within 17 e-. Its row holds the nominal
+window at tt only.
 
 ## S-curves
 
@@ -197,13 +194,13 @@ hits each). It fits an error function to each pixel and compares the fit with wh
 
 ![S-curves](scurves.png)
 
-Results at tt (ENC 37.6 e-, input threshold spread 22.9 e-):
+Results at tt (ENC 37.6 e-, input threshold spread 23.6 e-):
 
 | figure | value |
 |---|---|
-| fitted threshold, mean and sigma | 299.5 e-, 23.0 e- |
+| fitted threshold, mean and sigma | 292.7 e-, 23.8 e- |
 | fitted noise, mean | 37.2 e- |
-| threshold error against the input, rms and largest | 2.7 e-, 6.7 e- |
+| threshold error against the input, rms and largest | 2.8 e-, 7.1 e- |
 | noise error against the input, largest | 17.5 % |
 
 With 50 hits at 17 charges, the statistical error of one pixel's threshold is about 2.5 e- and that of its
@@ -230,7 +227,6 @@ against 225 um2 for a 15 um pitch. It passes DRC with zero errors and matches it
 - The area is ten times the 15 um pitch, mostly the mirror bank, which a column could share.
 - ENC (35.2 e-) and threshold sigma (23.7 e-) miss their stretch limits of 25 and 20 e-.
 - The iref_thr settings are chosen at tt only. The threshold at 10 pA is 297 to 351 e- over the corners.
-- The model's threshold follows the extracted core's at tt, but not at ss_cold (21 e- low) or ff_hot (49 e- high).
 - The model's ToT is 0.6 to 0.7 us short of the transistors' near threshold and does not describe the loss
   of charge through the input junctions above about 10000 e-.
 - The model's timing figures come from quasi-static runs of the blocks; the speed row uses the kit's

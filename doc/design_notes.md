@@ -311,16 +311,16 @@ The datasheet describes its equations and ports. Failures met while it was built
     already holds the delay; the model also delayed hit's fall by 40 ns. The self-checking testbench caught
     it. Fix: only the trip waits for the delay.
 
-The model's ToT is 0.6 to 0.7 us short of the extracted core's at tt from 600 to 1200 e- (6.7 % at 600 e-) and
+The model's ToT is 0.6 to 0.7 us short of the extracted core's at tt from 600 to 1200 e- (6.6 % at 600 e-) and
 within 2 % from 2000 to 10000 e-. At 20000 e- the core's ToT is 204.5 us against the model's 315.8 us, because
 the input node is driven below its rest level far enough for part of the charge to leave through the
-junctions (`make map` at commit 99e9e7e). At ff_hot and 10000 e- the core's ToT is 76.7 us against
+junctions (`make map` at commit 1846745). At ff_hot and 10000 e- the core's ToT is 76.7 us against
 160.8 us at ss_hot: x droops by about 5 mV/us while hit is high there (a 10 us hold of a 300 mV step at outa in
 the model's stage-2 deck took x from 330 to 280 mV), so the pulse ends while outa is still at its top. The
-model gives 66.2 us (13.7 % short). This is the droop of the design review's finding 31, seen here on the ToT
+model gives 66.5 us (13.3 % short). This is the droop of the design review's finding 31, seen here on the ToT
 of large hits; it is left to the restorer's redesign. The datasheet limits ToT as a charge measurement to
-10000 e-. `make scurves` and `make map` at 99e9e7e gave the figures of the datasheet and took about
-17 minutes together on 8 cores.
+10000 e-. `make scurves` and `make map` at 1846745 gave the figures of the datasheet and took about
+21 minutes together on 8 cores.
 
 ## Threshold current
 
@@ -357,7 +357,7 @@ of large hits; it is left to the restorer's redesign. The datasheet limits ToT a
     fingers, which LVS merges, so the block benches' trip unit copied iref_thr at a different ratio from
     the drawn one. The model's threshold was 300, 296, 334 and 366 e- at tt, ss_cold, ss_hot and ff_hot
     against 297, 317, 351 and 317 e- on the extracted core (CI run of f508873). Fix: MTH listed as drawn,
-    the unit of MDB. The model bench then gives 294 e- at tt and 334 e- at ff_hot.
+    the unit of MDB. The model's threshold is then 294, 308, 342 and 334 e- (CI run of 1846745).
 
 ## Open items
 

@@ -139,14 +139,14 @@ def port(cell, layer, name, x1, y1, x2, y2):
     cell.shapes(layout.layer(*LAYERS[layer + "pin"])).insert(text)
 
 
-def port_centre(cell, layer, name):
-    """Centre of a port's label in its cell."""
+def text_position(cell, layer, name):
+    """Position of a text on one of the LAYERS (a port's pin or a net label) in its cell."""
     layout = cell.layout()
-    for shape in cell.shapes(layout.layer(*LAYERS[layer + "pin"])).each():
+    for shape in cell.shapes(layout.layer(*LAYERS[layer])).each():
         if shape.is_text() and shape.text_string == name:
             position = shape.dtext.trans.disp
             return position.x, position.y
-    raise ValueError(f"{cell.name} has no port {name}")
+    raise ValueError(f"{cell.name} has no text {name} on {layer}")
 
 
 def label(cell, layer, name, x, y):
@@ -1421,8 +1421,8 @@ def draw_numpix_core(layout):
         wire(cell, "m2", [(x, vdb_y), (x, upper + 0.1)], 0.2)
 
     # bring iref_thr from the bank's bottom row up the bank's right edge to the discriminator
-    th_x, th_y, trunk_x = 29.53, 1.1, 44.6
-    disc_thr_x, disc_thr_y = disc_x + port_centre(blocks["disc"], "m2", "vthr")[0], outa_y + 1.6
+    th_x, th_y, trunk_x = text_position(blocks["bias"], "m2text", "iref_thr")[0], 1.1, 44.6
+    disc_thr_x, disc_thr_y = disc_x + text_position(blocks["disc"], "m2pin", "vthr")[0], outa_y + 1.6
     rect(cell, "m2", th_x - 0.155, 0.6, th_x + 0.155, th_y + 0.155)
     via(cell, th_x, th_y, "m2", "m3")
     wire(cell, "m3", [(th_x, th_y), (trunk_x, th_y)], 0.2)
@@ -1440,7 +1440,7 @@ def draw_numpix_core(layout):
     via(cell, outd_x, upper + 6.355)
     wire(cell, "m2", [(outd_x, upper + 6.355), (outd_x, pin_y)], 0.2)
     via(cell, outd_x, pin_y)
-    hitb_y = upper + port_centre(blocks["disc"], "m2", "hitb")[1]
+    hitb_y = upper + text_position(blocks["disc"], "m2pin", "hitb")[1]
     via(cell, disc_x + 0.15, hitb_y, "m2", "m3")
     wire(cell, "m3", [(disc_x + 0.15, hitb_y), (disc_x + 0.15, hop_y), (inv2_x + 0.47, hop_y),
                       (inv2_x + 0.47, pin_y)], 0.2)
@@ -1475,7 +1475,7 @@ def draw_numpix_core(layout):
             ("m2", "in", rst_x + 1.0, IN_Y), ("m2", "inj", rst_x + 2.195, HEIGHT + 2.325),
             ("m1", "hit", inv2_x + 0.97, inv_y + 2.0), ("m2", "iref_bias", 20.0, 0.1),
             ("m2", "iref_rst", 8.0, 0.1), ("m2", "iref_db", 10.53, 0.3),
-            ("m2", "iref_thr", 29.53, 0.3)):
+            ("m2", "iref_thr", th_x, 0.3)):
         rect(cell, layer, x - 0.05, y - 0.05, x + 0.05, y + 0.05)
         port(cell, layer, name, x - 0.05, y - 0.05, x + 0.05, y + 0.05)
     for layer, name, x, y in (

@@ -214,6 +214,37 @@ with the fix and the test or run that covers it. "Not run yet" says why.
      - serious
      - M15H copies its own reference, iref_thr, while the release sink stays on iref_db.
      - Rows threshold_setting and threshold_35pa, function cases at 35 pA.
+   * - 30
+     - Drawn core: a 10 mV supply step moves outa by about 100 e-, and 50 mV fires.
+     - serious
+     - Not built yet: vbp to follow vdd.
+     - Not run yet (open list, supply_step).
+   * - 31
+     - Drawn core: x droops during a hit, so the threshold rises over hit trains.
+     - serious
+     - Not built yet: a restorer that brings x back between hits.
+     - Not run yet (open list, hit_train).
+   * - 33
+     - Plan: with every trip sink on iref_thr, a low setting latches hit high.
+     - serious
+     - Only M15H follows iref_thr, and the release sink stays on iref_db.
+     - Function bench at 16 and 64 nA at every corner: hit_ok 1 at 16 nA everywhere; at 64 nA the 10 pA runs at
+       ss_cold and ss_hot stopped (open list, threshold_range).
+   * - 34
+     - Plan: a weaker restorer leaves no current at ss_cold.
+     - serious
+     - Not built yet.
+     - Not run yet (open list, hit_train).
+   * - 35
+     - Plan: a weaker restorer makes x settle in milliseconds after power-up.
+     - serious
+     - Not built yet: the start-up figure is to read x as well.
+     - Not run yet (open list, hit_train).
+   * - 36
+     - Plan: the top of the threshold range runs into MLIM.
+     - serious for the range
+     - Not built yet: no range row.
+     - Open list, threshold_range.
 
 
 Changes to the plan

@@ -382,6 +382,11 @@ of large hits; it is left to the restorer's redesign. The datasheet limits ToT a
   at 10 pA at the four corners (operating points of the extracted core). In the CI run of that change the
   start-up bench stopped at ss_cold with "timestep too small" at 254 us under its 50 ns steps; a run of the
   same deck by hand with a 20 ns cap finished (3.7 minutes). That change is not landed yet.
+- **Top of the threshold setting.** At 64 nA of iref_thr (twice the 10 pA setting) the function bench stopped
+  with "timestep too small" at 69.6 us, during the injected hit's pulse, at ss_cold and ss_hot with 10 pA. At
+  16 nA every corner passes at both reset currents, and at 64 nA the other corners give one pulse per hit
+  (`signoff sim signoff/numpix.toml function --at iref_thr_na=16,64` at 1846745). The stop has not been
+  traced; the plan's range row, with the trip against MLIM's current, is not built.
 - **Operating point.** Newton needs a start near the rest point (design failure 29).
 
 ## Threshold sigma by block

@@ -227,6 +227,8 @@ against 225 um2 for a 15 um pitch. It passes DRC with zero errors and matches it
 - The area is ten times the 15 um pitch, mostly the mirror bank, which a column could share.
 - ENC (35.2 e-) and threshold sigma (23.7 e-) miss their stretch limits of 25 and 20 e-.
 - The iref_thr settings are chosen at tt only. The threshold at 10 pA is 297 to 351 e- over the corners.
+- Settings of iref_thr above 32 nA are not verified away from tt. At 64 nA the function bench stopped with
+  "timestep too small" at ss_cold and ss_hot with 10 pA, a stop that has not been traced.
 - The model's ToT is 0.6 to 0.7 us short of the transistors' near threshold and does not describe the loss
   of charge through the input junctions above about 10000 e-.
 - The model's timing figures come from quasi-static runs of the blocks; the speed row uses the kit's

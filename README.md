@@ -47,12 +47,12 @@ clean clone (2026-12-24), the same runs that `make test` makes.
 | threshold at every corner (project row, no limit) | | 297 to 351 e- | ss_hot (351) | extracted layout | printed |
 | threshold sigma, 200 samples | at most 35 e- | 23.7 e- | tt | extracted layout | met |
 | threshold sigma, stretch | at most 20 e- | 23.7 e- | tt | extracted layout | missed (stretch) |
-| ENC at the discriminator input (outb) | at most 40 e- | 35.2 e- (35.4 e- at outa) | ss_hot | extracted layout | met |
-| ENC, stretch | at most 25 e- | 35.2 e- | ss_hot | extracted layout | missed (stretch) |
+| ENC at the discriminator input (outb) | at most 40 e- | 35.2 e- (35.4 e- at outa) | ss_hot (the only corner run) | extracted layout | met |
+| ENC, stretch | at most 25 e- | 35.2 e- | ss_hot (the only corner run) | extracted layout | missed (stretch) |
 | leakage: threshold shift from 3 pA at 70 C, reset 10 pA | at most 20 e- | 12 e- | tt, ss_hot, ff_hot | extracted layout | met |
 | recovery after 2000 e- | at most 100 us | 32.6 us | ss_cold | extracted layout | met |
 | x back at rest after two 2000 e- hits 200 us apart (project row) | at most 2 mV | 0.0024 mV | ss_hot | extracted layout | met |
-| supply power, idle | at most 0.8 uW | 0.50 uW | tt | extracted layout | met |
+| supply power, idle | at most 0.8 uW | 0.50 uW | tt (the only corner run; higher at ff_hot) | extracted layout | met |
 | phase margin of the reset loop, C_det 0.5 and 2 fF | at least 45 deg | 83.7 deg | ss_cold, 35 pA | blocks (schematic) with extracted wiring loads | met |
 | phase margin in 200 samples at ss_cold, 35 pA (project row) | at least 0.99 with 45 deg | 1.00 (lowest 74.2 deg) | ss_cold | blocks (schematic) with extracted wiring loads | met |
 | overshoot of the bank's loops after a current step (project row) | at most 20 % | 15.1 % | tt, 10 pA | blocks (schematic) | met |

@@ -46,9 +46,12 @@ discharges outa for longer before the chain trips, so each reset current has its
 
 ## Figures
 
-Each figure gives its worst corner over tt, ss_cold (ss, 1.08 V, 0 C), ss_hot (ss, 1.08 V, 70 C) and ff_hot
-(ff, 1.32 V, 70 C), and its source. "Extracted" is the drawn core after Magic's extraction, with the kit's
-non-quasi-static model on its 16 long signal-path devices; "model" is the real-number model described below.
+Each figure gives its worst corner over the corners at which its row runs: all four, or the one corner that the
+specification names (tt for supply power, threshold sigma and the nominal threshold; ss_hot for ENC). The four
+are tt, ss_cold (ss, 1.08 V, 0 C), ss_hot (ss, 1.08 V, 70 C) and ff_hot (ff, 1.32 V, 70 C); a row that runs at
+other corners names them in its corner column. Each figure also gives its source. "Extracted" is the drawn
+core after Magic's extraction, with the kit's non-quasi-static model on its 16 long signal-path devices;
+"model" is the real-number model described below.
 Every figure comes from the CI run of commit 1846745 on a clean clone (2026-12-24), which re-runs each row,
 except the area, which `make layout` reports.
 
@@ -64,11 +67,11 @@ except the area, which `make layout` reports.
 | threshold rise with iref_thr, the smaller of 16 to 32 and 32 to 64 nA | at least 2 e- | 60 e- | tt | extracted | CI, 1846745 |
 | threshold over the corners (no limit) | | 297 to 351 e- | ss_hot | extracted | CI, 1846745 |
 | threshold sigma, 200 samples | at most 35 e- (stretch 20) | 23.7 e- | tt | extracted | CI, 1846745 |
-| ENC at the discriminator input | at most 40 e- (stretch 25) | 35.2 e- | ss_hot | extracted | CI, 1846745 |
+| ENC at the discriminator input | at most 40 e- (stretch 25) | 35.2 e- | ss_hot (the only corner run) | extracted | CI, 1846745 |
 | leakage: threshold shift from 3 pA at 70 C, 10 pA | at most 20 e- | 12 e- | tt, ss_hot, ff_hot | extracted | CI, 1846745 |
 | recovery after 2000 e- | at most 100 us | 32.6 us | ss_cold | extracted | CI, 1846745 |
 | x back at rest after two 2000 e- hits 200 us apart (project row) | at most 2 mV | 0.0024 mV | ss_hot | extracted | CI, 1846745 |
-| supply power, idle | at most 0.8 uW | 0.50 uW | tt | extracted | CI, 1846745 |
+| supply power, idle | at most 0.8 uW | 0.50 uW | tt (the only corner run; higher at ff_hot) | extracted | CI, 1846745 |
 | phase margin of the reset loop, C_det 0.5 and 2 fF | at least 45 deg | 83.7 deg | ss_cold, 35 pA | blocks with extracted wiring loads | CI, 1846745 |
 | phase margin in 200 samples at ss_cold, 35 pA (project row) | at least 0.99 with 45 deg | 1.00 | ss_cold | blocks with extracted wiring loads | CI, 1846745 |
 | overshoot of the bank's loops after a current step (project row) | at most 20 % | 15.1 % | tt, 10 pA | blocks | CI, 1846745 |
@@ -226,6 +229,8 @@ against 225 um2 for a 15 um pitch. It passes DRC with zero errors and matches it
 - IRESET at ff_hot with 35 pA set is 6 % high on the extracted core (37.1 pA).
 - The area is ten times the 15 um pitch, mostly the mirror bank, which a column could share.
 - ENC (35.2 e-) and threshold sigma (23.7 e-) miss their stretch limits of 25 and 20 e-.
+- The ENC is higher away from ss_hot: 37.6 e- at tt (make scurves), and above 40 e- at ff_hot (69.4 e- in
+  `signoff sim signoff/numpix.toml noise --corner ff_hot` at commit 9106f1e).
 - The iref_thr settings are chosen at tt only. The threshold at 10 pA is 297 to 351 e- over the corners.
 - Settings of iref_thr above 32 nA are not verified away from tt. At 64 nA the function bench stopped with
   "timestep too small" at ss_cold and ss_hot with 10 pA, a stop that has not been traced.

@@ -1410,8 +1410,9 @@ def draw_numpix_core(layout):
 
     # bring iref_db to the threshold inputs of the discriminator and stage 2
     vdb_y = outa_y + 1.0
-    via(cell, 10.53, 0.5, "m2", "m3")
-    wire(cell, "m3", [(10.53, 0.5), (10.53, 2.7), (vdb_x, 2.7)], 0.2)
+    db_x = text_position(blocks["bias"], "m2text", "iref_db")[0]
+    via(cell, db_x, 0.5, "m2", "m3")
+    wire(cell, "m3", [(db_x, 0.5), (db_x, 2.7), (vdb_x, 2.7)], 0.2)
     via(cell, vdb_x, 2.7, "m3", "m4")
     wire(cell, "m4", [(vdb_x, 2.7), (vdb_x, vdb_y)], 0.2)
     via(cell, vdb_x, vdb_y, "m3", "m4")
@@ -1474,7 +1475,7 @@ def draw_numpix_core(layout):
             ("m2", "vdd", vdd_x, 20.0), ("m1", "vss", 45.0, 3.37),
             ("m2", "in", rst_x + 1.0, IN_Y), ("m2", "inj", rst_x + 2.195, HEIGHT + 2.325),
             ("m1", "hit", inv2_x + 0.97, inv_y + 2.0), ("m2", "iref_bias", 20.0, 0.1),
-            ("m2", "iref_rst", 8.0, 0.1), ("m2", "iref_db", 10.53, 0.3),
+            ("m2", "iref_rst", 8.0, 0.1), ("m2", "iref_db", db_x, 0.3),
             ("m2", "iref_thr", th_x, 0.3)):
         rect(cell, layer, x - 0.05, y - 0.05, x + 0.05, y + 0.05)
         port(cell, layer, name, x - 0.05, y - 0.05, x + 0.05, y + 0.05)

@@ -81,7 +81,8 @@ except the area, which `make layout` reports.
 | core area against a 15 um pitch (stretch) | at most 225 um2 | 2168 um2 | | layout | `make layout` |
 
 The stretch rows and the core area are missed, and the design notes give the attempts on the ENC. The
-project's open list, `signoff/pending`, holds the reset current's accuracy at ff_hot (known limits, below).
+project's open list, `signoff/pending`, holds the reset current's accuracy at ff_hot and three parts that
+are not built yet: the threshold range, a supply-step case and a hit-train case (known limits, below).
 
 ## Time over threshold
 
@@ -234,6 +235,13 @@ against 225 um2 for a 15 um pitch. It passes DRC with zero errors and matches it
 - The iref_thr settings are chosen at tt only. The threshold at 10 pA is 297 to 351 e- over the corners.
 - Settings of iref_thr above 32 nA are not verified away from tt. At 64 nA the function bench stopped with
   "timestep too small" at ss_cold and ss_hot with 10 pA, a stop that has not been traced.
+- The bias lines do not follow the supply. In the design review's runs on an earlier extraction of the core
+  (finding 30), a 10 mV supply step moved outa as about 100 e- of signal would, and a 50 mV step fired hit at
+  tt, ss_hot and ff_hot. Those runs were not repeated on this core, and no supply-step case is run.
+- The threshold rises over hit trains, because stage 2's coupling node droops during each hit. In the design
+  review's runs (findings 31, 34 and 35) the threshold 50 us after six 2000 e- hits every 50 us was 424 e- at
+  tt. That run was not repeated on this core, and no hit-train case is run. After two 2000 e- hits 200 us
+  apart, x is back within 0.0024 mV of its rest level (project row, CI run of 1846745).
 - The model's ToT is 0.6 to 0.7 us short of the transistors' near threshold and does not describe the loss
   of charge through the input junctions above about 10000 e-.
 - The model's timing figures come from quasi-static runs of the blocks; the speed row uses the kit's

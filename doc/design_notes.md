@@ -279,7 +279,12 @@ injection cell and raised the outa-to-in coupling to 0.455 fF (rerouted beside i
 (design failure 31), lowering the reset cell's metal 2 outa more than 0.94 um under in shorted it to vfb's
 via (outa now runs on metal 3), the join at M7's source left metal 2 and metal 3 notches (a metal 1 to 3
 via stack), stage 2's vss plate over MLIM came 0.18 um from the wide w wire (lowered by 0.1 um), and the
-reset cell's short metal 2 port piece broke the minimum area (the port is on metal 3).
+reset cell's short metal 2 port piece broke the minimum area (the port is on metal 3). The bank's substrate
+ties first ran only along its two side edges, which left the middle of its 40 um rows 21.4 um from a tie,
+over the 20 um of the kit's latch-up rule LU.b for every part of n+ active outside the n-well. The kit's DRC
+deck passed it, because it flags only a shape that lies wholly out of reach. A third tie row now runs under
+vss_low from side tie to side tie; a KLayout script run by hand (not part of CI) found every part within
+20 um of a tie after the change.
 
 ## Chip-level model
 

@@ -73,7 +73,7 @@ samples from brackets that start at 0 and at 37 e-, and their thresholds agree w
 
 ![Drawn core](doc/layout.png)
 
-The plot (`make layout-png`, from the layout of commit 1846745) shows the bias bank on the left and the pixel
+The plot (`make layout-png`, from the layout of commit e668e4d) shows the bias bank on the left and the pixel
 cluster on the right: amplifier and reset cell below, injection capacitor on the reset cell, discriminator
 and stage 2 above. The core is 67.95 x 31.90 um (2168 um2); the pixel cluster alone is 610 um2 and the bank
 1429 um2, against the 225 um2 of a 15 um pitch.

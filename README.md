@@ -102,13 +102,17 @@ SIGNOFF OPEN means that every failure is on the open list, `signoff/pending`.
 | `make map` | recorded run: firing and time over threshold against charge (0 to 20000 e-) on the model at tt, ss_hot and ff_hot, beside the extracted core at 600 to 20000 e- |
 | `make plots` | the datasheet's plots in `doc/`, from the transient bench and the outputs of `make scurves` and `make map` (installs matplotlib) |
 
-CI (`.ci/run`) calls `make test`. The whole run took 28 minutes (1700 s) on a clean clone on 8 cores
-(2026-12-24, commit 1846745, empty HOME), with the two configurations signed off side by side. The 200-sample yield, threshold and stability runs make up most of it. Samples whose operating
-point Newton cannot find fall back to a 2 ms transient: one yield sample with 3 pA of leakage at ss_hot spent
-about ten minutes there, and five stability samples at ss_cold take minutes each, so the stability bench runs
-first. The model bench takes about a minute and a half a corner. The CPU time of this run was not measured;
-the run of 2676f98, which had no model bench, used about 165 core-minutes, so a 2-core machine should need
-about 90 to 100 minutes, inside the 120-minute limit of a CI run (an estimate; it was not run on 2 cores).
+CI (`.ci/run`) calls `make test`. The last whole run took 37 minutes (2199 s) on a clean clone on 8 cores
+(2026-12-25, commit 59a563e, empty HOME), with the two configurations signed off side by side. That is over
+the 30 minutes the project allows a run on 8 cores; the run of 1846745 took 28 minutes (1700 s). The
+200-sample yield, threshold and stability runs make up most of it. Samples whose operating point Newton cannot
+find fall back to a 2 ms transient, and one of them sets the end of the run: yield sample 199 with 3 pA of
+leakage at ss_hot took 13 minutes (767 s; 715 s when run again alone on the same machine), and in the run of
+59a563e it was the only simulation running for its last 9 minutes. Five stability samples at ss_cold take
+minutes each, so the stability bench is listed first. The model bench takes about a minute and a half a
+corner. The simulations' run folders add up to about 226 core-minutes (first to last file of each folder), so
+a 2-core machine should need about two hours, at the 120-minute limit of a CI run (an estimate; it was not run
+on 2 cores). The run time is not yet brought back under 30 minutes.
 
 `signoff` labels the model's rows "on the schematic", because the model takes its figures from the blocks'
 schematics. The transistors that its time over threshold is compared with are the extracted core.

@@ -370,7 +370,8 @@ def draw_numpix_bias(layout):
     vss_low = 9.0
     wire(bank.cell, "m1", [(left_bus, vss_low), (right_bus, vss_low)], 0.3)
     # tie the substrate under vss_low from side tie to side tie: the side ties alone leave the middle of the
-    # 40 um rows 21.4 um from a tie, and this row brings every nMOS part within 11.1 um, inside the 20 um latch-up bound
+    # 40 um rows 21.4 um from a tie, and this row brings every nMOS part within 11.1 um of one, inside the
+    # 20 um latch-up bound
     tap(bank.cell, 1.0, vss_low - 0.15, 43.8, vss_low + 0.15, substrate=True)
     shared = nl.stubs[1]
     rect(bank.cell, "m1", shared.left, vss_low, shared.right, shared.bottom)
